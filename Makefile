@@ -1,0 +1,40 @@
+# warpnotch build and checks
+
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := bias gm_in gm_res capbank negres cmfb dac preamp latch clkbuf
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+PYTHON ?= python3
+
+.PHONY: all cells rtl sim test signoff clean
+
+all: cells rtl
+
+cells: $(NETLISTS)
+
+# Netlist each leaf schematic as a subcircuit
+build/cells/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< > $(@D)/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; exit 1; }
+
+rtl: build/testctl.vvp
+
+build/testctl.vvp: rtl/testctl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# Typical modulator with its spectrum plot
+sim: all
+	signoff sim signoff/warpnotch.toml modulator --corner tt
+	$(PYTHON) benches/modulator_post.py --data build/signoff/warpnotch.sim.modulator/spec/modulator/tt/modulator.dat \
+	  --vdd 1.2 --plot doc/spectrum_tt.png --title "modulator bench, schematic, tt, 256 bits"
+
+test: all
+	$(PYTHON) -m pytest -v tests
+	signoff run signoff/warpnotch.toml
+
+clean:
+	rm -rf build

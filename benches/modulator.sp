@@ -1,0 +1,159 @@
+* warpnotch modulator transient at -6 dBFS
+
+.include spice/resonator.spice
+.include spice/core.spice
+.include spice/warpnotch.spice
+
+.param capcode=15 qcode=16 vin_cm=0.72 vin_pk=0.1
+
+* Supply and bias current
+vdd vdd 0 {vdd}
+iib vdd ibias 50u
+
+* Clock from 50 ohm, 50 ps edges
+vclk clksrc 0 pulse(0 {vdd} 1.25n 50p 50p 1.2n 2.5n)
+rclk clksrc clk 50
+
+* Input tone from a 100 ohm differential source
+vsp sinp 0 dc {vin_cm} ac 0.5 sin({vin_cm} {vin_pk/2} 100e6 0 0 0)
+vsn sinn 0 dc {vin_cm} ac -0.5 sin({vin_cm} {-vin_pk/2} 100e6 0 0 0)
+rsp sinp inp 50
+rsn sinn inn 50
+
+* Codes and mode pins
+vk0 k0 0 {vdd*(floor(capcode/1)-2*floor(capcode/2))}
+vk1 k1 0 {vdd*(floor(capcode/2)-2*floor(capcode/4))}
+vk2 k2 0 {vdd*(floor(capcode/4)-2*floor(capcode/8))}
+vk3 k3 0 {vdd*(floor(capcode/8)-2*floor(capcode/16))}
+vk4 k4 0 {vdd*floor(capcode/16)}
+vq0 t0 0 {vdd*(floor(qcode/1)-2*floor(qcode/2))}
+vq1 t1 0 {vdd*(floor(qcode/2)-2*floor(qcode/4))}
+vq2 t2 0 {vdd*(floor(qcode/4)-2*floor(qcode/8))}
+vq3 t3 0 {vdd*(floor(qcode/8)-2*floor(qcode/16))}
+vq4 t4 0 {vdd*floor(qcode/16)}
+vtest test 0 0
+vboost boost 0 0
+vkick kick 0 0
+
+xdut inp inn clk ibias k0 k1 k2 k3 k4 t0 t1 t2 t3 t4 test boost kick out vdd 0 warpnotch
+cout out 0 20f
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+
+* Search state lives in the const plot, because every analysis opens a new plot
+let qlo = 0
+let qhi = 31
+let qmid = 0
+let qval = 0
+let clo = 0
+let chi = 31
+let cmid = 0
+let fc = 0
+let flo = 0
+let fhi = 0
+let cbest = 0
+
+* Find the cap code nearest 100 MHz; f0 falls as the code rises
+repeat 5
+  setplot const
+  let cmid = floor((clo + chi) / 2)
+  alterparam capcode = $&cmid
+  reset
+  ac dec 300 50e6 200e6
+  let phs = cph(v(xdut.bp) - v(xdut.bn)) - cph(v(xdut.bp) - v(xdut.bn))[0]
+  let cf0 = 0
+  meas ac cf0 when phs=-1.5707963 fall=1
+  let const.fc = cf0
+  setplot const
+  if fc > 100e6
+    let clo = cmid
+  else
+    let chi = cmid
+  end
+end
+setplot const
+alterparam capcode = $&clo
+reset
+ac dec 300 50e6 200e6
+let phs = cph(v(xdut.bp) - v(xdut.bn)) - cph(v(xdut.bp) - v(xdut.bn))[0]
+let cf0 = 0
+meas ac cf0 when phs=-1.5707963 fall=1
+let const.flo = cf0
+setplot const
+alterparam capcode = $&chi
+reset
+ac dec 300 50e6 200e6
+let phs = cph(v(xdut.bp) - v(xdut.bn)) - cph(v(xdut.bp) - v(xdut.bn))[0]
+let cf0 = 0
+meas ac cf0 when phs=-1.5707963 fall=1
+let const.fhi = cf0
+setplot const
+let cbest = chi
+if abs(flo - 100e6) < abs(fhi - 100e6)
+  let cbest = clo
+end
+alterparam capcode = $&cbest
+
+* Find the Q code: highest stable code with Q under 90
+repeat 5
+  setplot const
+  let qmid = floor((qlo + qhi) / 2)
+  alterparam qcode = $&qmid
+  reset
+  ac dec 300 50e6 200e6
+  let hb = v(xdut.bp) - v(xdut.bn)
+  let mag = abs(hb)
+  let phs = cph(hb) - cph(hb)[0]
+  let qf1 = 0
+  let qf2 = 1
+  let qrise = 0
+  meas ac qpk max mag
+  let qlvl = qpk / sqrt(2)
+  meas ac qf1 when mag=qlvl rise=1
+  meas ac qf2 when mag=qlvl fall=last
+  meas ac qrise when phs=-1.5707963 rise=1
+  let const.qval = sqrt(qf1 * qf2) / (qf2 - qf1)
+  if qrise > 0
+    let const.qval = 1e6
+  end
+  setplot const
+  if qval > 90
+    let qhi = qmid
+  else
+    let qlo = qmid
+  end
+end
+setplot const
+alterparam qcode = $&qlo
+echo "cap_code = $&cbest"
+echo "q_code = $&qlo"
+
+* Run 320 clock cycles
+reset
+tran 20p 805n 0 20p
+* Peak node swing per side and supply power, first 64 cycles dropped
+let swa = abs(v(xdut.ap) - v(xdut.an)) / 2
+let swb = abs(v(xdut.bp) - v(xdut.bn)) / 2
+meas tran swing_a max swa from=160n to=805n
+meas tran swing_b max swb from=160n to=805n
+let peak_swing_mv = 1000 * swing_a
+if swing_b > swing_a
+  let peak_swing_mv = 1000 * swing_b
+end
+let isup = -i(vdd)
+meas tran iavg avg isup from=160n to=805n
+let power_mw = iavg * mean(v(vdd)) * 1000
+echo "peak_swing_mv = $&peak_swing_mv"
+echo "power_mw = $&power_mw"
+linearize v(clk) v(out) v(inp) v(inn) v(xdut.ap) v(xdut.an) v(xdut.bp) v(xdut.bn)
+let clkv = v(clk)
+let bitv = v(out)
+let vinv = v(inp) - v(inn)
+set wr_singlescale
+set wr_vecnames
+wrdata modulator.dat clkv bitv vinv
+
+.endc
+.end

@@ -1,0 +1,148 @@
+"""Bitstream spectrum measurement"""
+
+import math
+
+import numpy as np
+
+FULL_SCALE = 0.2
+CLOCK_HZ = 400e6
+TONE_HZ = 100e6
+SKIP_BITS = 64
+KEEP_BITS = 256
+COLUMNS = ("time", "clkv", "bitv", "vinv")
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_record(path):
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+
+    # locate named columns
+    names = lines[0].split()
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise MeasureError(f"{path} lacks column(s) {', '.join(missing)}; header is {names}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path} line {number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: not a number in {line.strip()!r}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path} has no data rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds NaN or infinite values")
+
+    record = {name: data[:, names.index(name)] for name in COLUMNS}
+    if np.any(np.diff(record["time"]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return record
+
+
+def rising_edges(time, clock, threshold):
+    below = clock[:-1] < threshold
+    above = clock[1:] >= threshold
+    index = np.nonzero(below & above)[0]
+    fraction = (threshold - clock[index]) / (clock[index + 1] - clock[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sample_bits(record, vdd):
+    """Take each bit just before the next rising edge, so it is the bit that edge launched."""
+    threshold = vdd / 2
+    edges = rising_edges(record["time"], record["clkv"], threshold)
+    if len(edges) < SKIP_BITS + KEEP_BITS + 1:
+        raise MeasureError(f"only {len(edges)} rising clock edges, need {SKIP_BITS + KEEP_BITS + 1}")
+    period = float(np.median(np.diff(edges)))
+    instants = edges[1:] - 0.1 * period
+    levels = np.interp(instants, record["time"], record["bitv"])
+    bits = np.where(levels > threshold, 1.0, -1.0)
+    return bits, edges[:-1], period
+
+
+def tone_phasor(samples, rate, frequency):
+    """Complex amplitude of a tone from a Hann-windowed DFT, summed over the tone's bins."""
+    count = len(samples)
+    window = np.hanning(count)
+    spectrum = np.fft.fft(samples * window) / (window.sum() / 2)
+    centre = frequency / rate * count
+    bin_index = int(round(centre))
+    lower, upper = max(bin_index - 1, 1), min(bin_index + 1, count // 2 - 1)
+    bins = spectrum[lower:upper + 1]
+    # Hann main lobe: power over three bins is 1.5 times the tone's power
+    power = float(np.sum(np.abs(bins) ** 2)) / 1.5
+    return math.sqrt(power), float(np.angle(spectrum[bin_index]))
+
+
+def fit_sine(time, values, frequency):
+    """Least-squares amplitude and phase of a sine of known frequency, with offset."""
+    basis = np.column_stack([np.cos(2 * np.pi * frequency * time),
+                             np.sin(2 * np.pi * frequency * time),
+                             np.ones_like(time)])
+    (cosine, sine, _), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return math.hypot(cosine, sine), math.atan2(-sine, cosine)
+
+
+def wrap_degrees(angle):
+    return (angle + 180.0) % 360.0 - 180.0
+
+
+def measure(record, vdd, bandwidth=1e6):
+    bits, edges, period = sample_bits(record, vdd)
+    kept = bits[SKIP_BITS:SKIP_BITS + KEEP_BITS]
+    start = edges[SKIP_BITS + 1]
+    rate = 1.0 / period
+
+    # bit tone, phase referred to the first kept sample
+    bit_amplitude, bit_phase = tone_phasor(kept, rate, TONE_HZ)
+
+    # input tone over the same span, phase at the same instant
+    span = (record["time"] >= start) & (record["time"] < start + KEEP_BITS * period)
+    if np.count_nonzero(span) < 16:
+        raise MeasureError("too few input samples in the analysis span")
+    input_amplitude, input_phase = fit_sine(record["time"][span] - start, record["vinv"][span], TONE_HZ)
+    if input_amplitude <= 0:
+        raise MeasureError("no input tone found")
+
+    tone_error_db = 20 * math.log10(bit_amplitude) - 20 * math.log10(input_amplitude / FULL_SCALE)
+    tone_phase_deg = wrap_degrees(math.degrees(bit_phase - input_phase))
+    sndr = sndr_estimate(kept, rate, TONE_HZ, bandwidth)
+    return {"tone_error_db": tone_error_db, "tone_phase_deg": tone_phase_deg, "sndr_est_db": sndr,
+            "bits": kept, "rate": rate}
+
+
+def sndr_estimate(bits, rate, frequency, bandwidth):
+    """In-band SNDR of a short record; the channel is narrower than one bin, so this is an estimate."""
+    count = len(bits)
+    window = np.hanning(count)
+    power = np.abs(np.fft.rfft(bits * window)) ** 2
+    freqs = np.arange(len(power)) * rate / count
+    bin_index = int(round(frequency / rate * count))
+    signal = power[bin_index - 1:bin_index + 2].sum()
+    half = max(bandwidth / 2, rate / count * 3)
+    band = np.abs(freqs - frequency) <= half
+    noise = power[band].sum() - signal
+    if noise <= 0:
+        return float("inf")
+    return 10 * math.log10(signal / noise)
+
+
+def spectrum_dbfs(bits, rate):
+    count = len(bits)
+    window = np.hanning(count)
+    amplitude = np.abs(np.fft.rfft(bits * window)) / (window.sum() / 2)
+    freqs = np.arange(len(amplitude)) * rate / count
+    return freqs, 20 * np.log10(np.maximum(amplitude, 1e-12))
