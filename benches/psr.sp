@@ -4,7 +4,7 @@
 .include spice/core.spice
 .include spice/warpnotch.spice
 
-.param capcode=15 qcode=16 vin_cm=0.72 ain=1 asup=0
+.param capcode=16 qcode=22 vin_cm=0.72 ain=1 asup=0
 
 * Supply and bias current
 vdd vdd 0 dc {vdd} ac {asup}

@@ -48,10 +48,12 @@ meas tran cmafin avg cma from=650n to=700n
 meas tran cmbfin avg cmb from=650n to=700n
 let erra = abs(cma - cmafin)
 let errb = abs(cmb - cmbfin)
-let worst = erra
-let worst = (errb > erra) * errb + (errb <= erra) * erra
-let tsettle = 200n
-meas tran tlast when worst=0.02 fall=last
+meas tran tla when erra=0.02 fall=last
+meas tran tlb when errb=0.02 fall=last
+let tlast = tla
+if tlb > tla
+  let tlast = tlb
+end
 let settle_ns = (tlast - 200n) * 1e9
 if settle_ns < 0
   let settle_ns = 0

@@ -16,14 +16,14 @@ C {iopin.sym} -300 240 0 0 {name=p9 lab=vbn}
 C {iopin.sym} -300 270 0 0 {name=p10 lab=vcas}
 C {iopin.sym} -300 300 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -300 330 0 0 {name=p12 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=2u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=vdr}
-T {with C1 filters the driver rail} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=C1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+T {with C1 filters the driver rail, 4 kOhm} 60 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=C1 model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l3 sig_type=std_logic lab=vdr}
 C {lab_pin.sym} 520 30 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {1.35 pF, rail pole near 120 MHz} 580 -20 0 0 0.2 0.2 {}
+T {5.4 pF, rail pole near 7 MHz, 22 dB down at 100 MHz} 580 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l5 sig_type=std_logic lab=vdr}
 C {lab_pin.sym} 1020 0 0 0 {name=l6 sig_type=std_logic lab=kick}
