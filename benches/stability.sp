@@ -34,7 +34,7 @@ vkick kick 0 0
 * The warpnotch blocks with the sense inputs of both loops brought out
 xbias ibias vbn vbp vcm vcas vdd 0 bias
 xgmin inp inn ap an test vbn vcas vdd 0 gm_in
-xres ap an bp bn sap san sbp sbn k0 k1 k2 k3 k4 t0 t1 t2 t3 t4 boost vcm vbn vcas vdd 0 resonator
+xres ap an bp bn sap san sbp sbn k0 k1 k2 k3 k4 t0 t1 t2 t3 t4 boost vcm vbn vbp vcas vdd 0 resonator
 xclkb clk clki clkb vdd 0 clkbuf
 xpre bp bn prep pren vbn vdd 0 preamp
 xlat prep pren clki clkb out qb vdd 0 latch

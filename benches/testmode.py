@@ -78,13 +78,13 @@ def tran_deck(header, netlist, capcode, root):
         "meas tran tailmin min v(xdut.xcore.xres.xgm1.s1) from=wstart to=tdone",
         "meas tran nodemax max v(xdut.bp) from=wstart to=tdone",
         "meas tran vsupply avg v(vdd) from=wstart to=tdone",
-        "linearize vb",
-        "set wr_singlescale",
-        "wrdata testmode.dat vb",
         'echo "tkick = $&tkick"', 'echo "tdone = $&tdone"',
         *[f'echo "cbit{bit} = $&cbit{bit}"' for bit in range(9)],
         'echo "swingpk = $&swingpk"', 'echo "tailmin = $&tailmin"', 'echo "nodemax = $&nodemax"',
         'echo "vsupply = $&vsupply"',
+        "linearize vb",
+        "set wr_singlescale",
+        "wrdata testmode.dat vb",
         ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -31,17 +31,17 @@ C {lab_pin.sym} -20 160 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 190 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 160 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {copies 50 uA into the PMOS reference} 60 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 160 0 0 {name=M2 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 160 0 0 {name=M2 l=2u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 130 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 160 0 0 {name=l14 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 540 190 0 0 {name=l15 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 540 160 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {PMOS reference diode, 2.5 uA per um} 580 140 0 0 0.2 0.2 {}
+T {PMOS reference diode, 1.25 uA per um at l=2u} 580 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 160 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 130 0 0 {name=l17 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1040 190 0 0 {name=l18 sig_type=std_logic lab=vdd}
 T {holds vbp to vdd at 100 MHz} 1100 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=M3 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=M3 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 320 0 0 {name=l20 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 350 0 0 {name=l21 sig_type=std_logic lab=vcas}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 1020 320 0 0 {name=l26 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1060 350 0 0 {name=l27 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 1060 320 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {replica of the gm_res input device at its current density} 1100 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 480 0 0 {name=R2 w=1u l=48u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 480 0 0 {name=R2 w=1u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 450 0 0 {name=l29 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 0 510 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {stands in for the tail saturation voltage and swing} 60 460 0 0 0.2 0.2 {}

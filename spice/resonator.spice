@@ -1,6 +1,6 @@
 * warpnotch resonator
 
-.subckt resonator ap an bp bn sap san sbp sbn c0 c1 c2 c3 c4 q0 q1 q2 q3 q4 boost vcm vbn vcas
+.subckt resonator ap an bp bn sap san sbp sbn c0 c1 c2 c3 c4 q0 q1 q2 q3 q4 boost vcm vbn vbp vcas
 + vdd vss
 
 * Transconductors, the second one wired inverting
@@ -14,8 +14,8 @@ xnega ap an q0 q1 q2 q3 q4 boost vbn vdd vss negres
 xnegb bp bn q0 q1 q2 q3 q4 boost vbn vdd vss negres
 
 * Common-mode loops, sensed through their own ports so a bench can open them
-xcmfa ap an sap san vcm ctla vbn vdd vss cmfb
-xcmfb bp bn sbp sbn vcm ctlb vbn vdd vss cmfb
+xcmfa ap an sap san vcm ctla vbn vbp vdd vss cmfb
+xcmfb bp bn sbp sbn vcm ctlb vbn vbp vdd vss cmfb
 
 * Estimated wire loads of the tank nets
 cwap ap vss 20f

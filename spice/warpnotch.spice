@@ -4,7 +4,7 @@
 + test boost kick out vdd vss
 xbias ibias vbn vbp vcm vcas vdd vss bias
 xcore inp inn ap an bp bn cap0 cap1 cap2 cap3 cap4 qtrim0 qtrim1 qtrim2 qtrim3 qtrim4 test boost
-+ vcm vbn vcas vdd vss core
++ vcm vbn vbp vcas vdd vss core
 
 * Quantiser and retiming
 xclk clk clki clkb vdd vss clkbuf
