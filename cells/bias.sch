@@ -25,23 +25,23 @@ C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=C0 model=cap_cmim w=20u l=20u m=1 sp
 C {lab_pin.sym} 1040 -30 0 0 {name=l7 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1040 30 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {with R0, filters bench noise on vbn} 1100 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M1 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M1 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l9 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -20 160 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 190 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 160 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {copies 50 uA into the PMOS reference} 60 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 160 0 0 {name=M2 l=2u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {copies 100 uA into the PMOS reference to charge the load gates fast} 60 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 160 0 0 {name=M2 l=3u w=120u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 130 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 160 0 0 {name=l14 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 540 190 0 0 {name=l15 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 540 160 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {PMOS reference diode, 1.25 uA per um at l=2u} 580 140 0 0 0.2 0.2 {}
+T {PMOS reference diode, 0.83 uA per um at l=3u} 580 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 160 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 130 0 0 {name=l17 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1040 190 0 0 {name=l18 sig_type=std_logic lab=vdd}
 T {holds vbp to vdd at 100 MHz} 1100 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=M3 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=M3 l=3u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 320 0 0 {name=l20 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 350 0 0 {name=l21 sig_type=std_logic lab=vcas}

@@ -14,35 +14,35 @@ C {iopin.sym} -300 180 0 0 {name=p7 lab=vbn}
 C {iopin.sym} -300 210 0 0 {name=p8 lab=vbp}
 C {iopin.sym} -300 240 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -300 270 0 0 {name=p10 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=dump}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {senses p against vcm} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l5 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 540 30 0 0 {name=l7 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 540 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {reference side} 580 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M3 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l9 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1060 30 0 0 {name=l11 sig_type=std_logic lab=a3}
 C {lab_pin.sym} 1060 0 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {senses n against vcm} 1100 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M4 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l13 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} -20 160 0 0 {name=l14 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 20 190 0 0 {name=l15 sig_type=std_logic lab=a4}
 C {lab_pin.sym} 20 160 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {reference side} 60 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 160 0 0 {name=R1 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 160 0 0 {name=R1 w=1u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 130 0 0 {name=l17 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 520 190 0 0 {name=l18 sig_type=std_logic lab=a2}
 T {degeneration sets the loop's unity-gain frequency} 580 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 160 0 0 {name=R2 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 160 0 0 {name=R2 w=1u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 130 0 0 {name=l19 sig_type=std_logic lab=a3}
 C {lab_pin.sym} 1040 190 0 0 {name=l20 sig_type=std_logic lab=a4}
 T {degeneration} 1100 140 0 0 0.2 0.2 {}
@@ -70,37 +70,37 @@ C {lab_pin.sym} -20 480 0 0 {name=l34 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 510 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 480 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {sense tail 25 uA} 60 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 480 0 0 {name=M7 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 480 0 0 {name=M7 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 450 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 480 0 0 {name=l38 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 540 510 0 0 {name=l39 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 540 480 0 0 {name=l40 sig_type=std_logic lab=vdd}
 T {balances the sense pairs} 580 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 480 0 0 {name=M8 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 480 0 0 {name=M8 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 450 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 480 0 0 {name=l42 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 1060 510 0 0 {name=l43 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 1060 480 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {control diode, holds vctl to vdd} 1100 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=M9 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=M9 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 610 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 640 0 0 {name=l46 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 20 670 0 0 {name=l47 sig_type=std_logic lab=p}
 C {lab_pin.sym} 20 640 0 0 {name=l48 sig_type=std_logic lab=vdd}
 T {controlled share of the load, twice M8} 60 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 640 0 0 {name=M10 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 640 0 0 {name=M10 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 610 0 0 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 640 0 0 {name=l50 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 540 670 0 0 {name=l51 sig_type=std_logic lab=n}
 C {lab_pin.sym} 540 640 0 0 {name=l52 sig_type=std_logic lab=vdd}
 T {controlled share of the load} 580 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 640 0 0 {name=M13 l=2u w=196u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 640 0 0 {name=M13 l=3u w=280u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 610 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 640 0 0 {name=l54 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1060 670 0 0 {name=l55 sig_type=std_logic lab=p}
 C {lab_pin.sym} 1060 640 0 0 {name=l56 sig_type=std_logic lab=vdd}
-T {fixed share of the load from vbp, l=2u for output resistance} 1100 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M14 l=2u w=196u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fixed share of the load from vbp, l=3u for output resistance} 1100 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M14 l=3u w=280u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l58 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 830 0 0 {name=l59 sig_type=std_logic lab=n}

@@ -27,7 +27,7 @@ C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=p}
 C {lab_pin.sym} 540 30 0 0 {name=l7 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 540 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {trimmed cross-coupled pair} 580 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=R1 w=0.5u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=R1 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 -30 0 0 {name=l9 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1040 30 0 0 {name=l10 sig_type=std_logic lab=s2}
 T {degeneration widens the linear range} 1100 -20 0 0 0.2 0.2 {}
