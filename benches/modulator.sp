@@ -37,7 +37,7 @@ vkick kick 0 0
 
 xdut inp inn clk ibias k0 k1 k2 k3 k4 t0 t1 t2 t3 t4 test boost kick out vdd 0 warpnotch
 cout out 0 20f
-.nodeset v(xdut.out)=1 v(xdut.qb)=0
+.nodeset v(out)=1 v(xdut.qb)=0
 
 .options method=gear reltol=1e-4
 .control
@@ -45,7 +45,7 @@ set num_threads=1
 
 * Search state lives in the const plot, because every analysis opens a new plot
 let qlo = 0
-let qhi = 31
+let qhi = 32
 let qmid = 0
 let qval = 0
 let clo = 0
@@ -56,7 +56,8 @@ let flo = 0
 let fhi = 0
 let cbest = 0
 
-* Find the cap code nearest 100 MHz; f0 falls as the code rises
+* Find the cap code nearest 100 MHz at Q code 0; f0 falls as the code rises
+alterparam qcode = 0
 repeat 5
   setplot const
   let cmid = floor((clo + chi) / 2)
@@ -103,7 +104,7 @@ repeat 5
   let qmid = floor((qlo + qhi) / 2)
   alterparam qcode = $&qmid
   reset
-  ac dec 300 50e6 200e6
+  ac lin 2001 90e6 110e6
   let hb = v(xdut.bp) - v(xdut.bn)
   let mag = abs(hb)
   let phs = cph(hb) - cph(hb)[0]
@@ -114,7 +115,7 @@ repeat 5
   let qlvl = qpk / sqrt(2)
   meas ac qf1 when mag=qlvl rise=1
   meas ac qf2 when mag=qlvl fall=last
-  meas ac qrise when phs=-1.5707963 rise=1
+  meas ac qrise when phs=1.5707963 rise=1
   let const.qval = sqrt(qf1 * qf2) / (qf2 - qf1)
   if qrise > 0
     let const.qval = 1e6

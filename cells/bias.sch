@@ -11,12 +11,12 @@ C {iopin.sym} -300 90 0 0 {name=p4 lab=vcm}
 C {iopin.sym} -300 120 0 0 {name=p5 lab=vcas}
 C {iopin.sym} -300 150 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 180 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {reference diode, 50 uA sets 5 uA per um at l=1u} 60 -20 0 0 0.2 0.2 {}
+T {reference diode, 50 uA sets 2.5 uA per um at l=1u for low tail saturation voltage} 60 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=R0 w=1u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -30 0 0 {name=l5 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 520 30 0 0 {name=l6 sig_type=std_logic lab=vbn}
@@ -25,7 +25,7 @@ C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=C0 model=cap_cmim w=20u l=20u m=1 sp
 C {lab_pin.sym} 1040 -30 0 0 {name=l7 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1040 30 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {with R0, filters bench noise on vbn} 1100 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M1 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M1 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l9 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -20 160 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 190 0 0 {name=l11 sig_type=std_logic lab=vss}

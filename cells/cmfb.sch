@@ -46,25 +46,25 @@ C {sg13g2_pr/rppd.sym} 1040 160 0 0 {name=R2 w=1u l=8u model=rppd body=vss spice
 C {lab_pin.sym} 1040 130 0 0 {name=l19 sig_type=std_logic lab=a3}
 C {lab_pin.sym} 1040 190 0 0 {name=l20 sig_type=std_logic lab=a4}
 T {degeneration} 1100 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=M5 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=M5 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l21 sig_type=std_logic lab=a1}
 C {lab_pin.sym} -20 320 0 0 {name=l22 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 350 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 320 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {sense tail 25 uA} 60 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 320 0 0 {name=M6 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 320 0 0 {name=M6 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 290 0 0 {name=l25 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 500 320 0 0 {name=l26 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 540 350 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 320 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {sense tail 25 uA} 580 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 320 0 0 {name=M11 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 320 0 0 {name=M11 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 290 0 0 {name=l29 sig_type=std_logic lab=a3}
 C {lab_pin.sym} 1020 320 0 0 {name=l30 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1060 350 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 320 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {sense tail 25 uA} 1100 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=M12 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=M12 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 0 {name=l33 sig_type=std_logic lab=a4}
 C {lab_pin.sym} -20 480 0 0 {name=l34 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 510 0 0 {name=l35 sig_type=std_logic lab=vss}

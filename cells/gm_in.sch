@@ -41,13 +41,13 @@ C {sg13g2_pr/rppd.sym} 520 160 0 0 {name=R1 w=1u l=18u model=rppd body=vss spice
 C {lab_pin.sym} 520 130 0 0 {name=l17 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 520 190 0 0 {name=l18 sig_type=std_logic lab=s2}
 T {degeneration sets G near 0.28 mS for 0 dB tone gain} 580 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 160 0 0 {name=M5 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 160 0 0 {name=M5 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 130 0 0 {name=l19 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 1020 160 0 0 {name=l20 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1060 190 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 160 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {split tail 100 uA} 1100 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=M6 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=M6 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l23 sig_type=std_logic lab=t2}
 C {lab_pin.sym} -20 320 0 0 {name=l24 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 350 0 0 {name=l25 sig_type=std_logic lab=vss}

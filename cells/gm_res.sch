@@ -40,17 +40,17 @@ C {sg13g2_pr/rppd.sym} 520 160 0 0 {name=R1 w=2u l=10u model=rppd body=vss spice
 C {lab_pin.sym} 520 130 0 0 {name=l17 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 520 190 0 0 {name=l18 sig_type=std_logic lab=s2}
 T {degeneration sets G near 0.9 mS} 580 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 160 0 0 {name=C1 model=cap_cmim w=8.5u l=8.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 160 0 0 {name=C1 model=cap_cmim w=6.5u l=6.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 130 0 0 {name=l19 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1040 190 0 0 {name=l20 sig_type=std_logic lab=s2}
-T {phase lead cancels the cascode pole at 100 MHz} 1100 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=M5 l=1u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {phase lead cancels most of the cascode pole at 100 MHz} 1100 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=M5 l=1u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l21 sig_type=std_logic lab=s1}
 C {lab_pin.sym} -20 320 0 0 {name=l22 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 350 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 320 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {split tail 250 uA} 60 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 320 0 0 {name=M6 l=1u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 320 0 0 {name=M6 l=1u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 290 0 0 {name=l25 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 500 320 0 0 {name=l26 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 540 350 0 0 {name=l27 sig_type=std_logic lab=vss}

@@ -37,7 +37,7 @@ C {lab_pin.sym} -20 160 0 0 {name=l12 sig_type=std_logic lab=q0}
 C {lab_pin.sym} 20 190 0 0 {name=l13 sig_type=std_logic lab=y01}
 C {lab_pin.sym} 20 160 0 0 {name=l14 sig_type=std_logic lab=vss}
 T {bit 0 switch} 60 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 160 0 0 {name=MU01 l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 160 0 0 {name=MU01 l=8u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 130 0 0 {name=l15 sig_type=std_logic lab=y01}
 C {lab_pin.sym} 500 160 0 0 {name=l16 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 540 190 0 0 {name=l17 sig_type=std_logic lab=vss}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 1020 160 0 0 {name=l20 sig_type=std_logic lab=q0}
 C {lab_pin.sym} 1060 190 0 0 {name=l21 sig_type=std_logic lab=y02}
 C {lab_pin.sym} 1060 160 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {bit 0 switch} 1100 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=MU02 l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=MU02 l=8u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l23 sig_type=std_logic lab=y02}
 C {lab_pin.sym} -20 320 0 0 {name=l24 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 350 0 0 {name=l25 sig_type=std_logic lab=vss}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 500 320 0 0 {name=l28 sig_type=std_logic lab=q1}
 C {lab_pin.sym} 540 350 0 0 {name=l29 sig_type=std_logic lab=y11}
 C {lab_pin.sym} 540 320 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {bit 1 switch} 580 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 320 0 0 {name=MU11 l=8u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 320 0 0 {name=MU11 l=8u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 290 0 0 {name=l31 sig_type=std_logic lab=y11}
 C {lab_pin.sym} 1020 320 0 0 {name=l32 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1060 350 0 0 {name=l33 sig_type=std_logic lab=vss}
@@ -73,7 +73,7 @@ C {lab_pin.sym} -20 480 0 0 {name=l36 sig_type=std_logic lab=q1}
 C {lab_pin.sym} 20 510 0 0 {name=l37 sig_type=std_logic lab=y12}
 C {lab_pin.sym} 20 480 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {bit 1 switch} 60 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 480 0 0 {name=MU12 l=8u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 480 0 0 {name=MU12 l=8u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 450 0 0 {name=l39 sig_type=std_logic lab=y12}
 C {lab_pin.sym} 500 480 0 0 {name=l40 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 540 510 0 0 {name=l41 sig_type=std_logic lab=vss}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 1020 480 0 0 {name=l44 sig_type=std_logic lab=q2}
 C {lab_pin.sym} 1060 510 0 0 {name=l45 sig_type=std_logic lab=y21}
 C {lab_pin.sym} 1060 480 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {bit 2 switch} 1100 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=MU21 l=8u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=MU21 l=8u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 610 0 0 {name=l47 sig_type=std_logic lab=y21}
 C {lab_pin.sym} -20 640 0 0 {name=l48 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 670 0 0 {name=l49 sig_type=std_logic lab=vss}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 500 640 0 0 {name=l52 sig_type=std_logic lab=q2}
 C {lab_pin.sym} 540 670 0 0 {name=l53 sig_type=std_logic lab=y22}
 C {lab_pin.sym} 540 640 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {bit 2 switch} 580 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 640 0 0 {name=MU22 l=8u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 640 0 0 {name=MU22 l=8u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 610 0 0 {name=l55 sig_type=std_logic lab=y22}
 C {lab_pin.sym} 1020 640 0 0 {name=l56 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1060 670 0 0 {name=l57 sig_type=std_logic lab=vss}
@@ -109,7 +109,7 @@ C {lab_pin.sym} -20 800 0 0 {name=l60 sig_type=std_logic lab=q3}
 C {lab_pin.sym} 20 830 0 0 {name=l61 sig_type=std_logic lab=y31}
 C {lab_pin.sym} 20 800 0 0 {name=l62 sig_type=std_logic lab=vss}
 T {bit 3 switch} 60 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 800 0 0 {name=MU31 l=8u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 800 0 0 {name=MU31 l=8u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 770 0 0 {name=l63 sig_type=std_logic lab=y31}
 C {lab_pin.sym} 500 800 0 0 {name=l64 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 540 830 0 0 {name=l65 sig_type=std_logic lab=vss}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 1020 800 0 0 {name=l68 sig_type=std_logic lab=q3}
 C {lab_pin.sym} 1060 830 0 0 {name=l69 sig_type=std_logic lab=y32}
 C {lab_pin.sym} 1060 800 0 0 {name=l70 sig_type=std_logic lab=vss}
 T {bit 3 switch} 1100 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MU32 l=8u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MU32 l=8u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 0 {name=l71 sig_type=std_logic lab=y32}
 C {lab_pin.sym} -20 960 0 0 {name=l72 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 990 0 0 {name=l73 sig_type=std_logic lab=vss}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 500 960 0 0 {name=l76 sig_type=std_logic lab=q4}
 C {lab_pin.sym} 540 990 0 0 {name=l77 sig_type=std_logic lab=y41}
 C {lab_pin.sym} 540 960 0 0 {name=l78 sig_type=std_logic lab=vss}
 T {bit 4 switch} 580 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 960 0 0 {name=MU41 l=8u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 960 0 0 {name=MU41 l=8u w=9.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 930 0 0 {name=l79 sig_type=std_logic lab=y41}
 C {lab_pin.sym} 1020 960 0 0 {name=l80 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1060 990 0 0 {name=l81 sig_type=std_logic lab=vss}
@@ -145,7 +145,7 @@ C {lab_pin.sym} -20 1120 0 0 {name=l84 sig_type=std_logic lab=q4}
 C {lab_pin.sym} 20 1150 0 0 {name=l85 sig_type=std_logic lab=y42}
 C {lab_pin.sym} 20 1120 0 0 {name=l86 sig_type=std_logic lab=vss}
 T {bit 4 switch} 60 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1120 0 0 {name=MU42 l=8u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1120 0 0 {name=MU42 l=8u w=9.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1090 0 0 {name=l87 sig_type=std_logic lab=y42}
 C {lab_pin.sym} 500 1120 0 0 {name=l88 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 540 1150 0 0 {name=l89 sig_type=std_logic lab=vss}
@@ -169,7 +169,7 @@ C {lab_pin.sym} 500 1280 0 0 {name=l100 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 540 1310 0 0 {name=l101 sig_type=std_logic lab=yb}
 C {lab_pin.sym} 540 1280 0 0 {name=l102 sig_type=std_logic lab=vss}
 T {boost switch} 580 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1280 0 0 {name=MBT l=1u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1280 0 0 {name=MBT l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1250 0 0 {name=l103 sig_type=std_logic lab=yb}
 C {lab_pin.sym} 1020 1280 0 0 {name=l104 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1060 1310 0 0 {name=l105 sig_type=std_logic lab=vss}

@@ -36,7 +36,7 @@ C {lab_pin.sym} 2120 -30 0 0 {name=l13 lab=outn}
 C {lab_pin.sym} 2080 0 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 2120 30 0 0 {name=l15 lab=outn}
 C {lab_pin.sym} 2120 0 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=M5 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=M5 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {tail at 100 uA from vbn, l=1u as the bias reference} 2840 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2820 -30 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} 2780 0 0 0 {name=l18 lab=vbn}
