@@ -55,6 +55,9 @@ let fc = 0
 let flo = 0
 let fhi = 0
 let cbest = 0
+let cref = 0
+let ctry = 0
+let fbest = 0
 let gin = 0
 
 * Find the cap code nearest 100 MHz at Q code 0; f0 falls as the code rises
@@ -130,6 +133,32 @@ repeat 5
 end
 setplot const
 alterparam qcode = $&qlo
+
+* Refine the cap code at the chosen Q code, one step either side
+let cref = cbest
+let ctry = cbest - 1
+let fbest = 1e12
+repeat 3
+  setplot const
+  if ctry >= 0
+    if ctry <= 31
+      alterparam capcode = $&ctry
+      reset
+      ac lin 2001 90e6 110e6
+      let mag = abs(v(xdut.bp) - v(xdut.bn))
+      meas ac fref max_at mag
+      let const.fc = fref
+      setplot const
+      if abs(fc - 100e6) < abs(fbest - 100e6)
+        let fbest = fc
+        let cref = ctry
+      end
+    end
+  end
+  let ctry = ctry + 1
+end
+let cbest = cref
+alterparam capcode = $&cbest
 
 * Input and supply transfers to node B at 100 MHz
 reset

@@ -57,7 +57,7 @@ C {lab_pin.sym} 1020 320 0 0 {name=l26 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1060 350 0 0 {name=l27 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 1060 320 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {replica of the gm_res input device at its current density} 1100 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 480 0 0 {name=R2 w=1u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 480 0 0 {name=R2 w=1u l=66u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 450 0 0 {name=l29 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 0 510 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {stands in for the tail saturation voltage and swing} 60 460 0 0 0.2 0.2 {}

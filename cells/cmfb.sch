@@ -38,11 +38,11 @@ C {lab_pin.sym} -20 160 0 0 {name=l14 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 20 190 0 0 {name=l15 sig_type=std_logic lab=a4}
 C {lab_pin.sym} 20 160 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {reference side} 60 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 160 0 0 {name=R1 w=1u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 160 0 0 {name=R1 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 130 0 0 {name=l17 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 520 190 0 0 {name=l18 sig_type=std_logic lab=a2}
 T {degeneration sets the loop's unity-gain frequency} 580 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 160 0 0 {name=R2 w=1u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 160 0 0 {name=R2 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 130 0 0 {name=l19 sig_type=std_logic lab=a3}
 C {lab_pin.sym} 1040 190 0 0 {name=l20 sig_type=std_logic lab=a4}
 T {degeneration} 1100 140 0 0 0.2 0.2 {}
@@ -94,13 +94,13 @@ C {lab_pin.sym} 500 640 0 0 {name=l50 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 540 670 0 0 {name=l51 sig_type=std_logic lab=n}
 C {lab_pin.sym} 540 640 0 0 {name=l52 sig_type=std_logic lab=vdd}
 T {controlled share of the load} 580 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 640 0 0 {name=M13 l=3u w=280u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 640 0 0 {name=M13 l=3u w=300u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 610 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 640 0 0 {name=l54 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1060 670 0 0 {name=l55 sig_type=std_logic lab=p}
 C {lab_pin.sym} 1060 640 0 0 {name=l56 sig_type=std_logic lab=vdd}
 T {fixed share of the load from vbp, l=3u for output resistance} 1100 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M14 l=3u w=280u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M14 l=3u w=300u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l58 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 830 0 0 {name=l59 sig_type=std_logic lab=n}
