@@ -38,69 +38,69 @@ C {lab_pin.sym} -20 160 0 0 {name=l14 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 20 190 0 0 {name=l15 sig_type=std_logic lab=a4}
 C {lab_pin.sym} 20 160 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {reference side} 60 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 160 0 0 {name=R1 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 160 0 0 {name=R1 w=1u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 130 0 0 {name=l17 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 520 190 0 0 {name=l18 sig_type=std_logic lab=a2}
-T {degeneration sets the loop's unity-gain frequency} 580 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 160 0 0 {name=R2 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {degeneration keeps the sense linear over the node swing} 580 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 160 0 0 {name=R2 w=1u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 130 0 0 {name=l19 sig_type=std_logic lab=a3}
 C {lab_pin.sym} 1040 190 0 0 {name=l20 sig_type=std_logic lab=a4}
 T {degeneration} 1100 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=M5 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=M5 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l21 sig_type=std_logic lab=a1}
 C {lab_pin.sym} -20 320 0 0 {name=l22 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 350 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 320 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {sense tail 25 uA} 60 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 320 0 0 {name=M6 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sense tail 50 uA} 60 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 320 0 0 {name=M6 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 290 0 0 {name=l25 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 500 320 0 0 {name=l26 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 540 350 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 320 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {sense tail 25 uA} 580 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 320 0 0 {name=M11 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sense tail 50 uA} 580 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 320 0 0 {name=M11 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 290 0 0 {name=l29 sig_type=std_logic lab=a3}
 C {lab_pin.sym} 1020 320 0 0 {name=l30 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1060 350 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 320 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {sense tail 25 uA} 1100 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=M12 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sense tail 50 uA} 1100 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=M12 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 0 {name=l33 sig_type=std_logic lab=a4}
 C {lab_pin.sym} -20 480 0 0 {name=l34 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 510 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 480 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {sense tail 25 uA} 60 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 480 0 0 {name=M7 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sense tail 50 uA} 60 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 480 0 0 {name=M7 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 450 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 480 0 0 {name=l38 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 540 510 0 0 {name=l39 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 540 480 0 0 {name=l40 sig_type=std_logic lab=vdd}
 T {balances the sense pairs} 580 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 480 0 0 {name=M8 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 480 0 0 {name=M8 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 450 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 480 0 0 {name=l42 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 1060 510 0 0 {name=l43 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 1060 480 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {control diode, holds vctl to vdd} 1100 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=M9 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=M9 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 610 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 640 0 0 {name=l46 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 20 670 0 0 {name=l47 sig_type=std_logic lab=p}
 C {lab_pin.sym} 20 640 0 0 {name=l48 sig_type=std_logic lab=vdd}
 T {controlled share of the load, twice M8} 60 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 640 0 0 {name=M10 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 640 0 0 {name=M10 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 610 0 0 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 640 0 0 {name=l50 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 540 670 0 0 {name=l51 sig_type=std_logic lab=n}
 C {lab_pin.sym} 540 640 0 0 {name=l52 sig_type=std_logic lab=vdd}
 T {controlled share of the load} 580 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 640 0 0 {name=M13 l=3u w=300u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 640 0 0 {name=M13 l=3u w=180u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 610 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 640 0 0 {name=l54 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1060 670 0 0 {name=l55 sig_type=std_logic lab=p}
 C {lab_pin.sym} 1060 640 0 0 {name=l56 sig_type=std_logic lab=vdd}
 T {fixed share of the load from vbp, l=3u for output resistance} 1100 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M14 l=3u w=300u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M14 l=3u w=180u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l58 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 830 0 0 {name=l59 sig_type=std_logic lab=n}

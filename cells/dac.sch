@@ -264,7 +264,7 @@ C {lab_pin.sym} 1020 2080 0 0 {name=l162 sig_type=std_logic lab=park}
 C {lab_pin.sym} 1060 2110 0 0 {name=l163 sig_type=std_logic lab=h2}
 C {lab_pin.sym} 1060 2080 0 0 {name=l164 sig_type=std_logic lab=vss}
 T {park switch to the dummy} 1100 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2240 0 0 {name=M41 l=1u w=44u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2240 0 0 {name=M41 l=1u w=42u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2210 0 0 {name=l165 sig_type=std_logic lab=e1}
 C {lab_pin.sym} -20 2240 0 0 {name=l166 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 2270 0 0 {name=l167 sig_type=std_logic lab=vss}
@@ -276,7 +276,7 @@ C {lab_pin.sym} 500 2240 0 0 {name=l170 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 540 2270 0 0 {name=l171 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 540 2240 0 0 {name=l172 sig_type=std_logic lab=vss}
 T {cascode} 580 2220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2240 0 0 {name=M43 l=1u w=44u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2240 0 0 {name=M43 l=1u w=42u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 2210 0 0 {name=l173 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 1020 2240 0 0 {name=l174 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1060 2270 0 0 {name=l175 sig_type=std_logic lab=vss}
