@@ -7,8 +7,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bias gm_in gm_res capbank negres cmfb dac preamp latch clkbuf
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 
-.PHONY: all cells rtl sim test signoff clean
+.PHONY: all cells rtl sim test clean
 
 all: cells rtl
 
@@ -34,7 +35,7 @@ sim: all
 
 test: all
 	$(PYTHON) -m pytest -v tests
-	signoff run signoff/warpnotch.toml
+	signoff run -j $(JOBS) signoff/warpnotch.toml
 
 clean:
 	rm -rf build

@@ -21,10 +21,10 @@ C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=R0 w=1u l=10u model=rppd body=vss spicepr
 C {lab_pin.sym} 520 -30 0 0 {name=l5 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 520 30 0 0 {name=l6 sig_type=std_logic lab=vbn}
 T {isolates vbn from the pin} 580 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=C0 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=C0 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 0 {name=l7 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1040 30 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {with R0, filters bench noise on vbn} 1100 -20 0 0 0.2 0.2 {}
+T {2.4 pF with R0 filters vbn, whose ripple moves every tail current} 1100 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M1 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l9 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -20 160 0 0 {name=l10 sig_type=std_logic lab=vbn}
@@ -61,11 +61,11 @@ C {sg13g2_pr/rppd.sym} 0 480 0 0 {name=R2 w=1u l=66u model=rppd body=vss spicepr
 C {lab_pin.sym} 0 450 0 0 {name=l29 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 0 510 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {stands in for the tail saturation voltage and swing} 60 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 480 0 0 {name=C2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 480 0 0 {name=C2 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 450 0 0 {name=l31 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 520 510 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {decouples vcas} 580 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 480 0 0 {name=C3 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+T {2.4 pF holds vcas to vss against the replica source's coupling from vdd} 580 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 480 0 0 {name=C3 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 450 0 0 {name=l33 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1040 510 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {decouples vcm} 1100 460 0 0 0.2 0.2 {}
+T {2.4 pF holds vcm to vss} 1100 460 0 0 0.2 0.2 {}

@@ -169,9 +169,9 @@ C {lab_pin.sym} 500 1280 0 0 {name=l100 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 540 1310 0 0 {name=l101 sig_type=std_logic lab=yb}
 C {lab_pin.sym} 540 1280 0 0 {name=l102 sig_type=std_logic lab=vss}
 T {boost switch} 580 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1280 0 0 {name=MBT l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1280 0 0 {name=MBT l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1250 0 0 {name=l103 sig_type=std_logic lab=yb}
 C {lab_pin.sym} 1020 1280 0 0 {name=l104 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1060 1310 0 0 {name=l105 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 1280 0 0 {name=l106 sig_type=std_logic lab=vss}
-T {boost tail 3 uA sets the test-mode amplitude} 1100 1260 0 0 0.2 0.2 {}
+T {boost tail 5 uA sets the test-mode amplitude} 1100 1260 0 0 0.2 0.2 {}

@@ -46,7 +46,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - DR6
      - An unlimited test-mode oscillation leaves saturation at ss_cold and reads low.
      - major
-     - A separate weak-inversion boost pair with a 3 µA tail limits the amplitude.
+     - A separate weak-inversion boost pair with a 7.5 µA tail limits the amplitude.
      - testmode bench's peak swing, tail and load margins at ss_cold
      - DR6_RESULT
    * - DR7

@@ -12,13 +12,37 @@ With 25 µA and 30 µA DACs the first transistor transient read the tone 5 dB ab
 The first resonator measured a Q of 7 at 130 MHz with the Q-trim off, and the phase rose through the peak. The cascode node of each gm_res adds about 90 ps of delay, which is 3.3 degrees at 100 MHz and acts as about -50 µS on each node. A 108 fF MIM across the degeneration resistor gives the same phase lead, and the trimmed tank now starts from a loaded Q near 20 at code 0.
 
 ## Common-mode loops near oscillation
-With 160 µm by 2 µm PMOS loads and plain sense pairs the common-mode loops had 1.7 degrees of phase margin at 36 MHz, because the loads' gate capacitance put a pole at the mirror node below the loop's unity-gain frequency. The loads went to 1.5 µm length at 3.67 times the reference diode, and the sense pairs got split tails with rppd degeneration. The margin is 50 degrees at tt.
+With 160 µm by 2 µm PMOS loads and plain sense pairs the common-mode loops had 1.7 degrees of phase margin at 36 MHz, because the loads' gate capacitance put a pole at the mirror node below the loop's unity-gain frequency. Each node's load is now split into a fixed share from vbp (l = 3 µm, its gate a quiet node held to vdd) and a small controlled share at l = 1 µm, so the mirror node carries little capacitance. The sense pairs have split tails with rppd degeneration. The margin is over 60 degrees at every locked corner.
 
 ## Node common modes 110 mV apart
-Only node A carries the input stage's current, so one load ratio cannot serve both nodes, and with a degenerated sense pair the common modes sat 110 mV below and 144 mV above vcm. The input stage now steers its tails into its own cascodes in test mode, so node A draws the same current in both modes, and a cascoded balance sink in the DAC cell draws the matching current from node B. Both common modes sit within 20 mV of vcm at tt.
+Only node A carries the input stage's current, so one load ratio cannot serve both nodes, and with a degenerated sense pair the common modes sat 110 mV below and 144 mV above vcm. The input stage now steers its tails into its own cascodes in test mode, so node A draws the same current in both modes, and a cascoded balance sink in the DAC cell draws the matching current from node B. Both common modes sit within 10 mV of vcm at tt and within 45 mV at the other locked corners.
 
 ## Q code chosen at the wrong cap code
 The first trim search chose the Q code at a fixed cap code and then moved the cap code, and the loaded Q at the final codes read 203. Q near the top of the trim range is steep in the cap code as well. The benches now search the cap code first and the Q code at the chosen cap code.
 
 ## Search state lost between analyses
 In ngspice every analysis opens a new plot, and vectors made in one plot were not found after a reset, so the code searches ran with empty codes. The search state is now kept in the const plot and each result is copied there before the next step.
+
+## Node common modes ran apart at ss_hot
+At ss_hot the modulator's output stuck high after some 60 ns while node A's common mode rose to 0.84 V and node B's fell to 0.52 V. The two nodes form a common-mode loop of their own: a low node B starves the tails of the gm_res that it drives, which then draws less from node A, and so on. Three changes broke it. vcm was raised by 30 mV, the tail bias density was halved (2.5 µA per µm at l = 1 µm) to lower the tails' saturation voltage, and the common-mode sense pairs were given 50 µA tails and more degeneration, because the plain pairs rectified the node swing into a common-mode error.
+
+## Phase lead over-compensated at ff_cold
+The 108 fF lead capacitor that cancelled the cascode pole at tt left the tank with a loaded Q of 7 at ff_cold, where the rppd and the cascodes are both faster. With 63 fF the Q-trim search lands between Q 45 and 85 at every locked corner.
+
+## Supply rejection 28 dB
+The first DAC driver rail had a 1 kOhm, 1.35 pF filter, which is only 3 dB down at 100 MHz, and the psr bench read 28 dB at tt. The filter is now 4 kOhm and 5.4 pF, and the bench reads 55 dB at tt.
+
+## Growing tanks passed as stable
+The trim search first flagged a growing tank by a phase crossing of -90 degrees on the way up, but a growing tank's phase rises towards +180 degrees from the start, so it was never flagged and an oscillating code was kept. The benches now flag a crossing of +90 degrees.
+
+## Q code overshot with a coarse sweep
+With 300 points a decade the search's bandwidth estimate was too coarse for a Q above 50, and the final Q came out at 206 and 433. The Q search and the final measurement now sweep 2001 points from 90 to 110 MHz.
+
+## Latch state not held in .ac
+A .nodeset on xdut.out was ignored, because out is a port and its net is the top-level one, and at ff_cold the operating point then failed to converge. The benches set v(out) and v(xdut.qb).
+
+## Supply rejection short of 35 dB at three corners
+With the DACs parked the supply reaches node B 120 dB down, so the path runs through the active DACs. The driver rail was given a second filter section (40 dB down at 100 MHz) and vbn, vcas and vcm larger decoupling, which moved the figure little. The tank nodes carry 14 to 23% of the supply ripple as common mode at 100 MHz, and the DAC's one-sided current makes the nodes asymmetric enough to turn part of it differential. The drain junctions of the PMOS loads to their n-well are the likely common-mode path, but the path was not isolated. Filtering the loads' n-well gave 41 dB at tt but 28 dB at ff_cold, so it was taken out again. The row stays open with 23 dB at ss_hot.
+
+## Test-mode oscillation too weak at ss_cold
+With a 3 µA boost tail the tank at ss_cold only rang down from the kick (2.7 mV), and the count read 2.3% high. The boost tail is now 7.5 µA.
