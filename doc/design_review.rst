@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and a second set of cases was raised against the plan later. Each finding below gives the failing case, its severity, the fix that went in or the reason for none, the test or run that covers it, and what that run showed at this landing. Figures are from the schematic (no layout exists yet) and from the CI run named in the README. A bench that does not exist yet is listed in ``signoff/pending``.
+The plan went through a design review before design work began, and a second set of cases (S1 to S4) was raised against it later. Each finding below gives the failing case, its severity, the fix that went in or the reason for none, the test or run that covers it, and what that run showed at this landing. Figures are from the schematic (no layout exists yet) and from the CI run named in the README. A bench that does not exist yet is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -100,6 +100,6 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - S4
      - A linear bank leaves a half step of 1.1 MHz at its worst code, which with the other residuals gives 44.7 dB.
      - major
-     - Not fixed yet. The bank is still linear binary, and its LSB is 2.2% of the node capacitance.
+     - Not fixed yet. The bank is still linear binary with a 31 fF unit, so its relative step is largest at code 0.
      - the model bench's SNDR row at the codes the trim picks
      - S4_RESULT

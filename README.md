@@ -11,7 +11,35 @@ warpnotch is a second-order continuous-time bandpass sigma-delta modulator on IH
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet) and from the CI run of commit ca4972b, which ran `signoff run` over the four locked corners. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| 100 MHz tone less input, -6 dBFS (dB) | -2.5 to 2.5 | -0.31 | -0.89 | 1.11 | 1.30 | met |
+| Resonator centre at the chosen cap code (%) | -2 to 2 | -0.89 | -0.35 | -0.82 | 0.61 | met on the schematic, layout pending |
+| Loaded Q at the chosen Q code | 30 to 150 | 63.5 | 80.9 | 77.2 | 84.2 | met on the schematic, layout pending |
+| Input-referred supply rejection at 100 MHz (dB) | 35 or more | 30.4 | 23.3 | 28.4 | 35.1 | missed, pending |
+| Supply rejection, 10 mismatch samples at tt (dB) | 35 or more | 27.0 to 31.7 | | | | missed, pending |
+| Test-mode count less .ac centre (%) | -2 to 2 | -1.74 | -0.16 | 1.48 | -4.51 | missed at ff_cold, pending |
+| Power (mW) | 13 or less | 2.71 | 2.29 | 2.24 | 3.14 | met at tt, the only corner the row names |
+| Worst common-mode loop phase margin (degrees) | 45 or more | 71.6 | 86.9 | 80.4 | 63.6 | met |
+| Start-up, settled after the 200 ns ramp (ns) | 500 or less | 313 | 302 | 315 | 291 | met |
+| SNDR on the model (dB) | 45 or more | | | | | model not built, pending |
+
+The benches also print figures that no row judges. In the same run they were:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Cap code and Q code chosen by the modulator bench | 14, 5 | 3, 22 | 11, 23 | 28, 8 |
+| Peak node swing per side in the modulator transient (mV) | 76 | 75 | 76 | 81 |
+| Test-mode crossing-interpolated offset from the .ac centre (%) | -1.47 | -0.05 | 1.48 | -4.36 |
+| Test-mode peak swing per side (mV) | 69 | 7 | 6 | 144 |
+| Test-mode minimum gm_res tail drain voltage (mV) | 308 | 263 | 265 | 316 |
+| Test-mode minimum PMOS load voltage (mV) | 354 | 379 | 328 | 365 |
+
+The spectrum of the typical run's 256 kept bits is in `doc/spectrum_tt.png`. With 256 bits the 1 MHz channel is narrower than one bin, so the bench's in-band SNDR figure is only an estimate and the SNDR row waits for the model.
+
+![Bitstream spectrum at tt](doc/spectrum_tt.png)
 
 ## Running it
 
@@ -31,7 +59,9 @@ make test
 
 `.ci/run` installs the packages it uses (make and rsync from Debian, pytest and numpy from PyPI), calls `make test` and prints `signoff/pending`. `make sim` also needs matplotlib for the plot.
 
-CPU_TIMES
+## Run time
+
+The CI run of commit ca4972b took 20.6 minutes of wall time on 8 cores (141 CPU minutes). Most of it goes to the transistor transients: each corner runs the 320-cycle modulator transient with its code searches, the test-mode transient with the counter in co-simulation (about 13 CPU minutes each, the longest single jobs), and the 700 ns start-up ramp. The supply-rejection rows add eleven short .ac runs at tt, and the planted fault reruns the trim bench at every corner.
 
 ## Ports
 
