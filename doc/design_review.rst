@@ -18,88 +18,88 @@ The plan went through a design review before design work began, and a second set
      - blocker
      - Degenerated gm_res and a bank spanned from the corner needs. The fixed part and the unit were set so that ss_hot and ff_cold land two to four codes inside the ends.
      - trim bench, centre row, at ss_hot and ff_cold on the schematic
-     - DR1_RESULT
+     - Met on the schematic: -0.35% at code 3 of 31 at ss_hot and 0.61% at code 28 at ff_cold.
    * - DR2
      - Half a bank step, the count's rounding and the test-mode offset together exceed the 1.29 MHz residual that 45 dB allows.
      - blocker
      - Count over contiguous windows, a 0.1% test-mode offset target, and SNDR judged at the code the count picks.
      - model bench (sndr row); testmode bench's crossing-interpolated offset at every corner
-     - DR2_RESULT
+     - The model bench is not built (listed). The test-mode offset is -1.47, -0.05, 1.48 and -4.36% at tt, ss_hot, ss_cold and ff_cold, so the 0.1% target is missed everywhere.
    * - DR3
      - With gm_in live in test mode, a -6 dBFS input locks the oscillator over about fifteen codes.
      - blocker
      - The test input steers gm_in's tails into its own cascodes, so the pair is off and node A keeps its current and capacitance.
      - testmode bench, started from rest with a 101 MHz interferer
-     - DR3_RESULT
+     - Count within 1.8% of the centre at tt, ss_hot and ss_cold; -4.5% at ff_cold (listed).
    * - DR4
      - A falling-edge launch leaves a z^-1 term that makes the loop unstable for quantiser gains over 1.4.
      - major
      - The retiming flip-flop launches on the next rising edge, and DAC2 is 1.2 times DAC1 (48 and 40 µA).
      - modulator bench; model bench for stability over input level
-     - DR4_RESULT
+     - Tone within 1.3 dB of the input at all four corners. The model bench is not built (listed).
    * - DR5
      - The node swing was 1.5 times its budget and an undegenerated negres pair compresses at it.
      - major
      - DAC currents set for about 90 mV per side and gm_in set for 0 dB tone gain. The trimmed pair is rppd-degenerated but runs in weak inversion, so its compression at full swing is still to be measured and fed to the model.
      - modulator bench's peak node swing; the model's block simulations
-     - DR5_RESULT
+     - Peak node swing 75 to 81 mV per side at the four corners. The negres compression is not measured yet (listed).
    * - DR6
      - An unlimited test-mode oscillation leaves saturation at ss_cold and reads low.
      - major
      - A separate weak-inversion boost pair with a 7.5 µA tail limits the amplitude.
      - testmode bench's peak swing, tail and load margins at ss_cold
-     - DR6_RESULT
+     - At ss_cold the test-mode swing is 6 mV, the lowest gm_res tail drain 265 mV and the lowest load margin 328 mV. At ff_cold the swing reaches 144 mV, so the amplitude is not yet bounded over the corners (listed).
    * - DR7
      - Node and input common modes did not fit ss_cold.
      - major
      - A replica reference, vcm = Vgs of the gm_res device plus an rppd drop, and an input common mode of 0.72 V. The tail bias density was halved to lower the tails' saturation voltage.
      - modulator and testmode benches at ss_cold
-     - DR7_RESULT
+     - At ss_cold the tone reads 1.11 dB and the test-mode count 1.48%.
    * - DR8
      - Nothing measured the Q code, and an oscillating code shows the same .ac peak as a decaying one.
      - major
      - Separate boost control. Every bench that searches a Q code rejects a code whose phase rises through +90 degrees.
      - trim bench's stability test of the chosen code; model bench's Q procedure
-     - DR8_RESULT
+     - Every trim run chose a stable code, with Q from 63 to 84. The model bench is not built (listed).
    * - DR9
      - From kT/C noise the tank needs 147 clocks to reach 5 mV, so a 64-clock start reads low.
      - major
      - testctl raises kick for two clocks, which unparks DAC1 and holds it in one state.
      - testmode bench, started from rest
-     - DR9_RESULT
+     - Every test-mode run started from rest and checked that kick rose. See DR3 for the counts.
    * - DR10
      - DAC switch gates at vdd carry supply ripple into one tank node.
      - major
      - The switch drivers run from a rail filtered by 4 kOhm of rppd and 5.4 pF of cap_cmim, 22 dB down at 100 MHz. The first cut with a 1 kOhm, 1.35 pF filter gave 28 dB of rejection at tt.
      - psr bench, with the DAC state held through the real latch and drivers
-     - DR10_RESULT
+     - Missed: 30.4, 23.3, 28.4 and 35.1 dB at tt, ss_hot, ss_cold and ff_cold, 27.0 to 31.7 dB over the mismatch samples (listed).
    * - DR11
      - CI time did not close with full-grid code searches and transistor transients in the model fault.
      - major
      - Bisection code searches, a 200 ns start-up ramp, a test-mode run from rest, and a planted fault on the short trim bench.
      - CI run time, recorded in the README
-     - DR11_RESULT
+     - 19.8 minutes of wall time on 8 cores for the whole CI run of commit 013b12e.
    * - S1
      - A kick at every window makes a tank just below threshold look sustained to the Q trim.
      - major
      - testctl kicks once per start and then counts contiguous windows while start stays high. The Q procedure is to run without a new kick and require toggling over several windows.
      - the logic bench and the model bench's Q procedure
-     - S1_RESULT
+     - Fixed in testctl. The logic bench that checks it is not built yet (listed).
    * - S2
      - The cap trim rerun at the trimmed Q code lets the boost pair settle near 300 mV.
      - major
      - The cap trim runs at qtrim 0, on first trim and on every rerun, and the boost pair is sized there.
      - testmode bench, which runs at qtrim 0
-     - S2_RESULT
+     - Fixed in the testmode bench. The rule is listed for the model and the datasheet.
    * - S3
      - Sixteen separately started windows repeat the same rounding.
      - major
      - testctl counts contiguous 256-clock windows after one kick and one 64-clock start, and the controller sums sixteen of them.
      - the logic bench and the model bench's cap procedure
-     - S3_RESULT
+     - Fixed in testctl. The logic bench and the model are not built yet (listed).
    * - S4
      - A linear bank leaves a half step of 1.1 MHz at its worst code, which with the other residuals gives 44.7 dB.
      - major
      - Not fixed yet. The bank is still linear binary with a 31 fF unit, so its relative step is largest at code 0.
      - the model bench's SNDR row at the codes the trim picks
-     - S4_RESULT
+     - Still open (listed).

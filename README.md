@@ -9,9 +9,32 @@ warpnotch is a second-order continuous-time bandpass sigma-delta modulator on IH
                             └─ gm_res (−) ◀┘        DAC1, DAC2 ◀── out, qb
 ```
 
+## Design
+
+The comparator decides on a rising clock edge and the retiming flip-flop launches the bit on the next one, so the DAC pulse starts a period plus a clock-to-output delay after the sample. DAC1 (40 µA into node A) and DAC2 (48 µA into node B) steer one NRZ current each, both in the direction of node B's sign at the decision, which gives the loop an NTF of about 1 + z^-2. gm_in sets the in-band gain and is centred so that the 100 MHz tone reads within 1.3 dB of the input at every corner.
+
+Each gm_res is an NMOS split-tail pair with rppd degeneration and NMOS cascodes, G near 0.9 mS. A 63 fF MIM across the degeneration resistor cancels most of the cascode pole's phase lag, which would otherwise act as a negative conductance on the tank. The 5-bit cap bank switches binary-weighted cap_cmim units to ground. The Q trim is a weak-inversion cross-coupled pair whose binary tail current sets up to about 50 µS of negative conductance per node. Each node's load is a fixed PMOS share mirrored from vbp and a smaller share set by its own common-mode loop, whose sense pairs compare the node with the replica reference vcm.
+
+In test mode the input pair's tails are steered into its own cascodes, so node A keeps its current and capacitance while gm_in is off, and both DACs are parked on a dummy. testctl's kick unparks DAC1 for two clocks and holds it in one state, which starts the tank from rest, and the boost pair's 5 µA tail limits the amplitude. The DAC switch drivers run from a rail filtered by two rppd and cap_cmim sections.
+
+| Cell | Ports | Function |
+|---|---|---|
+| gm_in | inp inn outp outn test vbn vcas vdd vss | input transconductor, degeneration sets the tone gain |
+| gm_res | inp inn outp outn vbn vcas vdd vss | resonator transconductor, one copy wired inverting |
+| capbank | p n c0 to c4 vdd vss | 5-bit bank, 31 fF unit |
+| negres | p n q0 to q4 boost vbn vdd vss | trimmed negative conductance and the boost pair |
+| cmfb | p n sp sn vcm vctl vbn vbp vdd vss | node loads and their common-mode loop |
+| dac | ap an bp bn d db park kick vbn vcas vdd vss | both DACs, their filtered drivers, and a balance sink on node B |
+| preamp | inp inn outp outn vbn vdd vss | isolates node B from the latch and its kickback |
+| latch | inp inn clk clkb q qb vdd vss | StrongARM, set-reset latch and retiming flip-flop |
+| bias | ibias vbn vbp vcm vcas vdd vss | mirrors of the bias current, replica vcm and the cascode bias |
+| clkbuf | clk clki clkb vdd vss | squares the clock for the latch |
+
+Three port lists differ from the first plan. Both DACs share one cell and one filtered driver rail. cmfb takes its sense inputs on their own ports, so that the stability bench can open each loop at the sense gates, and it takes vbp for the fixed share of its load. The bias cell also gives vcas, the gate bias of every NMOS cascode.
+
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and from the CI run of commit ca4972b, which ran `signoff run` over the four locked corners. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners.
+Every figure below comes from the schematic (no layout is drawn yet) and from the CI run of commit 013b12e, which ran `signoff run` over the four locked corners and ended in SIGNOFF OPEN. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -61,7 +84,9 @@ make test
 
 ## Run time
 
-The CI run of commit ca4972b took 20.6 minutes of wall time on 8 cores (141 CPU minutes). Most of it goes to the transistor transients: each corner runs the 320-cycle modulator transient with its code searches, the test-mode transient with the counter in co-simulation (about 13 CPU minutes each, the longest single jobs), and the 700 ns start-up ramp. The supply-rejection rows add eleven short .ac runs at tt, and the planted fault reruns the trim bench at every corner.
+One 320-cycle transient of the whole modulator at tt (805 ns with a 20 ps step, codes fixed, no searches) took 8.4 CPU minutes in ngspice (506 s of analysis time), measured on the netlists of commit ca4972b, whose circuits are those of 013b12e, while a CI run shared the machine's cores.
+
+The CI run of commit 013b12e took 19.8 minutes of wall time on 8 cores (129 CPU minutes), of which `make test` took 19.7. Most of it goes to the transistor transients: each corner runs the 320-cycle modulator transient with its code searches, the test-mode transient with the counter in co-simulation (about 13 CPU minutes each in the runs made while designing, the longest single jobs), and the 700 ns start-up ramp. The supply-rejection rows add eleven short .ac runs at tt, and the planted fault reruns the trim bench at every corner.
 
 ## Ports
 
@@ -78,7 +103,7 @@ The CI run of commit ca4972b took 20.6 minutes of wall time on 8 cores (141 CPU 
 | kick | input | CMOS | with test, holds DAC1 in one state to start the tank (from testctl) |
 | out | output | CMOS, changes after the rising edge that follows the decision | bitstream |
 
-The kick input is not in the original port list. The test-mode counter is off the analog top cell, so its kick output must reach DAC1 through a pin.
+The kick input was added to the planned port list, because the test-mode counter sits outside the analog top cell and its kick must reach DAC1 through a pin.
 
 ## Layout of the repository
 
