@@ -9,13 +9,13 @@ The first behavioural model of the loop fed the DAC pulses back with the sign of
 With 25 µA and 30 µA DACs the first transistor transient read the tone 5 dB above the input. The loop model had taken each DAC as plus and minus I on both sides, while a steering DAC sinks I from one side only, which is I/2 per side differentially. The DACs were raised to 40 µA and 48 µA, and the 100 MHz tone then read within 0.6 dB of the input at tt.
 
 ## Tank oscillated with no negative conductance
-The first resonator measured a Q of 7 at 130 MHz with the Q-trim off, and the phase rose through the peak. The cascode node of each gm_res adds about 90 ps of delay, which is 3.3 degrees at 100 MHz and acts as about -50 µS on each node. A 108 fF MIM across the degeneration resistor gives the same phase lead, and the trimmed tank now starts from a loaded Q near 20 at code 0.
+The first resonator measured a Q of 7 at 130 MHz with the Q-trim off, and the phase rose through the peak. The cascode node of each gm_res adds about 90 ps of delay, which is 3.3 degrees at 100 MHz and acts as about -50 µS on each node. A MIM across the degeneration resistor gives a matching phase lead. It was first 108 fF and is now 63 fF (see the ff_cold entry below).
 
 ## Common-mode loops near oscillation
 With 160 µm by 2 µm PMOS loads and plain sense pairs the common-mode loops had 1.7 degrees of phase margin at 36 MHz, because the loads' gate capacitance put a pole at the mirror node below the loop's unity-gain frequency. Each node's load is now split into a fixed share from vbp (l = 3 µm, its gate a quiet node held to vdd) and a small controlled share at l = 1 µm, so the mirror node carries little capacitance. The sense pairs have split tails with rppd degeneration. The margin is over 60 degrees at every locked corner.
 
 ## Node common modes 110 mV apart
-Only node A carries the input stage's current, so one load ratio cannot serve both nodes, and with a degenerated sense pair the common modes sat 110 mV below and 144 mV above vcm. The input stage now steers its tails into its own cascodes in test mode, so node A draws the same current in both modes, and a cascoded balance sink in the DAC cell draws the matching current from node B. Both common modes sit within 10 mV of vcm at tt and within 45 mV at the other locked corners.
+Only node A carries the input stage's current, so one load ratio cannot serve both nodes, and with a degenerated sense pair the common modes sat 110 mV below and 144 mV above vcm. The input stage now steers its tails into its own cascodes in test mode, so node A draws the same current in both modes, and a cascoded balance sink in the DAC cell draws the matching current from node B. In the stability bench's operating point, run while designing, both common modes then sat within 10 mV of vcm at tt and within 45 mV at the other locked corners.
 
 ## Q code chosen at the wrong cap code
 The first trim search chose the Q code at a fixed cap code and then moved the cap code, and the loaded Q at the final codes read 203. Q near the top of the trim range is steep in the cap code as well. The benches now search the cap code first and the Q code at the chosen cap code.
@@ -27,10 +27,10 @@ In ngspice every analysis opens a new plot, and vectors made in one plot were no
 At ss_hot the modulator's output stuck high after some 60 ns while node A's common mode rose to 0.84 V and node B's fell to 0.52 V. The two nodes form a common-mode loop of their own: a low node B starves the tails of the gm_res that it drives, which then draws less from node A, and so on. Three changes broke it. vcm was raised by 30 mV, the tail bias density was halved (2.5 µA per µm at l = 1 µm) to lower the tails' saturation voltage, and the common-mode sense pairs were given 50 µA tails and more degeneration, because the plain pairs rectified the node swing into a common-mode error.
 
 ## Phase lead over-compensated at ff_cold
-The 108 fF lead capacitor that cancelled the cascode pole at tt left the tank with a loaded Q of 7 at ff_cold, where the rppd and the cascodes are both faster. With 63 fF the Q-trim search lands between Q 45 and 85 at every locked corner.
+The 108 fF lead capacitor that cancelled the cascode pole at tt left the tank with a loaded Q of 7 at ff_cold, where the rppd and the cascodes are both faster. With 63 fF the Q-trim search lands between Q 63 and 84 at the four locked corners in CI.
 
 ## Supply rejection 28 dB
-The first DAC driver rail had a 1 kOhm, 1.35 pF filter, which is only 3 dB down at 100 MHz, and the psr bench read 28 dB at tt. The filter is now 4 kOhm and 5.4 pF, and the bench reads 55 dB at tt.
+The first DAC driver rail had a 1 kOhm, 1.35 pF filter, which is only 3 dB down at 100 MHz, and the psr bench read 28 dB at tt. The filter became 4 kOhm and 5.4 pF and the bench read 55 dB at tt, but that run held the latch state through a .nodeset that ngspice ignored (see below), so the DAC state was undefined. The figure with a defined state is in the entry on supply rejection short of 35 dB.
 
 ## Growing tanks passed as stable
 The trim search first flagged a growing tank by a phase crossing of -90 degrees on the way up, but a growing tank's phase rises towards +180 degrees from the start, so it was never flagged and an oscillating code was kept. The benches now flag a crossing of +90 degrees.
