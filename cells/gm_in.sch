@@ -40,7 +40,7 @@ T {cascode} 60 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 160 0 0 {name=R1 w=1u l=21u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 130 0 0 {name=l17 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 520 190 0 0 {name=l18 sig_type=std_logic lab=s2}
-T {degeneration sets G near 0.25 mS, centring the tone gain over the corners} 580 140 0 0 0.2 0.2 {}
+T {degeneration centres the tone gain over the corners} 580 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 160 0 0 {name=M5 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 130 0 0 {name=l19 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 1020 160 0 0 {name=l20 sig_type=std_logic lab=vbn}
