@@ -16,7 +16,7 @@ C {iopin.sym} -300 240 0 0 {name=p9 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CF1 model=cap_cmim w=20.2u l=20.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=p}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=vss}
-T {fixed part, sets code 0 about 3 percent above the fastest corner} 60 -20 0 0 0.2 0.2 {}
+T {fixed part, places the span so that ss_hot and ff_cold fall inside the code range} 60 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=CF2 model=cap_cmim w=20.2u l=20.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l3 sig_type=std_logic lab=n}
 C {lab_pin.sym} 520 30 0 0 {name=l4 sig_type=std_logic lab=vss}

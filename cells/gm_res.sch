@@ -29,7 +29,7 @@ C {lab_pin.sym} 1060 -30 0 0 {name=l9 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1060 30 0 0 {name=l11 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1060 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {cascode lifts output resistance over 200 kOhm} 1100 -20 0 0 0.2 0.2 {}
+T {cascode raises the output resistance on node B} 1100 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M4 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l13 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 160 0 0 {name=l14 sig_type=std_logic lab=vcas}

@@ -42,7 +42,7 @@ C {lab_pin.sym} 540 130 0 0 {name=l15 sig_type=std_logic lab=y01}
 C {lab_pin.sym} 500 160 0 0 {name=l16 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 540 190 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 160 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {bit 0 tail, about 0.2 uA} 580 140 0 0 0.2 0.2 {}
+T {bit 0 tail, l=8u for a sub-microamp current} 580 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 160 0 0 {name=MS02 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 130 0 0 {name=l19 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1020 160 0 0 {name=l20 sig_type=std_logic lab=q0}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 1060 930 0 0 {name=l79 sig_type=std_logic lab=y41}
 C {lab_pin.sym} 1020 960 0 0 {name=l80 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1060 990 0 0 {name=l81 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 960 0 0 {name=l82 sig_type=std_logic lab=vss}
-T {bit 4 tail, about 3 uA} 1100 940 0 0 0.2 0.2 {}
+T {bit 4 tail, 16 times bit 0} 1100 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=MS42 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1090 0 0 {name=l83 sig_type=std_logic lab=s2}
 C {lab_pin.sym} -20 1120 0 0 {name=l84 sig_type=std_logic lab=q4}
