@@ -70,7 +70,7 @@ The plan went through a design review before design work began, and a second set
    * - DR10
      - DAC switch gates at vdd carry supply ripple into one tank node.
      - major
-     - The switch drivers run from a rail filtered by two sections of 6 kOhm rppd and 2.7 pF cap_cmim, 40 dB down at 100 MHz. The rejection is still short, through a common-mode path that the rail filter does not touch (doc/failures.md).
+     - The switch drivers run from a rail filtered by two sections of 6 kOhm rppd and 2.7 pF cap_cmim, 40 dB down at 100 MHz (schematic, tt, run while designing). The rejection is still short, through a common-mode path that the rail filter does not touch (doc/failures.md).
      - psr bench, with the DAC state held through the real latch and drivers
      - Missed: 30.4, 23.3, 28.4 and 35.1 dB at tt, ss_hot, ss_cold and ff_cold, 27.0 to 31.7 dB over the mismatch samples (listed).
    * - DR11

@@ -11,9 +11,9 @@ warpnotch is a second-order continuous-time bandpass sigma-delta modulator on IH
 
 ## Design
 
-The comparator decides on a rising clock edge and the retiming flip-flop launches the bit on the next one, so the DAC pulse starts a period plus a clock-to-output delay after the sample. DAC1 (40 µA into node A) and DAC2 (48 µA into node B) steer one NRZ current each, both in the direction of node B's sign at the decision, which gives the loop an NTF of about 1 + z^-2. gm_in sets the in-band gain and is centred so that the 100 MHz tone reads within 1.3 dB of the input at every corner.
+The comparator decides on a rising clock edge and the retiming flip-flop launches the bit on the next one, so the DAC pulse starts a period plus a clock-to-output delay after the sample. DAC1 (40 µA into node A) and DAC2 (48 µA into node B) steer one NRZ current each, both in the direction of node B's sign at the decision, which gives the loop an NTF of about 1 + z^-2. gm_in sets the in-band gain and is centred so that the 100 MHz tone reads within 1.3 dB of the input at every locked corner (CI run of 013b12e, schematic).
 
-Each gm_res is an NMOS split-tail pair with rppd degeneration and NMOS cascodes, G near 0.9 mS. A 63 fF MIM across the degeneration resistor cancels most of the cascode pole's phase lag, which would otherwise act as a negative conductance on the tank. The 5-bit cap bank switches binary-weighted cap_cmim units to ground. The Q trim is a weak-inversion cross-coupled pair whose binary tail current sets up to about 50 µS of negative conductance per node. Each node's load is a fixed PMOS share mirrored from vbp and a smaller share set by its own common-mode loop, whose sense pairs compare the node with the replica reference vcm.
+Each gm_res is an NMOS split-tail pair with rppd degeneration and NMOS cascodes, with G near 0.9 mS (schematic .ac at tt, run while designing). A 63 fF MIM across the degeneration resistor cancels most of the cascode pole's phase lag, which would otherwise act as a negative conductance on the tank. The 5-bit cap bank switches binary-weighted cap_cmim units to ground. The Q trim is a weak-inversion cross-coupled pair whose binary tail current sets up to about 50 µS of negative conductance per node (schematic .ac at tt, run while designing). Each node's load is a fixed PMOS share mirrored from vbp and a smaller share set by its own common-mode loop, whose sense pairs compare the node with the replica reference vcm.
 
 In test mode the input pair's tails are steered into its own cascodes, so node A keeps its current and capacitance while gm_in is off, and both DACs are parked on a dummy. testctl's kick unparks DAC1 for two clocks and holds it in one state, which starts the tank from rest, and the boost pair's 5 µA tail limits the amplitude. The DAC switch drivers run from a rail filtered by two rppd and cap_cmim sections. The bias cell is a set of mirrors and a replica stack with no feedback loop, so the stability bench measures the two common-mode loops, each opened at its sense gates.
 

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building warpnotch, with its cause and the fix that went in.
+Each entry is a failure met while building warpnotch, with its cause and the fix that went in. The figures come from schematic simulations at single corners, run with `signoff sim` while designing on the revision of that day, unless a CI run is named.
 
 ## Loop oscillated at fs/4 in the first loop model
 The first behavioural model of the loop fed the DAC pulses back with the sign of ordinary negative feedback, and the bitstream locked into a 1100 pattern with the resonator nodes growing past a volt. For an NTF of 1 + z^-2 the sampled DAC response must be +[0, 0, 1, 0, -1, ...], because z^-2 is -1 at fs/4. The DACs now push node A and node B in the direction of node B's sign at the decision, and the model and the transistors agree on it.
@@ -42,7 +42,19 @@ With 300 points a decade the search's bandwidth estimate was too coarse for a Q 
 A .nodeset on xdut.out was ignored, because out is a port and its net is the top-level one, and at ff_cold the operating point then failed to converge. The benches set v(out) and v(xdut.qb).
 
 ## Supply rejection short of 35 dB at three corners
-With the DACs parked the supply reaches node B 120 dB down, so the path runs through the active DACs. The driver rail was given a second filter section (40 dB down at 100 MHz) and vbn, vcas and vcm larger decoupling, which moved the figure little. The tank nodes carry 14 to 23% of the supply ripple as common mode at 100 MHz, and the DAC's one-sided current makes the nodes asymmetric enough to turn part of it differential. The drain junctions of the PMOS loads to their n-well are the likely common-mode path, but the path was not isolated. Filtering the loads' n-well gave 41 dB at tt but 28 dB at ff_cold, so it was taken out again. The row stays open with 23 dB at ss_hot.
+With the DACs parked the supply reaches node B 120 dB down, so the path runs through the active DACs. The driver rail was given a second filter section (40 dB down at 100 MHz) and vbn, vcas and vcm larger decoupling, which moved the figure little. The tank nodes carry 14 to 23% of the supply ripple as common mode at 100 MHz, and the DAC's one-sided current makes the nodes asymmetric enough to turn part of it differential. The drain junctions of the PMOS loads to their n-well are the likely common-mode path, but the path was not isolated. Filtering the loads' n-well gave 41 dB at tt but 28 dB at ff_cold, so it was taken out again. The row stays open with 23 dB at ss_hot in the CI run of 013b12e.
 
-## Test-mode oscillation too weak at ss_cold
-With a 3 µA boost tail the tank at ss_cold only rang down from the kick (2.7 mV), and the count read 2.3% high. The boost tail is now 7.5 µA.
+## Test-mode amplitude not bounded over the corners
+With a 3 µA boost tail the tank at ss_cold only rang down from the kick (2.7 mV), and the count read 2.3% high. With 7.5 µA it settled at 110 mV at tt and 187 mV at ff_cold, and the count read 4.1% and 9.2% low. At 5 µA the count is within 1.8% at tt, ss_hot and ss_cold but 4.5% low at ff_cold, where the swing is 144 mV (CI run of 013b12e). At qtrim 0 the tank's loss differs by about a factor of two between the corners, so one tail cannot both start the ss corners and hold ff_cold under 90 mV. The row stays open.
+
+## Cap search on an oscillating tank
+The first cap search ran at Q code 16, where the tank already grows at tt. Its phase never fell through -90 degrees, so every centre measurement failed and the search walked down to code 0. The cap search now runs at Q code 0.
+
+## Bank span at the ends of the code range
+After the load and bias changes ss_hot needed code 0 (centre 2.5% high) while ff_cold needed code 31. The unit went from 27 to 31 fF and the fixed part was moved twice, and the CI run of 013b12e picks code 3 at ss_hot and code 28 at ff_cold.
+
+## Common-mode loop starved by long sense devices
+Sense devices of 2 µm by 2 µm needed more gate voltage than vcm left for their tails, the tails fell into triode, and node A settled at 0.1 V. The sense devices went back to 8 µm by 0.5 µm.
+
+## Bench results lost after linearize
+In ngspice `linearize` opens a new plot, so the power measure in the modulator deck and the echoed figures of the test-mode deck found no vectors when they came after it. Every figure is now measured and printed before the waveforms are linearized and written.
