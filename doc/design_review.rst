@@ -16,7 +16,7 @@ The plan went through a design review before design work began, and a second set
    * - DR1
      - The cap-bank span sat too low for ff_cold, so the centre landed 2 to 5% high there.
      - blocker
-     - Degenerated gm_res and a bank spanned from the corner needs. The fixed part and the unit were set so that ss_hot and ff_cold land two to four codes inside the ends.
+     - Degenerated gm_res and a bank spanned from the corner needs. The fixed part and the unit were set so that ss_hot and ff_cold land about three codes inside the ends.
      - trim bench, centre row, at ss_hot and ff_cold on the schematic
      - Met on the schematic: -0.35% at code 3 of 31 at ss_hot and 0.61% at code 28 at ff_cold.
    * - DR2
@@ -46,7 +46,7 @@ The plan went through a design review before design work began, and a second set
    * - DR6
      - An unlimited test-mode oscillation leaves saturation at ss_cold and reads low.
      - major
-     - A separate weak-inversion boost pair with a 7.5 µA tail limits the amplitude.
+     - A separate weak-inversion boost pair with a 5 µA tail limits the amplitude. The tail was tried at 3, 7.5 and 5 µA (doc/failures.md).
      - testmode bench's peak swing, tail and load margins at ss_cold
      - At ss_cold the test-mode swing is 6 mV, the lowest gm_res tail drain 265 mV and the lowest load margin 328 mV. At ff_cold the swing reaches 144 mV, so the amplitude is not yet bounded over the corners (listed).
    * - DR7
