@@ -34,7 +34,7 @@ Three port lists differ from the first plan. Both DACs share one cell and one fi
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and from the CI run of commit 013b12e, which ran `signoff run` over the four locked corners and ended in SIGNOFF OPEN. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners.
+Every figure below comes from the schematic (no layout is drawn yet) and from the CI run of commit 013b12e, which ran `signoff run` over the four locked corners and ended in SIGNOFF OPEN. The CI run of commit 4ad44e7, after the benches' shared code search was moved into `benches/search.inc`, gave the same figures to the printed digit. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
