@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all cells rtl sim test clean
+.PHONY: all cells rtl sim test crossed clean
 
 all: cells rtl
 
@@ -36,6 +36,15 @@ sim: all
 test: all
 	$(PYTHON) -m pytest -v tests
 	signoff run -j $(JOBS) signoff/warpnotch.toml
+
+# Every bench once at the crossed corners, outside CI
+CROSSED := ss_cold_typ ff_hot_low ss_bcs_hot ff_wcs_cold
+crossed: all
+	@for corner in $(CROSSED); do \
+	  signoff sim benches/crossed.toml trim psr stability startup offset modulator testmode --corner $$corner \
+	    --samples 0 -j 2 --out build/crossed/$$corner > build/crossed_$$corner.log 2>&1 & \
+	done; wait
+	@grep -h "^row\|error" build/crossed_*.log
 
 clean:
 	rm -rf build

@@ -25,7 +25,7 @@ rsn sinn inn 50
 
 xdut inp inn clk ibias k0 k1 k2 k3 k4 t0 t1 t2 t3 t4 test boost kick out vdd 0 warpnotch
 cout out 0 20f
-.nodeset v(out)=1 v(xdut.qb)=0
+.include benches/state.inc
 
 .options method=gear reltol=1e-4
 .include benches/search.inc

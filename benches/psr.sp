@@ -25,26 +25,53 @@ rsn sinn inn 50
 
 xdut inp inn clk ibias k0 k1 k2 k3 k4 t0 t1 t2 t3 t4 test boost kick out vdd 0 warpnotch
 cout out 0 20f
-.nodeset v(out)=1 v(xdut.qb)=0
+.include benches/state.inc
 
 .options method=gear reltol=1e-4
 .include benches/search.inc
 
 .control
 let gin = 0
+let worst = 1e3
+let state = 1
+let valid = 0
+let pstate = 0
 
-* Input and supply transfers to node B at 100 MHz
-reset
-ac lin 1 100e6 100e6
-let hin = abs(v(xdut.bp) - v(xdut.bn))
-let const.gin = hin
+* Input and supply transfers to node B at 100 MHz, in each held state
+repeat 2
+  setplot const
+  alterparam outstate = $&state
+  alterparam ain = 1
+  alterparam asup = 0
+  reset
+  optran 0 0 0 1n 1u 0
+  op
+  echo "state $&const.state: out $&v(out) qb $&v(xdut.qb) dac1 gates $&v(xdut.xdac.g1p) $&v(xdut.xdac.g1n) dac2 gates $&v(xdut.xdac.g2p) $&v(xdut.xdac.g2n)"
+  let const.valid = abs(v(xdut.xdac.g1p) - v(xdut.xdac.g1n)) gt 0.8 * v(vdd) and abs(v(xdut.xdac.g2p) - v(xdut.xdac.g2n)) gt 0.8 * v(vdd)
+  ac lin 1 100e6 100e6
+  let const.gin = abs(v(xdut.bp) - v(xdut.bn))
+  setplot const
+  alterparam ain = 0
+  alterparam asup = 1
+  reset
+  optran 0 0 0 1n 1u 0
+  ac lin 1 100e6 100e6
+  let hsup = abs(v(xdut.bp) - v(xdut.bn))
+  let const.pstate = 20 * log10(const.gin / hsup)
+  echo "psr_state$&const.state = $&const.pstate"
+  setplot const
+  if valid = 0
+    echo "error: held state $&state is not a valid DAC state"
+    let worst = -1e3
+  end
+  if pstate < worst
+    let worst = pstate
+  end
+  let state = 0
+end
 setplot const
-alterparam ain = 0
-alterparam asup = 1
-reset
-ac lin 1 100e6 100e6
-let hsup = abs(v(xdut.bp) - v(xdut.bn))
-let psr_db = 20 * log10(const.gin / hsup)
-echo "psr_db = $&psr_db"
+if worst > -1e3
+  echo "psr_db = $&worst"
+end
 .endc
 .end

@@ -18,6 +18,7 @@ let cbest = 0
 let cref = 0
 let ctry = 0
 let fbest = 0
+let ring = 0
 
 * Find the cap code nearest 100 MHz at Q code 0; f0 falls as the code rises
 alterparam qcode = 0
@@ -26,6 +27,7 @@ repeat 5
   let cmid = floor((clo + chi) / 2)
   alterparam capcode = $&cmid
   reset
+  optran 0 0 0 1n 1u 0
   ac dec 300 50e6 200e6
   let phs = cph(v(xdut.bp) - v(xdut.bn)) - cph(v(xdut.bp) - v(xdut.bn))[0]
   let cf0 = 0
@@ -41,6 +43,7 @@ end
 setplot const
 alterparam capcode = $&clo
 reset
+optran 0 0 0 1n 1u 0
 ac dec 300 50e6 200e6
 let phs = cph(v(xdut.bp) - v(xdut.bn)) - cph(v(xdut.bp) - v(xdut.bn))[0]
 let cf0 = 0
@@ -49,6 +52,7 @@ let const.flo = cf0
 setplot const
 alterparam capcode = $&chi
 reset
+optran 0 0 0 1n 1u 0
 ac dec 300 50e6 200e6
 let phs = cph(v(xdut.bp) - v(xdut.bn)) - cph(v(xdut.bp) - v(xdut.bn))[0]
 let cf0 = 0
@@ -67,6 +71,13 @@ repeat 5
   let qmid = floor((qlo + qhi) / 2)
   alterparam qcode = $&qmid
   reset
+  optran 0 0 0 1n 1u 0
+
+  * Reject a tank still ringing after the operating-point transient. It grows or has a
+  * Q far above the limit, and its .ac would be linearised at an arbitrary instant.
+  tran 0.1n 40n
+  let vring = v(xdut.bp) - v(xdut.bn) + v(xdut.ap) - v(xdut.an)
+  let const.ring = vecmax(vring) - vecmin(vring)
   ac lin 2001 90e6 110e6
   let hb = v(xdut.bp) - v(xdut.bn)
   let mag = abs(hb)
@@ -84,6 +95,9 @@ repeat 5
     let const.qval = 1e6
   end
   setplot const
+  if ring > 1e-3
+    let qval = 1e6
+  end
   if qval > 90
     let qhi = qmid
   else
@@ -103,6 +117,7 @@ repeat 3
     if ctry <= 31
       alterparam capcode = $&ctry
       reset
+      optran 0 0 0 1n 1u 0
       ac lin 2001 90e6 110e6
       let mag = abs(v(xdut.bp) - v(xdut.bn))
       meas ac fref max_at mag

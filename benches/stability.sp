@@ -20,57 +20,85 @@ rclk clksrc clk 50
 .include benches/pins.inc
 
 * The warpnotch blocks with the sense inputs of both loops brought out
-xbias ibias vbn vbp vcm vcas vdd 0 bias
-xgmin inp inn ap an test vbn vcas vdd 0 gm_in
-xres ap an bp bn sap san sbp sbn k0 k1 k2 k3 k4 t0 t1 t2 t3 t4 boost vcm vbn vbp vcas vdd 0 resonator
-xclkb clk clki clkb vdd 0 clkbuf
-xpre bp bn prep pren vbn vdd 0 preamp
-xlat prep pren clki clkb out qb vdd 0 latch
-xdac ap an bp bn out qb test kick vbn vcas vdd 0 dac
-.nodeset v(out)=1 v(qb)=0
+.subckt loops inp inn clk ibias c0 c1 c2 c3 c4 q0 q1 q2 q3 q4 test boost kick out ap an bp bn
++ sap san sbp sbn vdd vss
+xbias ibias vbn vbp vcm vcas vdd vss bias
+xgmin inp inn ap an test vbn vcas vdd vss gm_in
+xres ap an bp bn sap san sbp sbn c0 c1 c2 c3 c4 q0 q1 q2 q3 q4 vcm vbn vbp vcas vdd vss resonator
+xclk clk clki clkb vdd vss clkbuf
+xpre bp bn prep pren boost vbn vdd vss preamp
+xlat prep pren clki clkb out qb vdd vss latch
+xdac ap an bp bn out qb test kick vbn vcas vdd vss dac
+.ends loops
+xdut inp inn clk ibias k0 k1 k2 k3 k4 t0 t1 t2 t3 t4 test boost kick out ap an bp bn sap san sbp sbn
++ vdd 0 loops
+cout out 0 20f
+.include benches/state.inc
 
-* Open one loop at its sense gates: DC closed, AC driven in common mode
-lsap ap sap {loop_a*1e3+1e-12}
-lsan an san {loop_a*1e3+1e-12}
-lsbp bp sbp {(1-loop_a)*1e3+1e-12}
-lsbn bn sbn {(1-loop_a)*1e3+1e-12}
-vinj inj 0 dc 0 ac 1
-csap inj sap {loop_a*1+1e-18}
-csan inj san {loop_a*1+1e-18}
-csbp inj sbp {(1-loop_a)*1+1e-18}
-csbn inj sbn {(1-loop_a)*1+1e-18}
+* Open one loop at its sense gates: a series source injects in common mode. The gates
+* load their node far less than the node's own impedance, so voltage injection alone
+* gives the loop gain, and the DC path stays closed for the held state.
+vsap sap ap dc 0 ac {loop_a}
+vsan san an dc 0 ac {loop_a}
+vsbp sbp bp dc 0 ac {1-loop_a}
+vsbn sbn bn dc 0 ac {1-loop_a}
 
 .control
 set num_threads=1
-let pma = 0
+let state = 1
+let worst = 1e3
+let margin = 0
 
-* Loop A
-ac dec 100 1e4 10e9
-let gain = -(v(ap) + v(an)) / (v(sap) + v(san))
-let gdb = db(gain)
-let gph = 180 / pi * (cph(gain) - cph(gain)[0] + ph(gain)[0])
-meas ac fua when gdb=0 fall=1
-meas ac pha find gph at=fua
-let margin_a = 180 + pha
-let const.pma = margin_a
-echo "margin_a_deg = $&margin_a"
+* Both loops in each held state
+repeat 2
+  setplot const
+  alterparam outstate = $&state
+  alterparam loop_a = 1
+  reset
+  optran 0 0 0 1n 1u 0
+  op
+  echo "state $&const.state: out $&v(out) qb $&v(xdut.qb) dac1 gates $&v(xdut.xdac.g1p) $&v(xdut.xdac.g1n) dac2 gates $&v(xdut.xdac.g2p) $&v(xdut.xdac.g2n)"
+  let invalid = abs(v(xdut.xdac.g1p) - v(xdut.xdac.g1n)) lt 0.8 * v(vdd) or abs(v(xdut.xdac.g2p) - v(xdut.xdac.g2n)) lt 0.8 * v(vdd)
+  if invalid
+    echo "error: held state $&const.state is not a valid DAC state"
+    let const.worst = -1e3
+  end
 
-* Loop B
-setplot const
-alterparam loop_a = 0
-reset
-ac dec 100 1e4 10e9
-let gain = -(v(bp) + v(bn)) / (v(sbp) + v(sbn))
-let gdb = db(gain)
-let gph = 180 / pi * (cph(gain) - cph(gain)[0] + ph(gain)[0])
-meas ac fub when gdb=0 fall=1
-meas ac phb find gph at=fub
-let pmb = 180 + phb
-echo "margin_b_deg = $&pmb"
-let phase_margin_deg = pmb
-if const.pma < pmb
-  let phase_margin_deg = const.pma
+  * Loop A
+  ac dec 100 1e4 10e9
+  let gain = -(v(ap) + v(an)) / (v(sap) + v(san))
+  let gdb = db(gain)
+  let gph = 180 / pi * (cph(gain) - cph(gain)[0] + ph(gain)[0])
+  meas ac fua when gdb=0 fall=1
+  meas ac pha find gph at=fua
+  let const.margin = 180 + pha
+  echo "margin_a_deg_state$&const.state = $&const.margin"
+  setplot const
+  if margin < worst
+    let worst = margin
+  end
+
+  * Loop B
+  alterparam loop_a = 0
+  reset
+  optran 0 0 0 1n 1u 0
+  ac dec 100 1e4 10e9
+  let gain = -(v(bp) + v(bn)) / (v(sbp) + v(sbn))
+  let gdb = db(gain)
+  let gph = 180 / pi * (cph(gain) - cph(gain)[0] + ph(gain)[0])
+  meas ac fub when gdb=0 fall=1
+  meas ac phb find gph at=fub
+  let const.margin = 180 + phb
+  echo "margin_b_deg_state$&const.state = $&const.margin"
+  setplot const
+  if margin < worst
+    let worst = margin
+  end
+  let state = 0
 end
-echo "phase_margin_deg = $&phase_margin_deg"
+setplot const
+if worst > -1e3
+  echo "phase_margin_deg = $&worst"
+end
 .endc
 .end

@@ -9,9 +9,12 @@ import sys
 FS = 400e6
 PERIOD = 1 / FS
 START_NS = 5.0
+TARGET = 100e6
+Q_LIMIT = 90
+ROUNDING_PCT = 0.05
 
 
-def circuit(capcode, test, boost, ac_input, tone):
+def circuit(capcode, qcode, test, boost, ac_input, tone):
     """Top level, codes and stimulus shared by both decks."""
     bits = lambda code, bit: f"{{vdd*{(code >> bit) & 1}}}"
     source = "dc {vin_cm}" + (" ac 0.5" if ac_input else "")
@@ -31,30 +34,65 @@ def circuit(capcode, test, boost, ac_input, tone):
         "rsn sinn inn 50",
     ]
     lines += [f"vk{bit} k{bit} 0 {bits(capcode, bit)}" for bit in range(5)]
-    lines += [f"vq{bit} t{bit} 0 0" for bit in range(5)]
+    lines += [f"vq{bit} t{bit} 0 {bits(qcode, bit)}" for bit in range(5)]
     lines += [f"vtest test 0 {{vdd*{test}}}", f"vboost boost 0 {{vdd*{boost}}}"]
     lines += ["xdut inp inn clk ibias k0 k1 k2 k3 k4 t0 t1 t2 t3 t4 test boost kick out vdd 0 warpnotch",
               "cout out 0 20f"]
     return lines
 
 
-def ac_deck(header, netlist, capcode):
-    lines = ["* warpnotch test-mode centre by .ac", f".include {header}", f".include {netlist}"]
-    lines += circuit(capcode, 0, 0, True, None)
-    lines += ["vclk clk 0 0", "vkick kick 0 0", ".options method=gear reltol=1e-4", ".control", "set num_threads=1",
-              "ac dec 1000 50e6 200e6",
-              "let hb = v(xdut.bp) - v(xdut.bn)",
-              "let phs = cph(hb) - cph(hb)[0]",
-              "meas ac fcentre when phs=-1.5707963 fall=1",
-              'echo "fcentre = $&fcentre"', ".endc", ".end"]
+def ac_deck(header, netlist, root, capcode, qcode, state, show_state):
+    """Normal mode with the quantiser held in one state: peak, loaded Q and growth."""
+    lines = ["* warpnotch normal-mode centre by .ac", f".include {header}", f".include {netlist}"]
+    lines += circuit(capcode, qcode, 0, 0, True, None)
+    lines += [f".include {root}/benches/state.inc", f".param outstate={state}",
+              "vclk clksrc 0 0", "rclk clksrc clk 50", "vkick kick 0 0",
+              ".options method=gear reltol=1e-4", ".control", "set num_threads=1"]
+    if show_state:
+        lines += ["optran 0 0 0 1n 1u 0", "op",
+                  'echo "gates = $&v(out) $&v(xdut.qb) $&v(xdut.xdac.g1p) $&v(xdut.xdac.g1n)'
+                  ' $&v(xdut.xdac.g2p) $&v(xdut.xdac.g2n)"',
+                  "reset"]
+    lines += [
+        "optran 0 0 0 1n 1u 0",
+        "tran 0.1n 40n",
+        "let vring = v(xdut.bp) - v(xdut.bn) + v(xdut.ap) - v(xdut.an)",
+        "let ring = vecmax(vring) - vecmin(vring)",
+        'echo "ring = $&ring"',
+        "ac dec 200 50e6 200e6",
+        "let mag = abs(v(xdut.bp) - v(xdut.bn))",
+        "meas ac fcoarse max_at mag",
+        "let flow = fcoarse * 0.96",
+        "let fhigh = fcoarse * 1.04",
+        "reset",
+        "optran 0 0 0 1n 1u 0",
+        "ac lin 1601 $&flow $&fhigh",
+        "let hb = v(xdut.bp) - v(xdut.bn)",
+        "let mag = abs(hb)",
+        "let phs = cph(hb) - cph(hb)[0]",
+        "let fleft = 0",
+        "let fright = 0",
+        "meas ac fpeak max_at mag",
+        "meas ac mpeak max mag",
+        "let level = mpeak / sqrt(2)",
+        "meas ac fleft when mag=level rise=1",
+        "meas ac fright when mag=level fall=last",
+        "meas ac phmax max phs",
+        "let qrise = phmax gt 1.5707963",
+        "let qval = 0",
+        "if fright > fleft",
+        "  let qval = sqrt(fleft * fright) / (fright - fleft)",
+        "end",
+        'echo "fpeak = $&fpeak"', 'echo "qval = $&qval"', 'echo "grows = $&qrise"',
+        ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def tran_deck(header, netlist, capcode, root):
+def tran_deck(header, netlist, capcode, qcode, root):
     stop = START_NS * 1e-9 + 322 * PERIOD
     lines = ["* warpnotch test mode from rest with the counter", f".include {header}", f".include {netlist}",
              f".include {root}/spice/testctl_cosim.spice"]
-    lines += circuit(capcode, 1, 1, False, 101e6)
+    lines += circuit(capcode, qcode, 1, 1, False, 101e6)
     lines += [
         "vclk clksrc 0 pulse(0 {vdd} 1.25n 50p 50p 1.2n 2.5n)",
         "rclk clksrc clk 50",
@@ -71,16 +109,17 @@ def tran_deck(header, netlist, capcode, root):
     lines += [f"meas tran cbit{bit} find v(c{bit}) at=tdone+1.5n" for bit in range(9)]
     lines += [
         "let vb = v(xdut.bp) - v(xdut.bn)",
-        "let cmb = (v(xdut.bp) + v(xdut.bn)) / 2",
         "let swb = abs(vb) / 2",
         "let wstart = tdone - 256 * 2.5n",
         "meas tran swingpk max swb from=wstart to=tdone",
+        "let wend = tdone - 32 * 2.5n",
+        "meas tran swingend max swb from=wend to=tdone",
         "meas tran tailmin min v(xdut.xcore.xres.xgm1.s1) from=wstart to=tdone",
         "meas tran nodemax max v(xdut.bp) from=wstart to=tdone",
         "meas tran vsupply avg v(vdd) from=wstart to=tdone",
         'echo "tkick = $&tkick"', 'echo "tdone = $&tdone"',
         *[f'echo "cbit{bit} = $&cbit{bit}"' for bit in range(9)],
-        'echo "swingpk = $&swingpk"', 'echo "tailmin = $&tailmin"', 'echo "nodemax = $&nodemax"',
+        'echo "swingpk = $&swingpk"', 'echo "swingend = $&swingend"', 'echo "tailmin = $&tailmin"', 'echo "nodemax = $&nodemax"',
         'echo "vsupply = $&vsupply"',
         "linearize vb",
         "set wr_singlescale",
@@ -111,15 +150,66 @@ def value(log, name):
         raise SystemExit(f"testmode: error: no value for {name}") from None
 
 
-def centre(folder, header, netlist, capcode):
-    return value(run(folder, f"ac_{capcode}.sp", ac_deck(header, netlist, capcode)), "fcentre")
+class Tank:
+    """Normal-mode .ac runs of one corner, each code pair measured once per state."""
+
+    def __init__(self, folder, header, netlist, root):
+        self.folder, self.header, self.netlist, self.root = folder, header, netlist, root
+        self.results = {}
+
+    def measure(self, capcode, qcode, state=1, show_state=False):
+        key = (capcode, qcode, state)
+        if key not in self.results or show_state:
+            name = f"ac_c{capcode}_q{qcode}_s{state}.sp"
+            log = run(self.folder, name,
+                      ac_deck(self.header, self.netlist, self.root, capcode, qcode, state, show_state))
+            if show_state:
+                gates = [float(text) for text in re.findall(r"(?m)^gates = (.*)$", log)[-1].split()]
+                print(f"state{state}_levels = out {gates[0]:.3f} qb {gates[1]:.3f} dac1 {gates[2]:.3f} "
+                      f"{gates[3]:.3f} dac2 {gates[4]:.3f} {gates[5]:.3f}", file=sys.stderr)
+                vdd = float(os.environ.get("SIGNOFF_VDD", "0") or 0)
+                if vdd <= 0 or abs(gates[2] - gates[3]) < 0.8 * vdd or abs(gates[4] - gates[5]) < 0.8 * vdd:
+                    raise SystemExit(f"testmode: error: held state {state} is not a valid DAC state: {gates}")
+            # A tank still ringing after the operating-point transient grows or has a Q
+            # far above the limit, and its .ac is linearised at an arbitrary instant
+            grows = value(log, "grows") > 0 or value(log, "ring") > 1e-3
+            self.results[key] = (value(log, "fpeak"), value(log, "qval"), grows)
+        return self.results[key]
+
+    def centre(self, capcode, qcode, state=1):
+        return self.measure(capcode, qcode, state)[0]
 
 
-def nearest_code(centres, target=100e6):
+def nearest_code(centres, target=TARGET):
     """The code whose centre lies nearest the target; ties go to the lower code."""
     if not centres:
         raise SystemExit("testmode: error: no centre was measured")
     return min(sorted(centres), key=lambda code: abs(centres[code] - target))
+
+
+def cap_search(tank):
+    """Bisection for the cap code nearest 100 MHz at qtrim 0; f0 falls as the code rises."""
+    low, high = 0, 31
+    for _ in range(5):
+        middle = (low + high) // 2
+        if tank.centre(middle, 0) > TARGET:
+            low = middle
+        else:
+            high = middle
+    return nearest_code({code: tank.centre(code, 0) for code in {low, high}})
+
+
+def q_search(tank, capcode):
+    """Highest Q code whose tank decays with a loaded Q under the limit."""
+    low, high = 0, 32
+    for _ in range(5):
+        middle = (low + high) // 2
+        _, qval, grows = tank.measure(capcode, middle)
+        if grows or qval > Q_LIMIT:
+            high = middle
+        else:
+            low = middle
+    return low
 
 
 def crossing_frequency(path, start, stop):
@@ -140,6 +230,12 @@ def crossing_frequency(path, start, stop):
     return (len(crossings) - 1) / (crossings[-1] - crossings[0])
 
 
+def worse_centre(tank, capcode, qcode, frequency):
+    """Normal-mode centre of the held state that lies farther from a test-mode frequency."""
+    centres = [tank.centre(capcode, qcode, state) for state in (1, 0)]
+    return max(centres, key=lambda centre: abs(frequency - centre))
+
+
 def main():
     try:
         folder = os.environ["SIGNOFF_DIR"]
@@ -150,23 +246,18 @@ def main():
     root = os.getcwd()
     if not os.path.exists(os.path.join(root, "build/testctl.vvp")):
         raise SystemExit("testmode: error: build/testctl.vvp is missing; run make rtl")
+    tank = Tank(folder, header, netlist, root)
 
-    # Pick the cap code nearest 100 MHz at qtrim 0; f0 falls as the code rises
-    low, high = 0, 31
-    for _ in range(5):
-        middle = (low + high) // 2
-        if centre(folder, header, netlist, middle) > 100e6:
-            low = middle
-        else:
-            high = middle
-    candidates = {code: centre(folder, header, netlist, code) for code in {low, high}}
-    capcode = nearest_code(candidates)
-    fcentre = candidates[capcode]
+    # Pick the cap code at qtrim 0 and the Q code there, in held state 1
+    capcode = cap_search(tank)
+    qcode = q_search(tank, capcode)
+    for state in (1, 0):
+        tank.measure(capcode, qcode, state, show_state=True)
     print(f"cap_code = {capcode}")
-    print(f"ac_centre_mhz = {fcentre / 1e6:.4f}")
+    print(f"q_code = {qcode}")
 
-    # Start from rest with the counter
-    log = run(folder, "tran.sp", tran_deck(header, netlist, capcode, root))
+    # Start from rest with the counter, at the trimmed Q code
+    log = run(folder, "tran.sp", tran_deck(header, netlist, capcode, qcode, root))
     vsupply = value(log, "vsupply")
     tkick, tdone = value(log, "tkick"), value(log, "tdone")
     if not 0 < tkick < tdone:
@@ -175,12 +266,37 @@ def main():
     fcount = count * FS / 512
     fcross = crossing_frequency(os.path.join(folder, "testmode.dat"), tdone - 256 * PERIOD, tdone)
 
+    # Compare with the normal-mode centre at the trimmed Q code
+    fcentre = worse_centre(tank, capcode, qcode, fcount)
+    offset = fcross / worse_centre(tank, capcode, qcode, fcross)
+    print(f"ac_centre_mhz = {fcentre / 1e6:.4f}")
     print(f"count = {count}")
     print(f"count_error_pct = {(fcount / fcentre - 1) * 100:.3f}")
-    print(f"offset_pct = {(fcross / fcentre - 1) * 100:.3f}")
-    print(f"swing_mv = {value(log, 'swingpk') * 1000:.1f}")
+    print(f"offset_pct = {(offset - 1) * 100:.3f}")
+    print(f"swing_max_mv = {value(log, 'swingpk') * 1000:.1f}")
+    print(f"swing_mv = {value(log, 'swingend') * 1000:.1f}")
     print(f"tail_vds_mv = {value(log, 'tailmin') * 1000:.1f}")
     print(f"load_vsd_mv = {(vsupply - value(log, 'nodemax')) * 1000:.1f}")
+
+    # Find the code the count picks, from the offset measured here applied to the neighbours
+    picked = capcode
+    for _ in range(4):
+        candidates = {code: tank.centre(code, qcode) * offset
+                      for code in (picked - 1, picked, picked + 1) if 0 <= code <= 31}
+        best = nearest_code(candidates)
+        if best == picked:
+            break
+        picked = best
+    normal = {code: tank.centre(code, qcode) for code in (picked - 1, picked, picked + 1) if 0 <= code <= 31}
+    steps = [abs(normal[code] - normal[picked]) / TARGET * 100 for code in normal if code != picked]
+    residual = (normal[picked] / TARGET - 1) * 100
+    bound = abs(offset - 1) * normal[picked] / TARGET * 100 + max(steps) / 2 + ROUNDING_PCT
+    print(f"picked_code = {picked}")
+    print(f"residual_pct = {residual:.3f}")
+    for code in sorted(normal):
+        if code != picked:
+            print(f"step_to_code{code}_pct = {abs(normal[code] - normal[picked]) / TARGET * 100:.3f}")
+    print(f"residual_bound_pct = {bound:.3f}")
     return 0
 
 

@@ -11,7 +11,6 @@ C {iopin.sym} -300 90 0 0 {name=p4 lab=q1}
 C {iopin.sym} -300 120 0 0 {name=p5 lab=q2}
 C {iopin.sym} -300 150 0 0 {name=p6 lab=q3}
 C {iopin.sym} -300 180 0 0 {name=p7 lab=q4}
-C {iopin.sym} -300 210 0 0 {name=p8 lab=boost}
 C {iopin.sym} -300 240 0 0 {name=p9 lab=vbn}
 C {iopin.sym} -300 270 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -300 300 0 0 {name=p11 lab=vss}
@@ -151,27 +150,3 @@ C {lab_pin.sym} 500 1120 0 0 {name=l88 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 540 1150 0 0 {name=l89 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 1120 0 0 {name=l90 sig_type=std_logic lab=vss}
 T {bit 4 tail} 580 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1120 0 0 {name=MB1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1090 0 0 {name=l91 sig_type=std_logic lab=p}
-C {lab_pin.sym} 1020 1120 0 0 {name=l92 sig_type=std_logic lab=n}
-C {lab_pin.sym} 1060 1150 0 0 {name=l93 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 1060 1120 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {boost pair, weak inversion limits the amplitude} 1100 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1280 0 0 {name=MB2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1250 0 0 {name=l95 sig_type=std_logic lab=n}
-C {lab_pin.sym} -20 1280 0 0 {name=l96 sig_type=std_logic lab=p}
-C {lab_pin.sym} 20 1310 0 0 {name=l97 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 20 1280 0 0 {name=l98 sig_type=std_logic lab=vss}
-T {boost pair} 60 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1280 0 0 {name=MBS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1250 0 0 {name=l99 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 500 1280 0 0 {name=l100 sig_type=std_logic lab=boost}
-C {lab_pin.sym} 540 1310 0 0 {name=l101 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 540 1280 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {boost switch} 580 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1280 0 0 {name=MBT l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1250 0 0 {name=l103 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 1020 1280 0 0 {name=l104 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1060 1310 0 0 {name=l105 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 1280 0 0 {name=l106 sig_type=std_logic lab=vss}
-T {boost tail 5 uA sets the test-mode amplitude} 1100 1260 0 0 0.2 0.2 {}

@@ -53,7 +53,7 @@ module testctl (
       kick   <= 1'b1;
       tick   <= 8'd1;
     end else if (!settled) begin
-      kick <= (tick == 8'd1);
+      kick <= 1'b0;
       if (tick == START_LAST) begin
         settled <= 1'b1;
         tick    <= 8'd0;

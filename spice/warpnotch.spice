@@ -3,12 +3,12 @@
 .subckt warpnotch inp inn clk ibias cap0 cap1 cap2 cap3 cap4 qtrim0 qtrim1 qtrim2 qtrim3 qtrim4
 + test boost kick out vdd vss
 xbias ibias vbn vbp vcm vcas vdd vss bias
-xcore inp inn ap an bp bn cap0 cap1 cap2 cap3 cap4 qtrim0 qtrim1 qtrim2 qtrim3 qtrim4 test boost
+xcore inp inn ap an bp bn cap0 cap1 cap2 cap3 cap4 qtrim0 qtrim1 qtrim2 qtrim3 qtrim4 test
 + vcm vbn vbp vcas vdd vss core
 
 * Quantiser and retiming
 xclk clk clki clkb vdd vss clkbuf
-xpre bp bn prep pren vbn vdd vss preamp
+xpre bp bn prep pren boost vbn vdd vss preamp
 xlat prep pren clki clkb out qb vdd vss latch
 
 * Feedback, parked by test
