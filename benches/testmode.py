@@ -62,11 +62,11 @@ def ac_deck(header, netlist, root, capcode, qcode, state, show_state):
         "ac dec 200 50e6 200e6",
         "let mag = abs(v(xdut.bp) - v(xdut.bn))",
         "meas ac fcoarse max_at mag",
-        "let flow = fcoarse * 0.96",
-        "let fhigh = fcoarse * 1.04",
+        "let flow = fcoarse * 0.88",
+        "let fhigh = fcoarse * 1.12",
         "reset",
         "optran 0 0 0 1n 1u 0",
-        "ac lin 1601 $&flow $&fhigh",
+        "ac lin 2401 $&flow $&fhigh",
         "let hb = v(xdut.bp) - v(xdut.bn)",
         "let mag = abs(hb)",
         "let phs = cph(hb) - cph(hb)[0]",
@@ -212,6 +212,18 @@ def q_search(tank, capcode):
     return low
 
 
+def refine(tank, capcode, qcode):
+    """Walk the cap code to the centre nearest 100 MHz at one Q code."""
+    for _ in range(4):
+        candidates = {code: tank.centre(code, qcode) for code in (capcode - 1, capcode, capcode + 1)
+                      if 0 <= code <= 31}
+        best = nearest_code(candidates)
+        if best == capcode:
+            break
+        capcode = best
+    return capcode
+
+
 def crossing_frequency(path, start, stop):
     times, values = [], []
     with open(path) as handle:
@@ -248,9 +260,10 @@ def main():
         raise SystemExit("testmode: error: build/testctl.vvp is missing; run make rtl")
     tank = Tank(folder, header, netlist, root)
 
-    # Pick the cap code at qtrim 0 and the Q code there, in held state 1
-    capcode = cap_search(tank)
+    # Pick the cap code at qtrim 0, the Q code there, then the cap code again at that Q code
+    capcode = refine(tank, cap_search(tank), 0)
     qcode = q_search(tank, capcode)
+    capcode = refine(tank, capcode, qcode)
     for state in (1, 0):
         tank.measure(capcode, qcode, state, show_state=True)
     print(f"cap_code = {capcode}")

@@ -69,8 +69,8 @@ C {lab_pin.sym} 2120 170 0 0 {name=l33 lab=lim}
 C {lab_pin.sym} 2080 200 0 0 {name=l34 lab=boost}
 C {lab_pin.sym} 2120 230 0 0 {name=l35 lab=limt}
 C {lab_pin.sym} 2120 200 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 200 0 0 {name=ML4 l=1u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {limiter tail, the pair switches fully at a few mV so this current sets the test amplitude} 2840 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 200 0 0 {name=ML4 l=2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {limiter tail, about 0.8 uA at tt; the pair switches fully at a few mV, so this current sets the test amplitude} 2840 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2820 170 0 0 {name=l37 lab=limt}
 C {lab_pin.sym} 2780 200 0 0 {name=l38 lab=vbn}
 C {lab_pin.sym} 2820 230 0 0 {name=l39 lab=vss}

@@ -103,3 +103,33 @@ The plan went through a design review before design work began, and a second set
      - Not fixed yet. The bank is still linear binary with a 31 fF unit, so its relative step is largest at code 0.
      - the model bench's SNDR row at the codes the trim picks
      - Still open (listed).
+   * - R1
+     - Every .ac bench measured in a DAC state that never occurs: the retiming outputs settled alike, so DAC2 was off or on at both nodes.
+     - blocker
+     - Initial conditions on every latch node and an operating point found by a transient from them (benches/state.inc). Each .ac bench measures both valid states (out high, out low), prints their DAC gate levels and withholds its figure in an invalid state.
+     - trim, psr, stability and testmode benches; their logs show the gate levels
+     - RESULT_R1
+   * - R2
+     - The count-trimmed code left the resonator 2.7 % (tt) to 5 % (ff_cold) from 100 MHz, far beyond what 45 dB allows.
+     - blocker
+     - The weak-inversion boost pair was replaced by a limiter on node B driven from the preamplifier, the cap count runs at the trimmed Q code, and testctl kicks for one clock. The testmode bench prints residual_bound_pct, and the row of 1.1 % is the project's own.
+     - testmode bench, residual_bound row, at every locked corner
+     - RESULT_R2
+   * - R3
+     - The test amplitude at the slow corners (6 mV per side) was near the comparator's offset.
+     - major
+     - The comparator offset bench (benches/offset.sp) runs on the 10 fixed-seed samples, and the test amplitude row asks for 15 mV per side (30 mV differential), above 3 sigma of the offset.
+     - offset bench (offset_mismatch row), testmode bench (test_amplitude row)
+     - RESULT_R3
+   * - R4
+     - The node common modes carried 13 to 27 % of the supply ripple, and the DAC's one-sided current turned part of it differential.
+     - major
+     - RESULT_R4_FIX
+     - psr bench at every corner and sample; the breakdown table in doc/failures.md
+     - RESULT_R4
+   * - R5
+     - The leaf schematics are device grids joined by labels.
+     - minor
+     - Not redrawn yet (listed with the schematic redraw).
+     - a before-and-after comparison of the device lines
+     - Open.

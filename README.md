@@ -15,22 +15,32 @@ The comparator decides on a rising clock edge and the retiming flip-flop launche
 
 Each gm_res is an NMOS split-tail pair with rppd degeneration and NMOS cascodes, with G near 0.9 mS (schematic .ac at tt, run while designing). A 63 fF MIM across the degeneration resistor cancels most of the cascode pole's phase lag, which would otherwise act as a negative conductance on the tank. The 5-bit cap bank switches binary-weighted cap_cmim units to ground. The Q trim is a weak-inversion cross-coupled pair whose binary tail current sets up to about 50 µS of negative conductance per node (schematic .ac at tt, run while designing). Each node's load is a fixed PMOS share mirrored from vbp and a smaller share set by its own common-mode loop, whose sense pairs compare the node with the replica reference vcm.
 
-In test mode the input pair's tails are steered into its own cascodes, so node A keeps its current and capacitance while gm_in is off, and both DACs are parked on a dummy. testctl's kick unparks DAC1 for two clocks and holds it in one state, which starts the tank from rest, and the boost pair's 5 µA tail limits the amplitude. The DAC switch drivers run from a rail filtered by two rppd and cap_cmim sections. The bias cell is a set of mirrors and a replica stack with no feedback loop, so the stability bench measures the two common-mode loops, each opened at its sense gates.
+In test mode the input pair's tails are steered into its own cascodes, so node A keeps its current and capacitance while gm_in is off, and both DACs are parked on a dummy. testctl's kick unparks DAC1 for one clock and holds it in one state, which starts the tank from rest. With boost high a limiter in the preamplifier cell adds negative conductance on node B. Its pair takes its gates from the preamplifier's outputs, which carry node B with a gain near 4, so it switches fully at a few millivolts, and its small tail current against the trimmed tank's loss sets the oscillation near 30 mV per side. The amplitude must stay small, because gm_res compresses and pulls the oscillation low, by 0.4 % at 30 mV per side and 1.5 % at 66 mV per side (schematic transients at tt, doc/failures.md). The DAC switch drivers run from a rail filtered by two rppd and cap_cmim sections. The bias cell is a set of mirrors and a replica stack with no feedback loop, so the stability bench measures the two common-mode loops, each opened at its sense gates.
+
+### Trim procedure
+
+The tester picks both codes of each die in test mode, and the receiver's controller runs the same steps again at power-up and after a temperature change. One count of a 256-clock window is fs/512, about 0.78 MHz.
+
+1. Set the cap code to the last one chosen, or 16 on a new die. Set test high and boost low, and step qtrim up from 0. At each Q code, raise start once and read the contiguous windows that follow without a new kick. The first code at which the count keeps toggling over four successive windows is the oscillation threshold, and the Q code is that threshold less the back-off that the datasheet gives.
+2. Set test and boost high with qtrim at the Q code of step 1. Bisect the cap code (the frequency falls as the code rises), and at each code raise start once and sum 16 contiguous windows. Keep the code whose sum lies nearest 2048 (16 times 128) corrected by the designed test-mode offset.
+3. Repeat step 1 at the chosen cap code, and step 2 once more if the Q code moved.
+
+The cap code is counted at the trimmed Q code, and not at qtrim 0, because the Q code moves the centre by up to 2 % at the slow corners (ss_hot: 99.9 MHz at Q code 0 and 102.1 MHz at Q code 23, code 3, schematic). The limiter bounds the amplitude there. The back-off and the designed offset are to be set from the model, which does not exist yet.
 
 | Cell | Ports | Function |
 |---|---|---|
 | gm_in | inp inn outp outn test vbn vcas vdd vss | input transconductor, degeneration sets the tone gain |
 | gm_res | inp inn outp outn vbn vcas vdd vss | resonator transconductor, one copy wired inverting |
 | capbank | p n c0 to c4 vdd vss | 5-bit bank, 31 fF unit |
-| negres | p n q0 to q4 boost vbn vdd vss | trimmed negative conductance and the boost pair |
+| negres | p n q0 to q4 vbn vdd vss | trimmed negative conductance |
 | cmfb | p n sp sn vcm vctl vbn vbp vdd vss | node loads and their common-mode loop |
 | dac | ap an bp bn d db park kick vbn vcas vdd vss | both DACs, their filtered drivers, and a balance sink on node B |
-| preamp | inp inn outp outn vbn vdd vss | isolates node B from the latch and its kickback |
+| preamp | inp inn outp outn boost vbn vdd vss | isolates node B from the latch and its kickback, and holds the test-mode limiter |
 | latch | inp inn clk clkb q qb vdd vss | StrongARM, set-reset latch and retiming flip-flop |
 | bias | ibias vbn vbp vcm vcas vdd vss | mirrors of the bias current, replica vcm and the cascode bias |
 | clkbuf | clk clki clkb vdd vss | squares the clock for the latch |
 
-Three port lists differ from the first plan. Both DACs share one cell and one filtered driver rail. cmfb takes its sense inputs on their own ports, so that the stability bench can open each loop at the sense gates, and it takes vbp for the fixed share of its load. The bias cell also gives vcas, the gate bias of every NMOS cascode.
+Four port lists differ from the first plan. Both DACs share one cell and one filtered driver rail. The boost input moved from negres to the preamplifier, which holds the limiter. cmfb takes its sense inputs on their own ports, so that the stability bench can open each loop at the sense gates, and it takes vbp for the fixed share of its load. The bias cell also gives vcas, the gate bias of every NMOS cascode.
 
 ## Results
 
@@ -99,7 +109,7 @@ The CI run of commit 013b12e took 19.8 minutes of wall time on 8 cores (129 CPU 
 | cap0 to cap4 | input | CMOS | cap-bank code, both nodes |
 | qtrim0 to qtrim4 | input | CMOS | Q-trim code, both nodes |
 | test | input | CMOS | parks both DACs and takes gm_in off node A |
-| boost | input | CMOS | adds the boost pair (with test only) |
+| boost | input | CMOS | adds the limiter on node B (with test only) |
 | kick | input | CMOS | with test, holds DAC1 in one state to start the tank (from testctl) |
 | out | output | CMOS, changes after the rising edge that follows the decision | bitstream |
 

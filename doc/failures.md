@@ -39,7 +39,16 @@ The trim search first flagged a growing tank by a phase crossing of -90 degrees 
 With 300 points a decade the search's bandwidth estimate was too coarse for a Q above 50, and the final Q came out at 206 and 433. The Q search and the final measurement now sweep 2001 points from 90 to 110 MHz.
 
 ## Latch state not held in .ac
-A .nodeset on xdut.out was ignored, because out is a port and its net is the top-level one, and at ff_cold the operating point then failed to converge. The benches set v(out) and v(xdut.qb).
+A .nodeset on out and qb did not survive the operating point. The set-reset latch and both retiming slaves are bistable while the clock is low, and the plain operating point in ngspice fails its first Newton pass on this circuit and falls back to gmin stepping, which ignores node sets. It left the set-reset latch metastable at 0.63 V and both slaves low, so out and qb were both high, DAC2's switches were both off and its cascode node collapsed. Node sets on every latch node did not help for the same reason. The .ac benches now set initial conditions on every latch node (benches/state.inc) and find the operating point by a 1 µs transient from them (`optran`), which keeps the set state. Each bench prints the DAC gate levels of both states (out high, out low) and withholds its figure in an invalid state. In valid states the centre at tt moved from -0.89 % to -0.71 % at the same codes and the supply rejection fell from 30.4 dB to 26.7 dB at tt and from 35.1 dB to 15.8 dB at ff_cold.
+
+## Oscillating codes accepted after the transient operating point
+With the operating point found by a transient, a code whose tank grows ends that transient in the middle of a large oscillation, and the .ac is linearised at that instant. At tt, Q code 16 then showed a peak at 88.7 MHz with a Q of 20 and passed the Q search. The searches now run a 40 ns transient after the operating point and reject a code whose tank still rings by more than 1 mV. Settled codes ring by 10 µV or less (tt, Q code 6), and Q code 16 rang by 0.7 V.
+
+## Test-mode count pulled low by gm_res compression
+With the weak-inversion boost pair the test-mode oscillation at tt settled at 66 mV per side and 97.90 MHz, 1.46 % below the .ac centre of 99.35 MHz at the same code (code 14, Q code 0, transient without the counter). The offset grows with the square of the amplitude, and extrapolates to the .ac centre at zero amplitude. A DC sweep of one gm_res gave a large-signal transconductance of 0.986 of its small-signal value at 132 mV differential, which accounts for it, and 0.967 at 100 mV differential at ss_hot, where its tails have less headroom. At the trimmed Q code the same pair settled at 116 mV per side and 4.0 % low. A cross-coupled pair in weak inversion cannot hold a small amplitude with margin to start, because its amplitude is about 93 mV differential times its excess over the tank's loss. The boost pair was taken out of negres. The preamplifier now carries a limiter pair whose gates take its outputs (a gain near 4) and whose drains sit on node B, so it switches fully at a few millivolts and its tail current sets the amplitude against the trimmed tank's loss. testctl kicks for one clock instead of two, which starts the tank near that amplitude. With a 0.5 µA tail, at tt, code 14 and Q code 6 (transient with the clock, without the counter or the interferer) the oscillation held at 30 mV per side and 0.4 % below the .ac centre, but at ss_hot it decayed (see the entry on ss_hot below). The tail is now 0.8 µA (0.6 µm by 2 µm), which held 21 mV per side at ss_hot without the interferer.
+
+## Test-mode tank away from the held-state .ac centre at ss_hot
+At ss_hot (code 3, Q code 23) the held-state .ac centre is 102.08 MHz, while the test-mode tank rings at 99.6 MHz with no input tone, 2.4 % lower. At Q code 0 the same code peaks at 99.89 MHz, so the difference is the Q-trim pair's contribution. A held DAC state sinks its current from one node of each pair, which leaves node A with about 50 mV and node B with about 40 mV of DC differential (tt). That shifts the current split of the rppd-degenerated Q-trim pair, and with it the reactive part of its conductance, which the balanced test-mode tank does not see. The running loop averages the DAC current to a small differential, so neither figure is yet known to be the loop's own centre. At ss_hot the limiter did not sustain the oscillation either (30 mV falling to 7 mV per side over 600 ns), and with the 101 MHz interferer the decaying tank was pulled from 98.6 MHz to 101.1 MHz. The testmode bench read -0.91 % at ss_hot and +0.67 % at ss_cold, both towards the interferer, with 12 to 17 mV per side. This is open (see signoff/pending).
 
 ## Supply rejection short of 35 dB at three corners
 With the DACs parked the supply reaches node B 120 dB down, so the path runs through the active DACs. The driver rail was given a second filter section (40 dB down at 100 MHz) and vbn, vcas and vcm larger decoupling, which moved the figure little. The tank nodes carry 14 to 23% of the supply ripple as common mode at 100 MHz, and the DAC's one-sided current makes the nodes asymmetric enough to turn part of it differential. The drain junctions of the PMOS loads to their n-well are the likely common-mode path, but the path was not isolated. Filtering the loads' n-well gave 41 dB at tt but 28 dB at ff_cold, so it was taken out again. The row stays open with 23 dB at ss_hot in the CI run of 013b12e.
