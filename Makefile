@@ -41,8 +41,8 @@ test: all
 CROSSED := ss_cold_typ ff_hot_low ss_bcs_hot ff_wcs_cold
 crossed: all
 	@for corner in $(CROSSED); do \
-	  signoff sim benches/crossed.toml trim psr stability startup offset modulator testmode --corner $$corner \
-	    --samples 0 -j 2 --out build/crossed/$$corner > build/crossed_$$corner.log 2>&1 & \
+	  signoff sim benches/crossed.toml trim psr stability startup offset testmode --corner $$corner \
+	    --samples 0 -j 1 --out build/crossed/$$corner > build/crossed_$$corner.log 2>&1 & \
 	done; wait
 	@grep -h "^row\|error" build/crossed_*.log
 

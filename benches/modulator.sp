@@ -25,7 +25,15 @@ rsn sinn inn 50
 
 xdut inp inn clk ibias k0 k1 k2 k3 k4 t0 t1 t2 t3 t4 test boost kick out vdd 0 warpnotch
 cout out 0 20f
-.include benches/state.inc
+.nodeset v(out)=1 v(xdut.qb)=0
+
+* Search the codes from the plain operating point, whose retiming outputs are not a
+* valid DAC state. A valid held state leaves 40 to 50 mV of DC differential on the tank,
+* which at ss_hot weakens the Q-trim pair, so its codes put the running loop near
+* oscillation (doc/failures.md). The transient starts from the same operating point.
+.control
+set plainop
+.endc
 
 .options method=gear reltol=1e-4
 .include benches/search.inc

@@ -108,28 +108,40 @@ The plan went through a design review before design work began, and a second set
      - blocker
      - Initial conditions on every latch node and an operating point found by a transient from them (benches/state.inc). Each .ac bench measures both valid states (out high, out low), prints their DAC gate levels and withholds its figure in an invalid state.
      - trim, psr, stability and testmode benches; their logs show the gate levels
-     - RESULT_R1
+     - Both held states were valid at the four locked corners in the local run of commit be88b3a, and the benches read the same figure in both to 0.01 dB or 0.01 %. The held state leaves 40 to 50 mV of DC differential on the tank, which moves the .ac centre at ss_hot and turns supply ripple differential (doc/failures.md), so the modulator bench searches its codes from the plain operating point again (listed as held-state).
    * - R2
      - The count-trimmed code left the resonator 2.7 % (tt) to 5 % (ff_cold) from 100 MHz, far beyond what 45 dB allows.
      - blocker
      - The weak-inversion boost pair was replaced by a limiter on node B driven from the preamplifier, the cap count runs at the trimmed Q code, and testctl kicks for one clock. The testmode bench prints residual_bound_pct, and the row of 1.1 % is the project's own.
      - testmode bench, residual_bound row, at every locked corner
-     - RESULT_R2
+     - Missed: 1.54, 2.27, 1.81 and 1.07 % at tt, ss_hot, ss_cold and ff_cold in the testmode runs made while designing, of which half the bank step is 0.7 to 1.3 %. A geometric bank over the same span would still step 1.8 %, so the row needs a smaller span as well (listed with capbank-segmented).
    * - R3
      - The test amplitude at the slow corners (6 mV per side) was near the comparator's offset.
      - major
      - The comparator offset bench (benches/offset.sp) runs on the 10 fixed-seed samples, and the test amplitude row asks for 15 mV per side (30 mV differential), above 3 sigma of the offset.
      - offset bench (offset_mismatch row), testmode bench (test_amplitude row)
-     - RESULT_R3
+     - The comparator offset is -1.0 mV mean and 20.9 mV at 3 sigma (met). The test amplitude was 12 to 17 mV per side at the slow corners with a 0.5 µA limiter tail, and the 0.8 µA tail now in place was not yet run through the testmode bench locally (listed while it misses).
    * - R4
      - The node common modes carried 13 to 27 % of the supply ripple, and the DAC's one-sided current turned part of it differential.
      - major
-     - RESULT_R4_FIX
+     - The path was broken down in valid states (doc/failures.md): the cmfb loads convert the ripple because the held state leaves the tank unbalanced and the loads near the edge of saturation. The third attempt, shorter cmfb control and load devices, gained 1.4 to 3.3 dB at three corners and lost 1.2 dB at ff_cold, and was not taken in.
      - psr bench at every corner and sample; the breakdown table in doc/failures.md
-     - RESULT_R4
+     - Missed on the schematic: 26.8, 20.8, 23.9 and 35.2 dB at tt, ss_hot, ss_cold and ff_cold, 25.8 to 27.1 dB over the samples (local run of be88b3a, listed).
    * - R5
      - The leaf schematics are device grids joined by labels.
      - minor
      - Not redrawn yet (listed with the schematic redraw).
      - a before-and-after comparison of the device lines
      - Open.
+   * - T1
+     - The changed trim scheme (limiter on node B, cap count at the trimmed Q code, one-clock kick) has not been reviewed by a reviewer given only the specification and the changed plan.
+     - major
+     - Not done yet (listed as trim-review).
+     - the review, then the model bench's trim procedures
+     - Open.
+   * - X1
+     - The crossings of process, supply, temperature and passives outside the locked corners had not been run.
+     - major
+     - Each block's shortest bench runs at four crossings with `make crossed` (doc/crossed_corners.md).
+     - doc/crossed_corners.md
+     - The centre, loaded Q and stability held where they finished; supply rejection missed 35 dB there as at the locked corners. Part of the runs did not finish (listed as crossed).

@@ -17,6 +17,10 @@ class MeasureError(Exception):
 
 
 def read_record(path):
+    return read_columns(path, COLUMNS)
+
+
+def read_columns(path, columns):
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -27,7 +31,7 @@ def read_record(path):
 
     # locate named columns
     names = lines[0].split()
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise MeasureError(f"{path} lacks column(s) {', '.join(missing)}; header is {names}")
 
@@ -46,8 +50,8 @@ def read_record(path):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} holds NaN or infinite values")
 
-    record = {name: data[:, names.index(name)] for name in COLUMNS}
-    if np.any(np.diff(record["time"]) <= 0):
+    record = {name: data[:, names.index(name)] for name in columns}
+    if "time" in record and np.any(np.diff(record["time"]) <= 0):
         raise MeasureError(f"{path}: time does not increase")
     return record
 
@@ -146,3 +150,65 @@ def spectrum_dbfs(bits, rate):
     amplitude = np.abs(np.fft.rfft(bits * window)) / (window.sum() / 2)
     freqs = np.arange(len(amplitude)) * rate / count
     return freqs, 20 * np.log10(np.maximum(amplitude, 1e-12))
+
+
+def bin_level(bits, bin_index, exclude=(), reach=12):
+    """Hann level of one bin and the median level of the bins within reach of it, in dBFS.
+
+    The bin's own main lobe and the main lobes of the bins in exclude are left out of the median.
+    """
+    _, level = spectrum_dbfs(bits, 1.0)
+    lower, upper = bin_index - reach, bin_index + reach
+    if lower < 1 or upper >= len(level):
+        raise MeasureError(f"bin {bin_index} lies within {reach} bins of the spectrum's ends")
+    neighbours = [index for index in range(lower, upper + 1)
+                  if abs(index - bin_index) > 1 and all(abs(index - other) > 2 for other in exclude)]
+    return float(level[bin_index]), float(np.median(level[neighbours]))
+
+
+def supply_rejection(record, vdd, keep, signal_hz, ripple_hz):
+    """Input-referred rejection of supply ripple in the running loop, from one record with a supply column."""
+    count = len(rising_edges(record["time"], record["clkv"], vdd / 2))
+    if count < SKIP_BITS + keep + 1:
+        raise MeasureError(f"only {count} rising clock edges, need {SKIP_BITS + keep + 1}")
+    bits, edges, period = sample_bits(record, vdd)
+    kept = bits[SKIP_BITS:SKIP_BITS + keep]
+    start = edges[SKIP_BITS + 1]
+    rate = 1.0 / period
+
+    # place both tones on bins
+    bins = {}
+    for name, frequency in (("signal", signal_hz), ("ripple", ripple_hz)):
+        position = frequency / rate * keep
+        if abs(position - round(position)) > 0.01:
+            raise MeasureError(f"{name} at {frequency / 1e6:.6f} MHz is {position:.3f} bins, not on a bin of {keep}")
+        bins[name] = int(round(position))
+    if abs(bins["signal"] - bins["ripple"]) < 4:
+        raise MeasureError(f"signal bin {bins['signal']} and ripple bin {bins['ripple']} are under 4 bins apart")
+    third = 3 * bins["signal"] % keep
+    third = min(third, keep - third)
+    if abs(third - bins["ripple"]) < 3:
+        raise MeasureError(f"ripple bin {bins['ripple']} lies on the signal's folded third harmonic (bin {third})")
+
+    # input and supply amplitudes over the kept span
+    span = (record["time"] >= start) & (record["time"] < start + keep * period)
+    if np.count_nonzero(span) < 16:
+        raise MeasureError("too few samples in the analysis span")
+    time = record["time"][span] - start
+    input_amplitude, _ = fit_sine(time, record["vinv"][span], signal_hz)
+    ripple_amplitude, _ = fit_sine(time, record["supv"][span], ripple_hz)
+    if input_amplitude < 1e-4:
+        raise MeasureError(f"no input tone at {signal_hz / 1e6:.6f} MHz ({input_amplitude:.3g} V)")
+    if ripple_amplitude < 1e-4:
+        raise MeasureError(f"no supply ripple at {ripple_hz / 1e6:.6f} MHz ({ripple_amplitude:.3g} V)")
+
+    # both tones in the bitstream
+    signal_tone, _ = tone_phasor(kept, rate, signal_hz)
+    ripple_dbfs, noise_dbfs = bin_level(kept, bins["ripple"], exclude=[bins["signal"], third])
+    ripple_tone = 10 ** (ripple_dbfs / 20)
+
+    psr_db = 20 * math.log10((signal_tone / input_amplitude) / (ripple_tone / ripple_amplitude))
+    tone_error_db = 20 * math.log10(signal_tone) - 20 * math.log10(input_amplitude / FULL_SCALE)
+    return {"psr_tran_db": psr_db, "resolved_db": ripple_dbfs - noise_dbfs, "ripple_dbfs": ripple_dbfs,
+            "noise_dbfs": noise_dbfs, "tone_error_db": tone_error_db, "input_v": input_amplitude,
+            "ripple_v": ripple_amplitude, "bins": bins, "rate": rate}

@@ -12,12 +12,14 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure.spectrum import MeasureError, measure, read_record  # noqa: E402
+from measure.spectrum import (COLUMNS, MeasureError, measure, read_columns, read_record,  # noqa: E402
+                              supply_rejection)
 
 VDD = 1.2
 PERIOD = 2.5e-9
 STEP = 10e-12
 POST = os.path.join(ROOT, "benches", "modulator_post.py")
+PSR_POST = os.path.join(ROOT, "benches", "psr_tran_post.py")
 
 
 def bandpass_bits(amplitude, count, phase=0.3):
@@ -31,9 +33,9 @@ def bandpass_bits(amplitude, count, phase=0.3):
     return bits, signal
 
 
-def record(bits, input_amplitude, input_phase=0.3, launch=0.2, invert_input=False):
+def record(bits, input_amplitude, input_phase=0.3, launch=0.2, invert_input=False, step=STEP):
     """Dense waveforms: a clock, each bit launched after its edge, and the differential input."""
-    time = np.arange(0, (len(bits) + 2) * PERIOD, STEP)
+    time = np.arange(0, (len(bits) + 2) * PERIOD, step)
     first = 1.0e-9
     cycle = np.floor((time - first) / PERIOD)
     offset = (time - first) - cycle * PERIOD
@@ -182,3 +184,135 @@ def test_crossing_frequency(tmp_path):
     path.write_text("\n".join(f"{t:.6e} {math.sin(2 * math.pi * 101.3e6 * t + 0.2):.6e}" for t in time) + "\n")
     found = load_testmode().crossing_frequency(str(path), 100e-9, 790e-9)
     assert found == pytest.approx(101.3e6, rel=1e-4)
+
+
+# Running-loop supply rejection
+
+KEEP = 1024
+SIGNAL_BIN = KEEP // 4 + 5
+RIPPLE_BIN = KEEP // 4 - 3
+SIGNAL_HZ = SIGNAL_BIN * 400e6 / KEEP
+RIPPLE_HZ = RIPPLE_BIN * 400e6 / KEEP
+SUPPLY_COLUMNS = COLUMNS + ("supv",)
+
+
+def feedback_bits(tones, count):
+    """Error-feedback modulator with NTF 1 + z^-2 and unit STF; tones are (amplitude, bin of KEEP, phase)."""
+    steps = np.arange(count)
+    signal = sum(amplitude * np.sin(2 * np.pi * index / KEEP * steps + phase) for amplitude, index, phase in tones)
+    bits = np.zeros(count)
+    error = np.zeros(count + 2)
+    for index in range(count):
+        wanted = signal[index] + error[index]
+        bits[index] = 1.0 if wanted >= 0 else -1.0
+        error[index + 2] = bits[index] - wanted
+    return bits
+
+
+def supply_record(bits, input_amplitude, ripple_amplitude, step=STEP):
+    data = record(bits, input_amplitude, step=step)
+    time = data["time"]
+    data["vinv"] = input_amplitude * np.sin(2 * np.pi * SIGNAL_HZ * (time - 1.0e-9) + 0.3)
+    data["supv"] = VDD + ripple_amplitude * np.sin(2 * np.pi * RIPPLE_HZ * time + 1.1)
+    return data
+
+
+@pytest.fixture(scope="module")
+def rippled():
+    # a ripple tone of 0.02 FS from 0.1 V of ripple is 27.96 dB of rejection
+    return feedback_bits([(0.25, SIGNAL_BIN, 0.3), (0.02, RIPPLE_BIN, 1.1)], 64 + KEEP + 2)
+
+
+def test_supply_rejection_known_answer(rippled):
+    result = supply_rejection(supply_record(rippled, 0.05, 0.1), VDD, KEEP, SIGNAL_HZ, RIPPLE_HZ)
+    print(f"psr_tran_db = {result['psr_tran_db']:.2f}, resolved_db = {result['resolved_db']:.1f}")
+    assert result["psr_tran_db"] == pytest.approx(20 * math.log10(25), abs=0.5)
+    assert result["tone_error_db"] == pytest.approx(0, abs=0.2)
+    assert result["resolved_db"] > 15
+
+
+def test_doubled_ripple_and_doubled_input_move_the_rejection_opposite_ways(rippled):
+    nominal = supply_rejection(supply_record(rippled, 0.05, 0.1), VDD, KEEP, SIGNAL_HZ, RIPPLE_HZ)
+    ripple = supply_rejection(supply_record(rippled, 0.05, 0.2), VDD, KEEP, SIGNAL_HZ, RIPPLE_HZ)
+    signal = supply_rejection(supply_record(rippled, 0.1, 0.1), VDD, KEEP, SIGNAL_HZ, RIPPLE_HZ)
+    assert ripple["psr_tran_db"] - nominal["psr_tran_db"] == pytest.approx(20 * math.log10(2), abs=0.02)
+    assert signal["psr_tran_db"] - nominal["psr_tran_db"] == pytest.approx(-20 * math.log10(2), abs=0.02)
+
+
+def test_bits_without_ripple_leave_the_tone_unresolved():
+    bits = feedback_bits([(0.25, SIGNAL_BIN, 0.3)], 64 + KEEP + 2)
+    result = supply_rejection(supply_record(bits, 0.05, 0.1), VDD, KEEP, SIGNAL_HZ, RIPPLE_HZ)
+    assert result["resolved_db"] < 10
+
+
+def test_swapped_tone_frequencies_fail(rippled):
+    with pytest.raises(MeasureError, match="no input tone"):
+        supply_rejection(supply_record(rippled, 0.05, 0.1), VDD, KEEP, RIPPLE_HZ, SIGNAL_HZ)
+
+
+def test_ripple_off_its_bin_fails(rippled):
+    with pytest.raises(MeasureError, match="not on a bin"):
+        supply_rejection(supply_record(rippled, 0.05, 0.1), VDD, KEEP, SIGNAL_HZ, RIPPLE_HZ + 200e3)
+
+
+def test_ripple_on_the_folded_third_harmonic_fails(rippled):
+    third = KEEP // 4 - 3 * (SIGNAL_BIN - KEEP // 4)
+    with pytest.raises(MeasureError, match="third harmonic"):
+        supply_rejection(supply_record(rippled, 0.05, 0.1), VDD, KEEP, SIGNAL_HZ, third * 400e6 / KEEP)
+
+
+def test_record_shorter_than_the_kept_bits_fails(rippled):
+    with pytest.raises(MeasureError, match="rising clock edges"):
+        supply_rejection(supply_record(rippled[:600], 0.05, 0.1), VDD, KEEP, SIGNAL_HZ, RIPPLE_HZ)
+
+
+def test_record_without_supply_column_fails(tmp_path, rippled):
+    path = tmp_path / "nosupply.dat"
+    write(path, supply_record(rippled[:80], 0.05, 0.1))
+    with pytest.raises(MeasureError, match="supv"):
+        read_columns(str(path), SUPPLY_COLUMNS)
+
+
+def run_psr_post(path, *extra):
+    arguments = ["--data", str(path), "--vdd", "1.2", "--keep", str(KEEP),
+                 "--signal-bin", str(SIGNAL_BIN), "--ripple-bin", str(RIPPLE_BIN), *extra]
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    return subprocess.run([sys.executable, PSR_POST, *arguments], capture_output=True, text=True, env=environment)
+
+
+def test_psr_post_script_prints_figures(tmp_path, rippled):
+    path = tmp_path / "psr_tran.dat"
+    write(path, supply_record(rippled, 0.05, 0.1, step=50e-12), columns=SUPPLY_COLUMNS)
+    done = run_psr_post(path)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["psr_tran_db"]) == pytest.approx(20 * math.log10(25), abs=0.5)
+    assert float(figures["resolved_db"]) > 15
+
+
+def test_psr_post_script_fails_when_the_tone_is_not_resolved(tmp_path):
+    path = tmp_path / "psr_tran.dat"
+    bits = feedback_bits([(0.25, SIGNAL_BIN, 0.3)], 64 + KEEP + 2)
+    write(path, supply_record(bits, 0.05, 0.1, step=50e-12), columns=SUPPLY_COLUMNS)
+    done = run_psr_post(path)
+    assert done.returncode != 0
+    assert "not resolved" in done.stderr
+    assert "psr_tran_db" not in done.stdout
+
+
+@pytest.mark.parametrize("case", ["absent", "garbled", "short", "nosupply", "badvdd"])
+def test_psr_post_script_fails_on_bad_input(tmp_path, rippled, case):
+    path = tmp_path / "psr_tran.dat"
+    extra = []
+    if case == "garbled":
+        path.write_text("time clkv bitv vinv supv\n0 0 0 0 1.2\n5e-11 0 1.2 0 x\n")
+    elif case == "short":
+        write(path, supply_record(rippled[:400], 0.05, 0.1, step=50e-12), columns=SUPPLY_COLUMNS)
+    elif case == "nosupply":
+        write(path, supply_record(rippled, 0.05, 0.1, step=50e-12))
+    elif case == "badvdd":
+        write(path, supply_record(rippled, 0.05, 0.1, step=50e-12), columns=SUPPLY_COLUMNS)
+        extra = ["--vdd", "nan"]
+    done = run_psr_post(path, *extra)
+    assert done.returncode != 0
+    assert "error" in done.stderr

@@ -1,0 +1,73 @@
+* warpnotch bench cap code search at Q code 0
+
+.control
+set num_threads=1
+
+* Search state lives in the const plot, because every analysis opens a new plot
+let qlo = 0
+let qhi = 32
+let qmid = 0
+let qval = 0
+let clo = 0
+let chi = 31
+let cmid = 0
+let fc = 0
+let flo = 0
+let fhi = 0
+let cbest = 0
+let cref = 0
+let ctry = 0
+let fbest = 0
+let ring = 0
+
+* Find the cap code nearest 100 MHz at Q code 0; f0 falls as the code rises
+alterparam qcode = 0
+repeat 5
+  setplot const
+  let cmid = floor((clo + chi) / 2)
+  alterparam capcode = $&cmid
+  reset
+  if $?plainop = 0
+    optran 0 0 0 1n 1u 0
+  end
+  ac dec 300 50e6 200e6
+  let phs = cph(v(xdut.bp) - v(xdut.bn)) - cph(v(xdut.bp) - v(xdut.bn))[0]
+  let cf0 = 0
+  meas ac cf0 when phs=-1.5707963 fall=1
+  let const.fc = cf0
+  setplot const
+  if fc > 100e6
+    let clo = cmid
+  else
+    let chi = cmid
+  end
+end
+setplot const
+alterparam capcode = $&clo
+reset
+if $?plainop = 0
+  optran 0 0 0 1n 1u 0
+end
+ac dec 300 50e6 200e6
+let phs = cph(v(xdut.bp) - v(xdut.bn)) - cph(v(xdut.bp) - v(xdut.bn))[0]
+let cf0 = 0
+meas ac cf0 when phs=-1.5707963 fall=1
+let const.flo = cf0
+setplot const
+alterparam capcode = $&chi
+reset
+if $?plainop = 0
+  optran 0 0 0 1n 1u 0
+end
+ac dec 300 50e6 200e6
+let phs = cph(v(xdut.bp) - v(xdut.bn)) - cph(v(xdut.bp) - v(xdut.bn))[0]
+let cf0 = 0
+meas ac cf0 when phs=-1.5707963 fall=1
+let const.fhi = cf0
+setplot const
+let cbest = chi
+if abs(flo - 100e6) < abs(fhi - 100e6)
+  let cbest = clo
+end
+alterparam capcode = $&cbest
+.endc

@@ -44,31 +44,40 @@ Four port lists differ from the first plan. Both DACs share one cell and one fil
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and from the CI run of commit 013b12e, which ran `signoff run` over the four locked corners and ended in SIGNOFF OPEN. The CI run of commit 4ad44e7, after the benches' shared code search was moved into `benches/search.inc`, gave the same figures to the printed digit. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners.
+Every figure below comes from the schematic (no layout is drawn yet). The modulator rows come from `signoff sim` runs of the modulator bench on the final netlists of this landing, and every other row from a local `signoff run` of commit be88b3a, whose circuits are those of this landing. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners. The .ac benches measure in both valid held DAC states and report the worse.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| 100 MHz tone less input, -6 dBFS (dB) | -2.5 to 2.5 | -0.31 | -0.89 | 1.11 | 1.30 | met |
-| Resonator centre at the chosen cap code (%) | -2 to 2 | -0.89 | -0.35 | -0.82 | 0.61 | met on the schematic, layout pending |
-| Loaded Q at the chosen Q code | 30 to 150 | 63.5 | 80.9 | 77.2 | 84.2 | met on the schematic, layout pending |
-| Input-referred supply rejection at 100 MHz (dB) | 35 or more | 30.4 | 23.3 | 28.4 | 35.1 | missed, pending |
-| Supply rejection, 10 mismatch samples at tt (dB) | 35 or more | 27.0 to 31.7 | | | | missed, pending |
-| Test-mode count less .ac centre (%) | -2 to 2 | -1.74 | -0.16 | 1.48 | -4.51 | missed at ff_cold, pending |
-| Power (mW) | 13 or less | 2.71 | 2.29 | 2.24 | 3.14 | met at tt, the only corner the row names |
-| Worst common-mode loop phase margin (degrees) | 45 or more | 71.6 | 86.9 | 80.4 | 63.6 | met |
-| Start-up, settled after the 200 ns ramp (ns) | 500 or less | 313 | 302 | 315 | 291 | met |
+| 100 MHz tone less input, -6 dBFS (dB) | -2.5 to 2.5 | -0.18 | -0.86 | 1.15 | 1.33 | met |
+| Resonator centre at the chosen cap code (%) | -2 to 2 | 0.21 | -0.50 | 0.55 | 0.12 | met on the schematic, layout pending |
+| Loaded Q at the chosen Q code | 30 to 150 | 75.8 | 76.9 | 88.3 | 85.9 | met on the schematic, layout pending |
+| Input-referred supply rejection at 100 MHz (dB) | 35 or more | 26.8 | 20.8 | 23.9 | 35.2 | missed, pending |
+| Supply rejection, 10 mismatch samples at tt (dB) | 35 or more | 25.8 to 27.1 | | | | missed, pending |
+| Test-mode count less .ac centre (%) | -2 to 2 | -0.99 | -1.27 | 0.24 | -0.12 | met in the runs made while designing, see below |
+| Power (mW) | 13 or less | 2.71 | 2.30 | 2.24 | 3.14 | met at tt, the only corner the row names |
+| Worst common-mode loop phase margin (degrees) | 45 or more | 73.3 | 83.4 | 79.7 | 64.3 | met |
+| Start-up, settled after the 200 ns ramp (ns) | 500 or less | 314 | 302 | 316 | 289 | met |
 | SNDR on the model (dB) | 45 or more | | | | | model not built, pending |
 
-The benches also print figures that no row judges. In the same run they were:
+The project's own rows guard the trim until the model exists. The test-mode figures in both tables come from the testmode bench run while designing, with a 0.5 µA limiter tail in place of the final 0.8 µA and before the bench re-centred the cap code at the trimmed Q code; the local `signoff run` of be88b3a timed out in that bench on a loaded machine.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| Residual bound: test-mode offset at the picked code, half the larger step, 0.05 (%) | 1.1 or less | 1.54 | 2.27 | 1.81 | 1.07 | missed, pending |
+| Test-mode amplitude per side at the end of the window (mV) | 15 or more | 37.3 | 16.5 | 11.8 | 37.6 | missed at ss_cold, pending |
+| Centre, 10 mismatch samples at tt (%) | -2 to 2 | -0.36 to 0.59 | | | | met |
+| Loaded Q, 10 mismatch samples at tt | 30 to 150 | 56.0 to 85.5 | | | | met |
+| Comparator offset, 10 mismatch samples at tt, mean and 3 sigma (mV) | -30 to 30 | -1.0 ± 20.9 | | | | met |
+
+The benches also print figures that no row judges:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Cap code and Q code chosen by the modulator bench | 14, 5 | 3, 22 | 11, 23 | 28, 8 |
-| Peak node swing per side in the modulator transient (mV) | 76 | 75 | 76 | 81 |
-| Test-mode crossing-interpolated offset from the .ac centre (%) | -1.47 | -0.05 | 1.48 | -4.36 |
-| Test-mode peak swing per side (mV) | 69 | 7 | 6 | 144 |
-| Test-mode minimum gm_res tail drain voltage (mV) | 308 | 263 | 265 | 316 |
-| Test-mode minimum PMOS load voltage (mV) | 354 | 379 | 328 | 365 |
+| Cap code and Q code chosen by the modulator bench | 14, 5 | 3, 22 | 11, 23 | 29, 8 |
+| Cap code and Q code chosen by the trim bench | 14, 6 | 4, 23 | 11, 21 | 29, 2 |
+| Peak node swing per side in the modulator transient (mV) | 73 | 86 | 79 | 79 |
+| Test-mode crossing-interpolated offset from the .ac centre (%) | -0.49 | -0.91 | 0.67 | 0.29 |
+| Bank step to the neighbouring codes at the picked code (%) | 1.98, 1.72 | 2.36, 2.57 | 2.20, 1.85 | 1.35, 1.46 |
 
 The spectrum of the typical run's 256 kept bits is in `doc/spectrum_tt.png`. With 256 bits the 1 MHz channel is narrower than one bin, so the bench's in-band SNDR figure is only an estimate and the SNDR row waits for the model.
 

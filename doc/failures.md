@@ -53,6 +53,61 @@ At ss_hot (code 3, Q code 23) the held-state .ac centre is 102.08 MHz, while the
 ## Supply rejection short of 35 dB at three corners
 With the DACs parked the supply reaches node B 120 dB down, so the path runs through the active DACs. The driver rail was given a second filter section (40 dB down at 100 MHz) and vbn, vcas and vcm larger decoupling, which moved the figure little. The tank nodes carry 14 to 23% of the supply ripple as common mode at 100 MHz, and the DAC's one-sided current makes the nodes asymmetric enough to turn part of it differential. The drain junctions of the PMOS loads to their n-well are the likely common-mode path, but the path was not isolated. Filtering the loads' n-well gave 41 dB at tt but 28 dB at ff_cold, so it was taken out again. The row stays open with 23 dB at ss_hot in the CI run of 013b12e.
 
+## Supply rejection in valid held states
+The earlier figures were taken in invalid states. In valid held states, with the limiter in place and the boost pair gone, the psr bench reads 26.8 dB at tt, 20.8 dB at ss_hot, 23.9 dB at ss_cold and 35.2 dB at ff_cold, and 25.8 to 27.1 dB over the 10 samples at tt (local `signoff run` of commit be88b3a, schematic). This is the baseline for the third attempt. The third attempt shortened the common-mode loop's control devices and the controlled share of the loads in cmfb from l = 1 µm to 0.5 µm. It read 28.8, 22.2, 27.2 and 34.0 dB at the four corners and 28.0 to 28.8 dB over the samples (scratch runs of `signoff sim` on the psr bench), so ss_hot stayed 13 dB short and ff_cold fell below 35 dB. It was not taken in. The row stays open with 20.8 dB at ss_hot.
+
+## Supply ripple turned differential by the load conductance
+In a valid held state the DACs sink their current from one side of each node, and the resonator holds that as a static differential of 55 mV across node A and 45 mV across node B at ss_hot. The PMOS loads of cmfb have 0.35 to 0.40 V across them there, so the device on the higher node sits near the edge of saturation, and the controlled share (M9, M10) draws 65 µS from the supply ripple on that side against 37 µS on the other. The ripple across the loads therefore drives a differential current straight into the tank. Current probes at every block pin at ss_hot found 9.9 µA per volt of supply entering node A differentially from the controlled share and 6.1 µA from the fixed share (M13, M14), against 3.6 µA or less from each transconductor and the DACs. At ss_hot and ss_cold vctl also sat at 0.31 to 0.35 V, which left M2 and M4 of the sense pair in triode with 0.1 V across them, so vctl followed vdd by only 82 % on node B at ss_hot. Balancing the DACs' DC current with ideal sources, as a diagnostic on the revision before commit 14320e0, took the static differential to 5 mV and raised the figure at ss_hot from 20.9 to 27.6 dB at the same common-mode ripple.
+
+The table gives each supply path alone, fed from its own source in a scratch deck at the psr bench's codes on commit 14320e0 with out high (the other state agrees within 0.1 dB). Input-referred is the path's transfer to bp - bn over the input's, at 100 MHz. A load share and its own bias generator nearly cancel, so single rows exceed the total, and the last two rows of each corner give what is left. gm_res, capbank and negres have no device on vdd.
+
+| Path | Corner | Fraction of total | Input-referred (dB) | Phase (deg) | Common mode A (%) | Common mode B (%) |
+|---|---|---|---|---|---|---|
+| all supplies | ss_hot | 1.00 | -20.8 | -143 | 27.4 | 25.6 |
+| bias, vbp generator (M2, C1) | ss_hot | 0.75 | -23.3 | 114 | 23.0 | 23.6 |
+| bias, replica source (M3) | ss_hot | 0.28 | -31.9 | 173 | 4.4 | 4.3 |
+| cmfb, fixed load share (M13, M14) | ss_hot | 1.39 | -18.0 | -73 | 25.6 | 25.3 |
+| cmfb, controlled load share (M9, M10) | ss_hot | 3.22 | -10.6 | -55 | 87.4 | 100.4 |
+| cmfb, sense loads (M7, M8) | ss_hot | 3.60 | -9.7 | 133 | 74.5 | 78.9 |
+| gm_in | ss_hot | 0.04 | -49.4 | 94 | 1.2 | 0.3 |
+| dac | ss_hot | 0.01 | -60.3 | -70 | 0.0 | 0.0 |
+| preamp | ss_hot | 0.00 | -70.7 | 96 | 0.4 | 0.9 |
+| latch | ss_hot | 0.00 | -82.5 | 102 | 0.0 | 0.0 |
+| clkbuf | ss_hot | 0.00 | -172.4 | -63 | 0.0 | 0.0 |
+| M7 to M10 together | ss_hot | 0.63 | -24.7 | -177 | 21.6 | 23.2 |
+| M13, M14 with the bias cell | ss_hot | 0.63 | -24.9 | -105 | 6.4 | 5.7 |
+| all supplies | ff_cold | 1.00 | -35.3 | 135 | 13.1 | 12.3 |
+| bias, vbp generator (M2, C1) | ff_cold | 0.82 | -37.0 | 149 | 24.9 | 24.3 |
+| bias, replica source (M3) | ff_cold | 0.86 | -36.5 | -158 | 5.6 | 5.5 |
+| cmfb, fixed load share (M13, M14) | ff_cold | 1.26 | -33.2 | 4 | 28.0 | 27.3 |
+| cmfb, controlled load share (M9, M10) | ff_cold | 3.21 | -25.1 | -4 | 93.8 | 104.5 |
+| cmfb, sense loads (M7, M8) | ff_cold | 3.79 | -23.7 | 167 | 91.9 | 102.5 |
+| gm_in | ff_cold | 0.03 | -67.0 | 73 | 1.2 | 0.3 |
+| dac | ff_cold | 0.08 | -57.7 | -65 | 0.0 | 0.0 |
+| preamp | ff_cold | 0.03 | -64.9 | -102 | 0.2 | 0.8 |
+| latch | ff_cold | 0.00 | -85.4 | 95 | 0.0 | 0.0 |
+| clkbuf | ff_cold | 0.00 | -187.2 | 49 | 0.0 | 0.0 |
+| M7 to M10 together | ff_cold | 0.78 | -37.5 | 130 | 7.4 | 7.3 |
+| M13, M14 with the bias cell | ff_cold | 0.30 | -45.6 | 142 | 5.0 | 4.6 |
+| all supplies | tt | 1.00 | -26.8 | 167 | 17.7 | 15.6 |
+| bias, vbp generator (M2, C1) | tt | 0.55 | -32.0 | 138 | 24.6 | 24.7 |
+| bias, replica source (M3) | tt | 0.39 | -35.1 | -173 | 4.8 | 4.9 |
+| cmfb, fixed load share (M13, M14) | tt | 0.79 | -28.8 | -42 | 27.6 | 27.3 |
+| cmfb, controlled load share (M9, M10) | tt | 1.94 | -21.1 | -34 | 92.7 | 104.6 |
+| cmfb, sense loads (M7, M8) | tt | 2.82 | -17.8 | 148 | 89.3 | 98.7 |
+| gm_in | tt | 0.03 | -57.7 | 83 | 1.3 | 0.3 |
+| dac | tt | 0.02 | -58.8 | -68 | 0.0 | 0.0 |
+| preamp | tt | 0.01 | -66.1 | 169 | 0.3 | 1.0 |
+| latch | tt | 0.00 | -84.3 | 101 | 0.0 | 0.0 |
+| clkbuf | tt | 0.00 | -176.7 | -38 | 0.0 | 0.0 |
+| M7 to M10 together | tt | 0.88 | -27.9 | 150 | 10.8 | 10.4 |
+| M13, M14 with the bias cell | tt | 0.30 | -37.3 | -134 | 6.2 | 5.6 |
+
+Shortening M7 to M10 from 1 µm to 0.5 µm lifted vctl by 0.1 V, brought M2 and M4 back into saturation and made vctl follow vdd within 1 %. It read 28.8, 22.2, 27.2 and 34.0 dB at tt, ss_hot, ss_cold and ff_cold and 28.0 dB for the worst sample at tt, with stability margins of 90 and 81 degrees (ss_hot, ff_cold) and the trim rows met at tt and ff_cold. At ff_cold the shorter devices' output conductance moved the Q code from 2 to 4, and the figure there falls with the Q code. Wider controlled devices (22.0 and 23.4 dB), shorter fixed devices (20.4 dB) and a capacitor from vctl to vdd (18.5 dB) did no better at ss_hot in scratch runs on the revision before 14320e0, and a larger fixed share lifted the node common mode until the Q search failed. No load size within the drain headroom at 1.08 V removes the conversion, so 35 dB needs a smaller static differential on the tank in the held state, or more headroom for the loads.
+
+## Modulator codes from a held state
+With its code search in a valid held state, the modulator bench chose code 4 and Q code 23 at ss_hot, and the running loop's tone read -2.82 dB, outside the 2.5 dB row (local `signoff run` of commit be88b3a). The held state's DC differential weakens the Q-trim pair there (see the entry on ss_hot below), so the Q code it picks sits close to oscillation for the running loop, whose DAC current averages out. A search in test mode could not measure Q, because gm_in's parked pair shapes the input's path to the tank, and a search on the growth threshold flagged every code, because the balanced tank still rang by more than 1 mV after the 1 µs operating-point transient. The modulator bench therefore keeps its earlier search from the plain operating point, whose retiming outputs are not a valid state. Its codes are to come from the count procedure once the model runs it.
+
 ## Test-mode amplitude not bounded over the corners
 With a 3 µA boost tail the tank at ss_cold only rang down from the kick (2.7 mV), and the count read 2.3% high. With 7.5 µA it settled at 110 mV at tt and 187 mV at ff_cold, and the count read 4.1% and 9.2% low. At 5 µA the count is within 1.8% at tt, ss_hot and ss_cold but 4.5% low at ff_cold, where the swing is 144 mV (CI run of 013b12e). At qtrim 0 the tank's loss differs by about a factor of two between the corners, so one tail cannot both start the ss corners and hold ff_cold under 90 mV. The row stays open.
 
