@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from measure.spectrum import MeasureError, measure, read_record, spectrum_dbfs  # noqa: E402
+from measure.spectrum import MeasureError, bench_inputs, measure, read_record, spectrum_dbfs  # noqa: E402
 
 
 def main():
@@ -19,21 +19,10 @@ def main():
     args = parser.parse_args()
 
     # resolve inputs
-    data = args.data
-    if data is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            return fail("no --data and no SIGNOFF_DIR")
-        data = os.path.join(folder, "modulator.dat")
-    vdd = args.vdd
-    if vdd is None:
-        text = os.environ.get("SIGNOFF_VDD")
-        try:
-            vdd = float(text)
-        except (TypeError, ValueError):
-            return fail(f"no --vdd and SIGNOFF_VDD is {text!r}")
-    if not 0.5 < vdd < 2.0:
-        return fail(f"supply {vdd} V is out of range")
+    try:
+        data, vdd = bench_inputs(args.data, args.vdd, "modulator.dat")
+    except MeasureError as error:
+        return fail(str(error))
 
     # measure
     print(f"modulator_post: reading {data}", file=sys.stderr)

@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from measure.spectrum import CLOCK_HZ, COLUMNS, MeasureError, read_columns, supply_rejection  # noqa: E402
+from measure.spectrum import CLOCK_HZ, COLUMNS, MeasureError, bench_inputs, read_columns, supply_rejection  # noqa: E402
 
 # A bin of noise alone clears its neighbours' median by 6 dB about one time in 16, and by 10 dB
 # about one time in a thousand, so 10 dB is asked before the tone counts as resolved.
@@ -27,21 +27,10 @@ def main():
     args = parser.parse_args()
 
     # resolve inputs
-    data = args.data
-    if data is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            return fail("no --data and no SIGNOFF_DIR")
-        data = os.path.join(folder, "psr_tran.dat")
-    vdd = args.vdd
-    if vdd is None:
-        text = os.environ.get("SIGNOFF_VDD")
-        try:
-            vdd = float(text)
-        except (TypeError, ValueError):
-            return fail(f"no --vdd and SIGNOFF_VDD is {text!r}")
-    if not 0.5 < vdd < 2.0:
-        return fail(f"supply {vdd} V is out of range")
+    try:
+        data, vdd = bench_inputs(args.data, args.vdd, "psr_tran.dat")
+    except MeasureError as error:
+        return fail(str(error))
     if args.keep < 64 or args.keep & (args.keep - 1):
         return fail(f"--keep {args.keep} is not a power of two of at least 64")
 

@@ -1,6 +1,7 @@
 """Bitstream spectrum measurement"""
 
 import math
+import os
 
 import numpy as np
 
@@ -14,6 +15,24 @@ COLUMNS = ("time", "clkv", "bitv", "vinv")
 
 class MeasureError(Exception):
     pass
+
+
+def bench_inputs(data, vdd, default_name):
+    """Record path and supply from the arguments, or else from the signoff run's environment."""
+    if data is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("no --data and no SIGNOFF_DIR")
+        data = os.path.join(folder, default_name)
+    if vdd is None:
+        text = os.environ.get("SIGNOFF_VDD")
+        try:
+            vdd = float(text)
+        except (TypeError, ValueError):
+            raise MeasureError(f"no --vdd and SIGNOFF_VDD is {text!r}") from None
+    if not 0.5 < vdd < 2.0:
+        raise MeasureError(f"supply {vdd} V is out of range")
+    return data, vdd
 
 
 def read_record(path):

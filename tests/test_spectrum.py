@@ -12,8 +12,8 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure.spectrum import (COLUMNS, MeasureError, measure, read_columns, read_record,  # noqa: E402
-                              supply_rejection)
+from measure.spectrum import (COLUMNS, MeasureError, bench_inputs, measure, read_columns,  # noqa: E402
+                              read_record, supply_rejection)
 
 VDD = 1.2
 PERIOD = 2.5e-9
@@ -316,3 +316,31 @@ def test_psr_post_script_fails_on_bad_input(tmp_path, rippled, case):
     done = run_psr_post(path, *extra)
     assert done.returncode != 0
     assert "error" in done.stderr
+
+
+# Bench inputs from arguments and the run's environment
+def test_bench_inputs_from_environment(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    data, vdd = bench_inputs(None, None, "record.dat")
+    assert data == str(tmp_path / "record.dat")
+    assert vdd == 1.08
+
+
+def test_bench_inputs_arguments_win(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    assert bench_inputs("given.dat", 1.32, "record.dat") == ("given.dat", 1.32)
+
+
+def test_bench_inputs_missing_or_garbled(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(MeasureError, match="SIGNOFF_DIR"):
+        bench_inputs(None, 1.2, "record.dat")
+    with pytest.raises(MeasureError, match="SIGNOFF_VDD"):
+        bench_inputs("given.dat", None, "record.dat")
+    monkeypatch.setenv("SIGNOFF_VDD", "1,2 V")
+    with pytest.raises(MeasureError, match="SIGNOFF_VDD"):
+        bench_inputs("given.dat", None, "record.dat")
+    with pytest.raises(MeasureError, match="out of range"):
+        bench_inputs("given.dat", 12.0, "record.dat")
