@@ -114,13 +114,13 @@ The plan went through a design review before design work began, and a second set
      - blocker
      - The weak-inversion boost pair was replaced by a limiter on node B driven from the preamplifier, the cap count runs at the trimmed Q code, and testctl kicks for one clock. The testmode bench prints residual_bound_pct, and the row of 1.1 % is the project's own.
      - testmode bench, residual_bound row, at every locked corner
-     - Missed: 1.54, 2.27, 1.81 and 1.07 % at tt, ss_hot, ss_cold and ff_cold in the testmode runs made while designing, of which half the bank step is 0.7 to 1.3 %. A geometric bank over the same span would still step 1.8 %, so the row needs a smaller span as well (listed with capbank-segmented).
+     - Missed: 1.66, 3.76 and 2.04 % at tt, ss_hot and ss_cold in the CI run of commit fd90f95, of which half the bank step is 0.7 to 1.3 %. A geometric bank over the same span would still step 1.8 %, so the row needs a smaller span as well (listed with capbank-segmented).
    * - R3
      - The test amplitude at the slow corners (6 mV per side) was near the comparator's offset.
      - major
      - The comparator offset bench (benches/offset.sp) runs on the 10 fixed-seed samples, and the test amplitude row asks for 15 mV per side (30 mV differential), above 3 sigma of the offset.
      - offset bench (offset_mismatch row), testmode bench (test_amplitude row)
-     - The comparator offset is -1.0 mV mean and 20.9 mV at 3 sigma (met). The test amplitude was 12 to 17 mV per side at the slow corners with a 0.5 µA limiter tail, and the 0.8 µA tail now in place was not yet run through the testmode bench locally (listed while it misses).
+     - The comparator offset is -1.0 mV mean and 20.9 mV at 3 sigma (met). With the 0.8 µA limiter tail the test amplitude was 48.2, 24.7 and 29.2 mV per side at tt, ss_hot and ss_cold (CI run of commit fd90f95), above the 15 mV row.
    * - R4
      - The node common modes carried 13 to 27 % of the supply ripple, and the DAC's one-sided current turned part of it differential.
      - major

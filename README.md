@@ -53,18 +53,18 @@ Every figure below comes from the schematic (no layout is drawn yet). The modula
 | Loaded Q at the chosen Q code | 30 to 150 | 75.8 | 76.9 | 88.3 | 85.9 | met on the schematic, layout pending |
 | Input-referred supply rejection at 100 MHz (dB) | 35 or more | 26.8 | 20.8 | 23.9 | 35.2 | missed, pending |
 | Supply rejection, 10 mismatch samples at tt (dB) | 35 or more | 25.8 to 27.1 | | | | missed, pending |
-| Test-mode count less .ac centre (%) | -2 to 2 | -0.99 | -1.27 | 0.24 | -0.12 | met in the runs made while designing, see below |
+| Test-mode count less .ac centre (%) | -2 to 2 | -0.99 | -2.64 | -1.32 | | missed at ss_hot, pending |
 | Power (mW) | 13 or less | 2.71 | 2.30 | 2.24 | 3.14 | met at tt, the only corner the row names |
 | Worst common-mode loop phase margin (degrees) | 45 or more | 73.3 | 83.4 | 79.7 | 64.3 | met |
 | Start-up, settled after the 200 ns ramp (ns) | 500 or less | 314 | 302 | 316 | 289 | met |
 | SNDR on the model (dB) | 45 or more | | | | | model not built, pending |
 
-The project's own rows guard the trim until the model exists. The test-mode figures in both tables come from the testmode bench run while designing, with a 0.5 µA limiter tail in place of the final 0.8 µA and before the bench re-centred the cap code at the trimmed Q code; the local `signoff run` of be88b3a timed out in that bench on a loaded machine.
+The project's own rows guard the trim until the model exists. The test-mode figures in both tables come from the CI run of commit fd90f95 (`.ci/run` on a clean clone), whose ff_cold test-mode run had not finished when this was written. At ss_hot the count sits 2.4 % below the held-state .ac centre, which is the held state's own error there (doc/failures.md).
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Residual bound: test-mode offset at the picked code, half the larger step, 0.05 (%) | 1.1 or less | 1.54 | 2.27 | 1.81 | 1.07 | missed, pending |
-| Test-mode amplitude per side at the end of the window (mV) | 15 or more | 37.3 | 16.5 | 11.8 | 37.6 | missed at ss_cold, pending |
+| Residual bound: test-mode offset at the picked code, half the larger step, 0.05 (%) | 1.1 or less | 1.66 | 3.76 | 2.04 | | missed, pending |
+| Test-mode amplitude per side at the end of the window (mV) | 15 or more | 48.2 | 24.7 | 29.2 | | met where measured |
 | Centre, 10 mismatch samples at tt (%) | -2 to 2 | -0.36 to 0.59 | | | | met |
 | Loaded Q, 10 mismatch samples at tt | 30 to 150 | 56.0 to 85.5 | | | | met |
 | Comparator offset, 10 mismatch samples at tt, mean and 3 sigma (mV) | -30 to 30 | -1.0 ± 20.9 | | | | met |
@@ -76,8 +76,8 @@ The benches also print figures that no row judges:
 | Cap code and Q code chosen by the modulator bench | 14, 5 | 3, 22 | 11, 23 | 29, 8 |
 | Cap code and Q code chosen by the trim bench | 14, 6 | 4, 23 | 11, 21 | 29, 2 |
 | Peak node swing per side in the modulator transient (mV) | 73 | 86 | 79 | 79 |
-| Test-mode crossing-interpolated offset from the .ac centre (%) | -0.49 | -0.91 | 0.67 | 0.29 |
-| Bank step to the neighbouring codes at the picked code (%) | 1.98, 1.72 | 2.36, 2.57 | 2.20, 1.85 | 1.35, 1.46 |
+| Test-mode crossing-interpolated offset from the .ac centre (%) | -0.62 | -2.38 | -0.88 | |
+| Bank step to the neighbouring codes at the picked code, runs made while designing (%) | 1.98, 1.72 | 2.36, 2.57 | 2.20, 1.85 | 1.35, 1.46 |
 
 The spectrum of the typical run's 256 kept bits is in `doc/spectrum_tt.png`. With 256 bits the 1 MHz channel is narrower than one bin, so the bench's in-band SNDR figure is only an estimate and the SNDR row waits for the model.
 
@@ -99,13 +99,19 @@ The tests are what CI runs: the pytest known-answer tests of the spectrum measur
 make test
 ```
 
+The crossed corners of doc/crossed_corners.md run outside CI, a few at a time, with their figures in `build/crossed_*.log`:
+
+```
+make crossed
+```
+
 `.ci/run` installs the packages it uses (make and rsync from Debian, pytest and numpy from PyPI), calls `make test` and prints `signoff/pending`. `make sim` also needs matplotlib for the plot.
 
 ## Run time
 
-One 320-cycle transient of the whole modulator at tt (805 ns with a 20 ps step, codes fixed, no searches) took 8.4 CPU minutes in ngspice (506 s of analysis time), measured on the netlists of commit ca4972b, whose circuits are those of 013b12e, while a CI run shared the machine's cores.
+One 320-cycle transient of the whole modulator at tt (805 ns with a 20 ps step, codes fixed, no searches) took 8.4 CPU minutes in ngspice (506 s of analysis time), measured on the netlists of commit ca4972b, while a CI run shared the machine's cores.
 
-The CI run of commit 013b12e took 19.8 minutes of wall time on 8 cores (129 CPU minutes), of which `make test` took 19.7. Most of it goes to the transistor transients: each corner runs the 320-cycle modulator transient with its code searches, the test-mode transient with the counter in co-simulation (about 13 CPU minutes each in the runs made while designing, the longest single jobs), and the 700 ns start-up ramp. The supply-rejection rows add eleven short .ac runs at tt, and the planted fault reruns the trim bench at every corner.
+The .ac benches now find every operating point by a 1 µs transient from the held state, and the searches add a 40 ns transient per Q code, so a trim or psr run costs 3 to 5 CPU minutes instead of under one. The testmode bench runs about 25 of them before its 810 ns transient with the counter, about 20 CPU minutes a corner, and is the longest job.
 
 ## Ports
 
