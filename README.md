@@ -111,7 +111,7 @@ make crossed
 
 One 320-cycle transient of the whole modulator at tt (805 ns with a 20 ps step, codes fixed, no searches) took 8.4 CPU minutes in ngspice (506 s of analysis time), measured on the netlists of commit ca4972b, while a CI run shared the machine's cores.
 
-The .ac benches now find every operating point by a 1 µs transient from the held state, and the searches add a 40 ns transient per Q code, so a trim or psr run costs 3 to 5 CPU minutes instead of under one. The testmode bench runs about 25 of them before its 810 ns transient with the counter, about 20 CPU minutes a corner, and is the longest job.
+The .ac benches now find every operating point by a 1 µs transient from the held state, and the searches add a 40 ns transient per Q code, so a trim or psr run costs 3 to 5 CPU minutes instead of under one. The testmode bench runs about 25 of them before its 810 ns transient with the counter, about 20 CPU minutes a corner, and is the longest job. The CI run of commit fd90f95 on 8 cores took 60 minutes of wall time in `make test` (292 CPU minutes), 54 of them in the spec group, over the 30 minutes aimed at.
 
 ## Ports
 
