@@ -46,5 +46,15 @@ crossed: all
 	done; wait
 	@grep -h "^row\|error" build/crossed_*.log
 
+# Running-loop supply rejection at every corner, three at a time, outside CI
+PSR_TRAN := $(addprefix psr-tran-,tt ss_hot ss_cold ff_cold)
+.PHONY: psr-tran $(PSR_TRAN)
+
+psr-tran: all
+	$(MAKE) -k -j 3 $(PSR_TRAN)
+
+$(PSR_TRAN): psr-tran-%:
+	signoff sim signoff/warpnotch.toml psr_tran --corner $* --samples 0 -j 1 --out build/psr_tran/$*
+
 clean:
 	rm -rf build

@@ -99,6 +99,8 @@ The tests are what CI runs: the pytest known-answer tests of the spectrum measur
 make test
 ```
 
+The supply rejection of the running loop (2048 kept bits, 100 mV of ripple at 99.41 MHz, a -12 dBFS tone at 100.98 MHz, codes from the plain operating point) runs outside CI with `make psr-tran`. On the schematic of commit 0fd8723 it read 39.7 dB at ss_hot, where the held-state psr bench reads 20.8 dB. At tt and ff_cold the ripple tone did not clear the neighbouring noise by 10 dB, so those runs bound it at 47.9 dB or more and 44.9 dB or more. ss_cold was not run. Each corner takes 40 to 50 CPU minutes.
+
 The crossed corners of doc/crossed_corners.md run outside CI, a few at a time, with their figures in `build/crossed_*.log`:
 
 ```
