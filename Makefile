@@ -11,9 +11,14 @@ JOBS ?= $(shell nproc)
 
 .PHONY: all cells rtl sim test crossed clean
 
-all: cells rtl
+all: cells build/core.spice rtl layout extract
 
 cells: $(NETLISTS)
+
+# The core with its leaf cells in one file, the schematic that its layout is compared with
+CORE_CELLS := gm_in gm_res capbank negres cmfb
+build/core.spice: $(CORE_CELLS:%=build/cells/%.spice) spice/core.spice
+	cat $^ > $@
 
 # Netlist each leaf schematic as a subcircuit
 build/cells/%.spice: cells/%.sch
@@ -33,9 +38,11 @@ sim: all
 	$(PYTHON) benches/modulator_post.py --data build/signoff/warpnotch.sim.modulator/spec/modulator/tt/modulator.dat \
 	  --vdd 1.2 --plot doc/spectrum_tt.png --title "modulator bench, schematic, tt, 256 bits"
 
+# Every configuration in signoff/ is run, and the target fails if any of them fails
+CONFIGS := signoff/core.toml signoff/warpnotch.toml
 test: all
 	$(PYTHON) -m pytest -v tests
-	signoff run -j $(JOBS) signoff/warpnotch.toml
+	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 # Every bench once at the crossed corners, outside CI
 CROSSED := ss_cold_typ ff_hot_low ss_bcs_hot ff_wcs_cold
@@ -58,3 +65,19 @@ $(PSR_TRAN): psr-tran-%:
 
 clean:
 	rm -rf build
+
+# Core layout: Magic draws it, then the resistors get their EXTBlock
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+layout: build/core.spice
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@if grep -q '^error:' build/layout/magic.log || ! grep -q '^core: wrote' build/layout/magic.log; then \
+	  cat build/layout/magic.log; echo "error: layout/core.tcl did not finish"; exit 1; fi
+	$${PYTHON_EXE:-python3} layout/extblock.py build/layout/core_drawn.gds build/layout/core.gds
+
+# Extracted core with its parallel fingers merged, the netlist that the benches simulate
+.PHONY: extract
+extract: layout
+	signoff extract layout/extract.toml core > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	$(PYTHON) layout/merge.py build/extracted/core.spice build/layout/core_merged.spice

@@ -1,7 +1,5 @@
 * warpnotch modulator transient at -6 dBFS
 
-.include spice/resonator.spice
-.include spice/core.spice
 .include spice/warpnotch.spice
 
 .param capcode=15 qcode=16 vin_cm=0.72 vin_pk=0.1

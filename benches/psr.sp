@@ -1,7 +1,5 @@
 * warpnotch supply rejection at 100 MHz
 
-.include spice/resonator.spice
-.include spice/core.spice
 .include spice/warpnotch.spice
 
 .param capcode=16 qcode=22 vin_cm=0.72 ain=1 asup=0

@@ -1,7 +1,5 @@
 * warpnotch running-loop supply rejection transient
 
-.include spice/resonator.spice
-.include spice/core.spice
 .include spice/warpnotch.spice
 
 * Both tones sit on exact bins of the 2048 kept bits (bin 512 is 100 MHz). The ripple on

@@ -1,6 +1,5 @@
 * warpnotch common-mode loop gain
 
-.include spice/resonator.spice
 
 .param capcode=15 qcode=0 vin_cm=0.72 loop_a=1
 
@@ -23,8 +22,8 @@ rclk clksrc clk 50
 .subckt loops inp inn clk ibias c0 c1 c2 c3 c4 q0 q1 q2 q3 q4 test boost kick out ap an bp bn
 + sap san sbp sbn vdd vss
 xbias ibias vbn vbp vcm vcas vdd vss bias
-xgmin inp inn ap an test vbn vcas vdd vss gm_in
-xres ap an bp bn sap san sbp sbn c0 c1 c2 c3 c4 q0 q1 q2 q3 q4 vcm vbn vbp vcas vdd vss resonator
+xcore inp inn ap an bp bn sap san sbp sbn c0 c1 c2 c3 c4 q0 q1 q2 q3 q4 test vcm vbn vbp vcas vdd vss
++ core
 xclk clk clki clkb vdd vss clkbuf
 xpre bp bn prep pren boost vbn vdd vss preamp
 xlat prep pren clki clkb out qb vdd vss latch

@@ -22,8 +22,6 @@ def circuit(capcode, qcode, test, boost, ac_input, tone):
     tone_n = f" sin({{vin_cm}} -0.05 {tone} 0 0 0)" if tone else ""
     source_n = "dc {vin_cm}" + (" ac -0.5" if ac_input else "")
     lines = [
-        ".include spice/resonator.spice",
-        ".include spice/core.spice",
         ".include spice/warpnotch.spice",
         ".param vin_cm=0.72",
         "vdd vdd 0 {vdd}",
@@ -114,7 +112,7 @@ def tran_deck(header, netlist, capcode, qcode, root):
         "meas tran swingpk max swb from=wstart to=tdone",
         "let wend = tdone - 32 * 2.5n",
         "meas tran swingend max swb from=wend to=tdone",
-        "meas tran tailmin min v(xdut.xcore.xres.xgm1.s1) from=wstart to=tdone",
+        "meas tran tailmin min v(xdut.xcore.xgm1.s1) from=wstart to=tdone",
         "meas tran nodemax max v(xdut.bp) from=wstart to=tdone",
         "meas tran vsupply avg v(vdd) from=wstart to=tdone",
         'echo "tkick = $&tkick"', 'echo "tdone = $&tdone"',

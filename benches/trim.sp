@@ -1,7 +1,5 @@
 * warpnotch resonator trim by .ac
 
-.include spice/resonator.spice
-.include spice/core.spice
 .include spice/warpnotch.spice
 
 .param capcode=15 qcode=16 vin_cm=0.72 vin_pk=0.1

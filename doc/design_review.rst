@@ -134,11 +134,65 @@ The plan went through a design review before design work began, and a second set
      - a before-and-after comparison of the device lines
      - Open.
    * - T1
-     - The changed trim scheme (limiter on node B, cap count at the trimmed Q code, one-clock kick) has not been reviewed by a reviewer given only the specification and the changed plan.
+     - The changed trim scheme (limiter on node B, cap count at the trimmed Q code, one-clock kick) had not been reviewed by a reviewer given only the specification and the changed plan.
      - major
-     - Not done yet (listed as trim-review).
-     - the review, then the model bench's trim procedures
-     - Open.
+     - A fresh reviewer was given the specification and the plan with the changes appended, and reported the faults TR1 to TR9 below, each with a worked failing case. It found sound: counting at the trimmed Q code, the limiter's start-up margin (about five times the residual loss), the limiter on node B alone, Q procedure's tank being the loop's tank, the one-clock kick, the 2048 target, the bisection over monotonic codes, the bank's range and the procedure's speed.
+     - the review's report, summarised in these rows
+     - Done. The faults are open or fixed as each row says.
+   * - TR1
+     - The held-state .ac centre is not the centre that the running loop sees, so a trim that centres it leaves the loop's notch up to 2 % off at ss_hot.
+     - high
+     - Not fixed. Scratch runs put the held state's own shift at 0.8 to 1.2 % wherever a core device is near its edge, and three attempts on the test-mode offset are recorded (doc/failures.md). The modulator bench still searches from the plain operating point.
+     - testmode bench (both held states), the nulling runs in doc/failures.md
+     - Open (held-state, testmode).
+   * - TR2
+     - The limiter's amplitude grows with the trimmed Q, and its compression pull of 0.3 to 0.94 % over 25 to 50 mV per side is three times the offset budget after one designed correction.
+     - high
+     - Not fixed. The testmode bench prints the peak swing, and the residual_bound row charges the whole offset.
+     - testmode bench, residual_bound row
+     - Open (residual_bound).
+   * - TR3
+     - Half the linear bank's step at ss_hot's code (1.15 to 1.2 %) alone uses the residual budget.
+     - high
+     - Not fixed. A geometric bank over the same span steps 1.86 %, which fits only with a test-mode offset under about 0.15 %.
+     - residual_bound row
+     - Open (capbank-segmented, residual_bound).
+   * - TR4
+     - Four windows after one kick cannot tell a slow decay (Q above 335) from a sustained oscillation, so the Q code found depends on the die's comparator offset.
+     - high
+     - Not fixed. The number of windows and the back-off are to be set with the model, which runs the Q procedure with the comparator offset.
+     - model bench's Q procedure
+     - Open (model).
+   * - TR5
+     - The residual row exceeds 1.1 % at ss_hot by construction and charges the raw offset rather than the part left after the designed correction.
+     - high
+     - The row keeps its definition, because the designed offset is not known until the model exists. Its about text says that it is a schematic figure.
+     - residual_bound row
+     - Open (residual_bound).
+   * - TR6
+     - A 15 mV amplitude per side with a 25 mV offset at node B misses a quarter of the half cycles, and ten samples give a weak 3 sigma.
+     - medium
+     - The offset is referred to node B (bp less bn). The amplitude row now asks for 22 mV per side, so that 0.707 of the 44 mV differential amplitude stays above the 30 mV bound on 3 sigma of the offset.
+     - offset bench (offset_mismatch row), testmode bench (test_amplitude row)
+     - See the README's results table for the figures of the CI run.
+   * - TR7
+     - The plan does not say that testctl counts contiguous windows, so the sum of 16 windows could lose counts at each boundary.
+     - medium
+     - Already in rtl/testctl.sv, which counts contiguous 256-clock windows while start stays high (S1, S3).
+     - the logic bench
+     - The logic bench is not built yet (logic-bench).
+   * - TR8
+     - A sum of 16 windows needs 4160 clocks, far beyond a CI transistor transient.
+     - medium
+     - The transistor testmode bench counts one window and measures the crossing-interpolated frequency, and the 16-window procedure runs on the model.
+     - testmode bench, model bench
+     - Open for the model (model).
+   * - TR9
+     - The element that raises the negative conductance in test mode moved out of negres into the preamplifier, which is not in the drawn core.
+     - low
+     - Not changed. The limiter's pair takes its gates from the preamplifier's outputs, so it stays with them, and it is simulated as schematic beside the extracted core.
+     - testmode bench on the extracted core
+     - Open as a difference from the specification's block list.
    * - X1
      - The crossings of process, supply, temperature and passives outside the locked corners had not been run.
      - major

@@ -17,6 +17,14 @@ Each gm_res is an NMOS split-tail pair with rppd degeneration and NMOS cascodes,
 
 In test mode the input pair's tails are steered into its own cascodes, so node A keeps its current and capacitance while gm_in is off, and both DACs are parked on a dummy. testctl's kick unparks DAC1 for one clock and holds it in one state, which starts the tank from rest. With boost high a limiter in the preamplifier cell adds negative conductance on node B. Its pair takes its gates from the preamplifier's outputs, which carry node B with a gain near 4, so it switches fully at a few millivolts, and its small tail current against the trimmed tank's loss sets the oscillation near 30 mV per side. The amplitude must stay small, because gm_res compresses and pulls the oscillation low, by 0.4 % at 30 mV per side and 1.5 % at 66 mV per side (schematic transients at tt, doc/failures.md). The DAC switch drivers run from a rail filtered by two rppd and cap_cmim sections. The bias cell is a set of mirrors and a replica stack with no feedback loop, so the stability bench measures the two common-mode loops, each opened at its sense gates.
 
+### Core layout
+
+The resonator core (gm_in, both gm_res, both capbank, both negres and both cmfb, the subcircuit `core` in spice/core.spice) is drawn by layout/core.tcl from the kit's Magic device generators, with the device sizes read from the netlist. Node A's blocks sit below the bank and node B's above it, each transconductor's input pair on its input node's side and its cascodes on its output node's side. The tank nets run on TopMetal2 spines near the centre line, over the bank's column gaps, with the supply and bias spines at the outer edges. Every differential pair is interdigitated, the cmfb sense pairs are common-centroid, and the two nodes' bank units share one common-centroid array with a ring of dummies. Routing of the tank nets is mirror-symmetric, and a substrate guard ring surrounds the core. The drawn core measures 200 by 705 µm.
+
+`make layout` writes build/layout/core.gds, and `make extract` extracts it with `signoff extract` and merges each device's parallel fingers into one instance with m (layout/merge.py), which simulates the same as the finger-by-finger netlist and runs about four times faster. Every bench of signoff/warpnotch.toml simulates that netlist. Each tank net carries 121 to 129 fF of extracted wiring, against the 20 fF estimated on the schematic, so the bank was re-centred for the drawn core: its unit is now 34 fF and its fixed part 15.9 µm square. signoff/core.toml checks the core alone in DRC and LVS and holds its own row, the centre at cap code 15 and Q code 0.
+
+![Drawn core](doc/core_layout.png)
+
 ### Trim procedure
 
 The tester picks both codes of each die in test mode, and the receiver's controller runs the same steps again at power-up and after a temperature change. One count of a 256-clock window is fs/512, about 0.78 MHz.
@@ -31,7 +39,7 @@ The cap code is counted at the trimmed Q code, and not at qtrim 0, because the Q
 |---|---|---|
 | gm_in | inp inn outp outn test vbn vcas vdd vss | input transconductor, degeneration sets the tone gain |
 | gm_res | inp inn outp outn vbn vcas vdd vss | resonator transconductor, one copy wired inverting |
-| capbank | p n c0 to c4 vdd vss | 5-bit bank, 31 fF unit |
+| capbank | p n c0 to c4 vdd vss | 5-bit bank, 34 fF unit |
 | negres | p n q0 to q4 vbn vdd vss | trimmed negative conductance |
 | cmfb | p n sp sn vcm vctl vbn vbp vdd vss | node loads and their common-mode loop |
 | dac | ap an bp bn d db park kick vbn vcas vdd vss | both DACs, their filtered drivers, and a balance sink on node B |
@@ -39,8 +47,9 @@ The cap code is counted at the trimmed Q code, and not at qtrim 0, because the Q
 | latch | inp inn clk clkb q qb vdd vss | StrongARM, set-reset latch and retiming flip-flop |
 | bias | ibias vbn vbp vcm vcas vdd vss | mirrors of the bias current, replica vcm and the cascode bias |
 | clkbuf | clk clki clkb vdd vss | squares the clock for the latch |
+| core | inp inn ap an bp bn sap san sbp sbn c0 to c4 q0 to q4 test vcm vbn vbp vcas vdd vss | the drawn block: gm_in, both gm_res, both capbank, both negres and both cmfb, with the cmfb sense inputs on their own ports |
 
-Four port lists differ from the first plan. Both DACs share one cell and one filtered driver rail. The boost input moved from negres to the preamplifier, which holds the limiter. cmfb takes its sense inputs on their own ports, so that the stability bench can open each loop at the sense gates, and it takes vbp for the fixed share of its load. The bias cell also gives vcas, the gate bias of every NMOS cascode.
+Five port lists differ from the first plan. Both DACs share one cell and one filtered driver rail. The boost input moved from negres to the preamplifier, which holds the limiter. cmfb takes its sense inputs on their own ports, so that the stability bench can open each loop at the sense gates, and it takes vbp for the fixed share of its load. The bias cell also gives vcas, the gate bias of every NMOS cascode. The core brings the cmfb sense inputs out as sap, san, sbp and sbn, which the top level joins to the tank nets.
 
 ## Results
 
@@ -137,7 +146,8 @@ The kick input was added to the planned port list, because the test-mode counter
 | Folder | Contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics, one cell a file, with the reason for each size beside the device |
-| spice/ | hand-written levels above the leaves (resonator, core, warpnotch) and the testctl co-simulation wrapper |
+| spice/ | hand-written levels above the leaves (core, warpnotch) and the testctl co-simulation wrapper |
+| layout/ | the core's Magic script, its GDS finishing, the finger merge and the layout plot |
 | rtl/ | testctl in SystemVerilog |
 | benches/ | ngspice benches, the modulator's post script and the test-mode bench script |
 | measure/ | the numpy spectrum measurement |

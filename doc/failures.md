@@ -122,3 +122,12 @@ Sense devices of 2 µm by 2 µm needed more gate voltage than vcm left for their
 
 ## Bench results lost after linearize
 In ngspice `linearize` opens a new plot, so the power measure in the modulator deck and the echoed figures of the test-mode deck found no vectors when they came after it. Every figure is now measured and printed before the waveforms are linearized and written.
+
+## Test-mode offset follows the tank's common mode at ss_hot
+Scratch .ac runs at ss_hot, cap code 4 and Q code 23, on the schematic of commit 058a401, separated the parts of the test-mode offset. Ideal current sources were used only as probes. The held normal state peaks at 99.50 MHz with Q 77. Nulling its DC differential with ideal currents moves it to 100.30 MHz (Q 170). Parking the DACs alone gives 96.49 MHz, steering gm_in alone 100.40 MHz, and the full test mode 98.34 MHz (Q 39). The operating points show why. In the held state the cascode of gm1 on the low side of node B is 57 mV into triode and the gm_res input devices sit at the edge of saturation, and node B's common mode is 117 mV under vcm, because the cmfb loop's transconductance is only about 0.6 mS. The 40 and 48 µA DAC currents that test mode parks therefore move the node common modes by 30 to 120 mV between the modes, and with the stack at its edge the centre moves with them.
+
+## Parked DAC current kept on the tank
+To give test mode the DC currents of normal mode, the DAC gate drivers were changed to NAND gates that turn both switches on when parked, and the vdd dummies were removed. At ss_hot the test-mode centre then sat 1.71 % above the held normal centre instead of 1.17 % below it, and the test-mode Q fell from 39 to 22, because two on switches that share a source load the tank differentially. Cascoded sinks in gm_in and in the balance sink, switched on by test and each taking half a parked DAC current, avoid that load. They gave +1.70, +0.81 and +0.54 % at ss_hot, tt and ss_cold (a spread of 1.16 % against 1.52 % before) but raised the test-mode Q to between 96 and 553, away from the tank that the Q procedure is meant to measure. Neither change was taken in (scratch runs on commit 058a401).
+
+## Headroom rebalanced at ss_hot
+The third attempt on the test-mode offset widened the gm_res cascodes to 80 µm, the cmfb control devices to 80 µm and its sense loads to 40 µm, raised the fixed load share to 204 µm, cut the balance sink to 35 µm and the vcas resistor to 44 µm, and kept the test-only sinks above. Every core device was then saturated at ss_hot in both modes, with the node common modes within 10 mV of vcm. The test-mode centre still read +1.86, +0.24, +0.66 and +2.2 % from the held normal centre at ss_hot, tt, ss_cold and ff_cold. At ff_cold the held state latched at Q code 8, with 160 to 320 mV of DC differential. The nulling runs above show the cause. A held state puts about 25 mV of DC differential on each node, the DAC current over the resonator's DC transconductance, and that moves the small-signal centre by 0.8 to 1.2 % by itself, the same in both states, wherever a device is near its edge. The change was not taken in. The testmode row stays open after this third attempt, with -2.64 % at ss_hot as its best figure.
