@@ -36,7 +36,7 @@ build/testctl.vvp: rtl/testctl.sv
 sim: all
 	signoff sim signoff/warpnotch.toml modulator --corner tt
 	$(PYTHON) benches/modulator_post.py --data build/signoff/warpnotch.sim.modulator/spec/modulator/tt/modulator.dat \
-	  --vdd 1.2 --plot doc/spectrum_tt.png --title "modulator bench, schematic, tt, 256 bits"
+	  --vdd 1.2 --plot doc/spectrum_tt.png --title "modulator bench, extracted core, tt, 256 bits"
 
 # Every configuration in signoff/ is run, and the target fails if any of them fails
 CONFIGS := signoff/core.toml signoff/warpnotch.toml

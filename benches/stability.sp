@@ -1,6 +1,5 @@
 * warpnotch common-mode loop gain
 
-
 .param capcode=15 qcode=0 vin_cm=0.72 loop_a=1
 
 * Supply and bias current

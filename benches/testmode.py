@@ -86,6 +86,19 @@ def ac_deck(header, netlist, root, capcode, qcode, state, show_state):
     return "\n".join(lines) + "\n"
 
 
+def tail_node(netlist):
+    """gm1's tail node, as the schematic or the flat extracted core names it."""
+    try:
+        text = open(netlist).read()
+    except OSError as error:
+        raise SystemExit(f"testmode: error: cannot read {netlist}: {error}") from None
+    if re.search(r"\bxgm1_s1\b", text):
+        return "xdut.xcore.xgm1_s1"
+    if re.search(r"^\.subckt gm_res ", text, re.M | re.I):
+        return "xdut.xcore.xgm1.s1"
+    raise SystemExit(f"testmode: error: {netlist} has neither gm_res nor an extracted core with xgm1_s1")
+
+
 def tran_deck(header, netlist, capcode, qcode, root):
     stop = START_NS * 1e-9 + 322 * PERIOD
     lines = ["* warpnotch test mode from rest with the counter", f".include {header}", f".include {netlist}",
@@ -112,7 +125,7 @@ def tran_deck(header, netlist, capcode, qcode, root):
         "meas tran swingpk max swb from=wstart to=tdone",
         "let wend = tdone - 32 * 2.5n",
         "meas tran swingend max swb from=wend to=tdone",
-        "meas tran tailmin min v(xdut.xcore.xgm1.s1) from=wstart to=tdone",
+        f"meas tran tailmin min v({tail_node(netlist)}) from=wstart to=tdone",
         "meas tran nodemax max v(xdut.bp) from=wstart to=tdone",
         "meas tran vsupply avg v(vdd) from=wstart to=tdone",
         'echo "tkick = $&tkick"', 'echo "tdone = $&tdone"',

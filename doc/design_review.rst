@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through a design review before design work began, and a second set of cases (S1 to S4) was raised against it later. Each finding below gives the failing case, its severity, the fix that went in or the reason for none, the test or run that covers it, and what that run showed at this landing. Figures are from the schematic (no layout exists yet) and from the CI run named in the README. A bench that does not exist yet is listed in ``signoff/pending``.
+The plan went through a design review before design work began, and a second set of cases (S1 to S4) was raised against it later. Each finding below gives the failing case, its severity, the fix that went in or the reason for none, the test or run that covers it, and what that run showed at this landing. Figures are from the schematic or the extracted core, as each row says, and from the CI run named in the README. A bench that does not exist yet is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -193,6 +193,18 @@ The plan went through a design review before design work began, and a second set
      - Not changed. The limiter's pair takes its gates from the preamplifier's outputs, so it stays with them, and it is simulated as schematic beside the extracted core.
      - testmode bench on the extracted core
      - Open as a difference from the specification's block list.
+   * - L1
+     - The core had not been drawn, so centre, loaded Q and supply rejection were judged on the schematic with 20 fF wiring estimates.
+     - blocker
+     - layout/core.tcl draws the core with interdigitated and common-centroid pairs, one common-centroid bank array with dummies, mirror-symmetric tank routing and a guard ring. signoff/core.toml checks DRC, LVS and one row of the core alone, and plants a bank unit on the wrong bit. signoff/warpnotch.toml simulates the extracted core, and the bank was re-centred for its wiring.
+     - signoff/core.toml (drc, lvs, core_centre, the fault), every bench of signoff/warpnotch.toml
+     - See the README's results table for the figures on the extracted core.
+   * - M1
+     - Matching moves the trim (bank and gm_res mismatch) and the comparator offset, but only supply rejection had a mismatch row.
+     - major
+     - The project's own rows run the trim bench's centre and loaded Q and the comparator offset on the 10 fixed-seed samples. A bit's bank units are m copies and share one mismatch draw, while the bits and the two nodes' banks draw independently, as capbank.sch says.
+     - centre_mismatch, q_loaded_mismatch and offset_mismatch rows
+     - See the README's results table.
    * - X1
      - The crossings of process, supply, temperature and passives outside the locked corners had not been run.
      - major

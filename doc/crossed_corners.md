@@ -45,15 +45,15 @@ which `make crossed` starts for all four crossings (trim, psr, stability, startu
 | testmode | testmode | ss_cold_typ | -0.76 % | pass | 058a401 |
 | testmode | testmode | ff_hot_low | -0.75 % | pass | 058a401 |
 | testmode | testmode | ss_bcs_hot | -3.16 % | fail | 058a401 |
-| testmode | testmode | ff_wcs_cold | FF_WCS_TM | FF_WCS_TM_R | 058a401 |
+| testmode | testmode | ff_wcs_cold | -0.08 % | pass | 058a401 |
 | testmode | test_amplitude (22 mV) | ss_cold_typ | 17.7 mV | fail | 058a401 |
 | testmode | test_amplitude (22 mV) | ff_hot_low | 56.4 mV | pass | 058a401 |
 | testmode | test_amplitude (22 mV) | ss_bcs_hot | 13.1 mV | fail | 058a401 |
-| testmode | test_amplitude (22 mV) | ff_wcs_cold | FF_WCS_AMP | FF_WCS_AMP_R | 058a401 |
+| testmode | test_amplitude (22 mV) | ff_wcs_cold | 77.0 mV | pass | 058a401 |
 | testmode | residual_bound | ss_cold_typ | 1.68 % | fail | 058a401 |
 | testmode | residual_bound | ff_hot_low | 1.58 % | fail | 058a401 |
 | testmode | residual_bound | ss_bcs_hot | 4.23 % | fail | 058a401 |
-| testmode | residual_bound | ff_wcs_cold | FF_WCS_RES | FF_WCS_RES_R | 058a401 |
+| testmode | residual_bound | ff_wcs_cold | 1.21 % | fail | 058a401 |
 
 The offset bench runs without mismatch here, so its figure only shows that the comparator resolves 1 mV at node B at every crossing. The test amplitude row was 15 mV when these runs were made, and it is judged here against its present 22 mV.
 
