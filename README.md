@@ -53,48 +53,51 @@ Five port lists differ from the first plan. Both DACs share one cell and one fil
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet). The modulator rows come from `signoff sim` runs of the modulator bench on the final netlists of this landing, and every other row from a local `signoff run` of commit be88b3a, whose circuits are those of this landing. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners. The .ac benches measure in both valid held DAC states and report the worse.
+The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from its layout, and the rest of the circuit (bias, DAC, preamplifier, latch, clock buffer) as schematic with estimated wire loads. Every figure below comes from the CI run of commit 5f6dd71 (`.ci/run` on a clean clone) unless its row says otherwise. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners. The .ac benches measure in both valid held DAC states and report the worse.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| 100 MHz tone less input, -6 dBFS (dB) | -2.5 to 2.5 | -0.18 | -0.86 | 1.15 | 1.33 | met |
-| Resonator centre at the chosen cap code (%) | -2 to 2 | 0.21 | -0.50 | 0.55 | 0.12 | met on the schematic, layout pending |
-| Loaded Q at the chosen Q code | 30 to 150 | 75.8 | 76.9 | 88.3 | 85.9 | met on the schematic, layout pending |
-| Input-referred supply rejection at 100 MHz (dB) | 35 or more | 26.8 | 20.8 | 23.9 | 35.2 | missed, pending |
-| Supply rejection, 10 mismatch samples at tt (dB) | 35 or more | 25.8 to 27.1 | | | | missed, pending |
-| Test-mode count less .ac centre (%) | -2 to 2 | -0.99 | -2.64 | -1.32 | | missed at ss_hot, pending |
-| Power (mW) | 13 or less | 2.71 | 2.30 | 2.24 | 3.14 | met at tt, the only corner the row names |
-| Worst common-mode loop phase margin (degrees) | 45 or more | 73.3 | 83.4 | 79.7 | 64.3 | met |
-| Start-up, settled after the 200 ns ramp (ns) | 500 or less | 314 | 302 | 316 | 289 | met |
+| 100 MHz tone less input, -6 dBFS (dB) | -2.5 to 2.5 | -0.18 | -0.93 | 1.14 | 1.31 | met |
+| Resonator centre at the chosen cap code (%) | -2 to 2 | -0.20 | 1.00 | -0.39 | 0.19 | met on the extracted core |
+| Loaded Q at the chosen Q code | 30 to 150 | 75.9 | 74.5 | 68.6 | 56.9 | met on the extracted core |
+| Input-referred supply rejection at 100 MHz (dB) | 35 or more | 26.4 | 21.2 | 27.6 | 29.6 | missed, pending |
+| Supply rejection, 10 mismatch samples at tt (dB) | 35 or more | 25.8 to 27.0 | | | | missed, pending |
+| Test-mode count less .ac centre (%) | -2 to 2 | -0.62 | -1.76 | -1.20 | 0.61 | met on the extracted core |
+| Power (mW) | 13 or less | 2.72 | 2.29 | 2.25 | 3.14 | met at tt, the only corner the row names |
+| Worst common-mode loop phase margin (degrees) | 45 or more | 67.9 | 79.2 | 75.0 | 58.2 | met |
+| Start-up, settled after the 200 ns ramp (ns) | 500 or less | 326 | 318 | 332 | 300 | met |
 | SNDR on the model (dB) | 45 or more | | | | | model not built, pending |
 
-The project's own rows guard the trim until the model exists. The test-mode figures in both tables come from the CI run of commit fd90f95 (`.ci/run` on a clean clone), whose ff_cold test-mode run had not finished when this was written. At ss_hot the count sits 2.4 % below the held-state .ac centre, which is the held state's own error there (doc/failures.md).
+The project's own rows guard the trim until the model exists, and signoff/core.toml holds one row on the core alone.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Residual bound: test-mode offset at the picked code, half the larger step, 0.05 (%) | 1.1 or less | 1.66 | 3.76 | 2.04 | | missed, pending |
-| Test-mode amplitude per side at the end of the window (mV) | 15 or more | 48.2 | 24.7 | 29.2 | | met where measured |
-| Centre, 10 mismatch samples at tt (%) | -2 to 2 | -0.36 to 0.59 | | | | met |
-| Loaded Q, 10 mismatch samples at tt | 30 to 150 | 56.0 to 85.5 | | | | met |
-| Comparator offset, 10 mismatch samples at tt, mean and 3 sigma (mV) | -30 to 30 | -1.0 ± 20.9 | | | | met |
+| Residual bound: test-mode offset at the picked code, half the larger step, 0.05 (%) | 1.1 or less | 1.02 | 3.43 | 1.92 | 1.05 | missed at ss_hot and ss_cold, pending |
+| Test-mode amplitude per side at the end of the window (mV) | 22 or more | 49.9 | 8.4 | 11.4 | 29.5 | missed at ss_hot and ss_cold, pending |
+| Centre, 10 mismatch samples at tt (%) | -2 to 2 | -0.53 to 0.68 | | | | met |
+| Loaded Q, 10 mismatch samples at tt | 30 to 150 | 47.8 to 86.0 | | | | met |
+| Comparator offset (schematic), 10 mismatch samples at tt, mean and 3 sigma (mV) | -30 to 30 | -1.0 ± 20.9 | | | | met |
+| Core alone, centre at cap code 15 and Q code 0 (MHz) | 70 to 135 | 96.1 | 76.3 | 90.6 | 121.2 | met, with DRC and LVS clean |
+
+At ss_hot and ss_cold the limited test-mode oscillation decays after the kick, so the count there is taken on a ringing tank (doc/design_review.rst, TR4). At ss_hot the step from code 3 to code 4, where the three low bits turn off and bit 2 turns on, is 4.2 %, far above the 1.7 % of the step below it, and it sets most of the residual bound there.
 
 The benches also print figures that no row judges:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Cap code and Q code chosen by the modulator bench | 14, 5 | 3, 22 | 11, 23 | 29, 8 |
-| Cap code and Q code chosen by the trim bench | 14, 6 | 4, 23 | 11, 21 | 29, 2 |
-| Peak node swing per side in the modulator transient (mV) | 73 | 86 | 79 | 79 |
-| Test-mode crossing-interpolated offset from the .ac centre (%) | -0.62 | -2.38 | -0.88 | |
-| Bank step to the neighbouring codes at the picked code, runs made while designing (%) | 1.98, 1.72 | 2.36, 2.57 | 2.20, 1.85 | 1.35, 1.46 |
+| Cap code and Q code chosen by the modulator bench | 12, 7 | 3, 24 | 10, 31 | 29, 15 |
+| Cap code and Q code chosen by the trim bench | 12, 8 | 3, 24 | 10, 31 | 28, 3 |
+| Peak node swing per side in the modulator transient (mV) | 82 | 76 | 77 | 89 |
+| Test-mode count (window of 256 clocks) | 127 | 127 | 126 | 129 |
+| Bank step to the neighbouring codes at the count's code (%) | 1.19, 1.49 | 1.66, 4.21 | 2.44, 1.35 | 1.06, 0.87 |
 
-The spectrum of the typical run's 256 kept bits is in `doc/spectrum_tt.png`. With 256 bits the 1 MHz channel is narrower than one bin, so the bench's in-band SNDR figure is only an estimate and the SNDR row waits for the model.
+The spectrum of the typical run's 256 kept bits is in `doc/spectrum_tt.png`, from a `signoff sim` run of the modulator bench on the extracted core of commit f48265b, whose netlists are those of this landing. With 256 bits the 1 MHz channel is narrower than one bin, so the bench's in-band SNDR figure is only an estimate and the SNDR row waits for the model.
 
 ![Bitstream spectrum at tt](doc/spectrum_tt.png)
 
 ## Running it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, xschem, Icarus Verilog, Python 3 with numpy, and the `signoff` command, which is the project's sign-off tool. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on the pending list `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, xschem, Magic, Icarus Verilog, Python 3 with numpy and the klayout module, and the `signoff` command, which is the project's sign-off tool. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on the pending list `signoff/pending`.
 
 The main job builds the netlists and runs the typical modulator transient with its spectrum plot (`doc/spectrum_tt.png`):
 
@@ -102,7 +105,7 @@ The main job builds the netlists and runs the typical modulator transient with i
 make sim
 ```
 
-The tests are what CI runs: the pytest known-answer tests of the spectrum measurement, then `signoff run` on `signoff/warpnotch.toml` over every locked corner and the mismatch samples:
+The tests are what CI runs: the pytest known-answer tests of the spectrum measurement, then `signoff run` on `signoff/core.toml` (DRC, LVS and the core's own row) and on `signoff/warpnotch.toml` over every locked corner and the mismatch samples. Both build the core's layout and its extracted netlist first (`make layout extract`):
 
 ```
 make test
@@ -120,9 +123,9 @@ make crossed
 
 ## Run time
 
-One 320-cycle transient of the whole modulator at tt (805 ns with a 20 ps step, codes fixed, no searches) took 8.4 CPU minutes in ngspice (506 s of analysis time), measured on the netlists of commit ca4972b, while a CI run shared the machine's cores.
+One 320-cycle transient of the whole modulator at tt (805 ns with a 20 ps step, codes fixed, no searches) took 8.4 CPU minutes in ngspice on the schematic (506 s of analysis time), measured on the netlists of commit ca4972b.
 
-The .ac benches now find every operating point by a 1 µs transient from the held state, and the searches add a 40 ns transient per Q code, so a trim or psr run costs 3 to 5 CPU minutes instead of under one. The testmode bench runs about 25 of them before its 810 ns transient with the counter, about 20 CPU minutes a corner, and is the longest job. The CI run of commit fd90f95 on 8 cores took 60 minutes of wall time in `make test` (292 CPU minutes), 54 of them in the spec group, over the 30 minutes aimed at.
+The .ac benches find every operating point by a 1 µs transient from the held state, and the searches add a 40 ns transient per Q code. The extracted core makes each run slower again: a trim run at tt takes about 5.5 CPU minutes with the merged netlist (24 with the finger-by-finger one), and the modulator bench about 20. The testmode bench, with about 25 .ac runs before its 810 ns transient with the counter, is the longest job at 30 to 35 minutes of wall time a corner. The CI run of commit 5f6dd71 on 8 cores took 57 minutes in `make test`. The core's configuration (DRC, LVS, its row and both faults) took under a minute of that, and the spec group of signoff/warpnotch.toml the rest, of which the ten mismatch samples of the trim and psr benches and the four testmode runs take the most. This is over the 30 minutes aimed at.
 
 ## Ports
 
