@@ -100,7 +100,7 @@ The plan went through a design review before design work began, and a second set
    * - S4
      - A linear bank leaves a half step of 1.1 MHz at its worst code, which with the other residuals gives 44.7 dB.
      - major
-     - Not fixed yet. The bank is still linear binary with a 31 fF unit, so its relative step is largest at code 0.
+     - Not fixed yet. The bank is still linear binary, now with a 34 fF unit, so its relative step is largest at its low codes.
      - the model bench's SNDR row at the codes the trim picks
      - Still open (listed).
    * - R1
