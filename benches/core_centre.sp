@@ -42,11 +42,12 @@ xdut inp inn ap an bp bn ap an bp bn c0 c1 c2 c3 c4 q0 q1 q2 q3 q4 test vcm vbn 
 set num_threads=1
 op
 echo "tank common mode: a $&v(ap) $&v(an) b $&v(bp) $&v(bn)"
+echo "held state: out $&v(out) qb $&v(qb) dac1 gates $&v(xdac.g1p) $&v(xdac.g1n) dac2 gates $&v(xdac.g2p) $&v(xdac.g2n)"
 ac lin 2001 50e6 200e6
 let mag = abs(v(bp) - v(bn))
 let f0 = 0
 meas ac f0 max_at mag
-if f0 < 51e6 or f0 > 199e6
+if f0 lt 51e6 or f0 gt 199e6
   echo "error: no resonance inside the sweep (f0 = $&f0)"
   quit 1
 end

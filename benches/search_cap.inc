@@ -20,6 +20,13 @@ let ctry = 0
 let fbest = 0
 let ring = 0
 
+* Show the DAC state that a search from the plain operating point measures, because
+* that point leaves the retiming outputs alike and is not a state of operation
+if $?plainop = 1
+  op
+  echo "plain state: out $&v(out) qb $&v(xdut.qb) dac1 gates $&v(xdut.xdac.g1p) $&v(xdut.xdac.g1n) dac2 gates $&v(xdut.xdac.g2p) $&v(xdut.xdac.g2n)"
+end
+
 * Find the cap code nearest 100 MHz at Q code 0; f0 falls as the code rises
 alterparam qcode = 0
 repeat 5

@@ -4,8 +4,9 @@
 
 Magic extracts every drawn finger as its own transistor, so the core comes out
 with about 500 MOS instances where the schematic has about 120. Fingers that
-are alike in every net and parameter are written back as one instance with m,
-which simulates exactly the same and runs several times faster. A merge into
+are alike in every net and parameter are written back as one instance with m.
+An .ac run at tt read the same centre and Q from both netlists, and the merged
+one runs about four times faster. A merge into
 one device with ng instead would not: PSP places the junction edges of ng
 fingers differently, which moved the tank centre by 4 % at tt. Every other
 line (capacitors, resistors, MIM units) is kept as it is.

@@ -140,3 +140,12 @@ Magic extracts every drawn finger as its own transistor, so the extracted core h
 
 ## Bank span after the re-centring
 The first re-centre only shrank the fixed part, which put ss_hot at code 3 but needed code 32 at ff_cold, and ss_cold's Q search ran to Q code 31. A 34 fF unit with a 15.9 µm fixed part brings ss_hot to code 3 and ff_cold to code 28 on the extracted core. ss_cold still takes Q code 31, the top of the Q trim, where its loaded Q is 68.6, so a die there has no Q code to spare.
+
+## Test-mode bench stopped on the extracted core
+The CI run of commit f48265b gave no test-mode figure at any corner. The bench measured gm1's tail by its schematic name (xdut.xcore.xgm1.s1), which the flat extracted core calls xgm1_s1, and the failed measure stopped ngspice. The bench now takes the name that the netlist it is given contains, and stops with an error if it finds neither.
+
+## Cap-bank fault no longer caught
+In the same run the planted fault that wires the bank's MSB switches to bit 3 left every centre row passing, because the benches simulate the extracted core and a schematic change does not reach it. The fault moved to signoff/core.toml, where the core's LVS fails on it.
+
+## Test-mode oscillation decays at the slow corners on the extracted core
+On the extracted core, at the trimmed Q code, the limited test-mode oscillation at ss_hot and ss_cold peaks near 23 mV per side about 450 ns after the kick and falls to 8.4 and 11.4 mV by the end of the window (CI run of commit 5f6dd71). The counts are still within 1.8 % of the .ac centre, because the ringing tank keeps toggling the comparator, but the test amplitude row misses there. On the schematic the same corners held 24.7 and 29.2 mV (CI run of commit fd90f95). The cause has not been traced. The extracted core takes higher Q codes at ss_cold (31 against 21 to 23), which suggests more loss in test mode than the limiter's tail replaces. The row stays open.
