@@ -21,7 +21,7 @@ In test mode the input pair's tails are steered into its own cascodes, so node A
 
 The resonator core (gm_in, both gm_res, both capbank, both negres and both cmfb, the subcircuit `core` in spice/core.spice) is drawn by layout/core.tcl from the kit's Magic device generators. The bank's sizes are read from the netlist, and the other sizes come from a table in the script that LVS holds to the schematic. Node A's blocks sit below the bank and node B's above it, each transconductor's input pair on its input node's side and its cascodes on its output node's side. The tank nets run on TopMetal2 spines near the centre line, over the bank's column gaps, with the supply and bias spines at the outer edges. Every differential pair is interdigitated, the cmfb sense pairs are common-centroid, and the two nodes' bank units share one common-centroid array with a ring of dummies. Routing of the tank nets is mirror-symmetric, and a substrate guard ring surrounds the core. The drawn core measures 200 by 705 µm (141,066 µm², CI run of commit 5f6dd71).
 
-`make layout` writes build/layout/core.gds, and `make extract` extracts it with `signoff extract` and merges the fingers that are alike in every net and parameter into one instance with m (layout/merge.py). In an .ac run at tt the merged netlist read the same centre and Q as the finger-by-finger one (97.03 MHz, Q 135.2), and a trim run took 5.5 minutes instead of 24. Every bench of signoff/warpnotch.toml simulates that netlist. Each tank net carries 122 to 130 fF of extracted wiring (the extraction of commit 5f6dd71's layout), against the 20 fF estimated on the schematic, so the bank was re-centred for the drawn core: its unit is now 34 fF and its fixed part 15.9 µm square. signoff/core.toml checks the core alone in DRC and LVS and holds its own row, the centre at cap code 15 and Q code 0.
+`make layout` writes build/layout/core.gds, and `make extract` extracts it with `signoff extract` and merges the fingers that are alike in every net and parameter into one instance with m (layout/merge.py). In an .ac run at tt the merged netlist read the same centre and Q as the finger-by-finger one (97.03 MHz, Q 135.2). A trim run at tt took 24 minutes on the finger-by-finger netlist of the first floorplan and 5.5 minutes on a merged one, both while other runs shared the machine. Every bench of signoff/warpnotch.toml simulates that netlist. Each tank net carries 122 to 130 fF of extracted wiring (the extraction of commit 5f6dd71's layout), against the 20 fF estimated on the schematic, so the bank was re-centred for the drawn core: its unit is now 34 fF and its fixed part 15.9 µm square. signoff/core.toml checks the core alone in DRC and LVS and holds its own row, the centre at cap code 15 and Q code 0.
 
 ![Drawn core](doc/core_layout.png)
 
@@ -53,7 +53,7 @@ Five port lists differ from the first plan. Both DACs share one cell and one fil
 
 ## Results
 
-The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from its layout, and the rest of the circuit (bias, DAC, preamplifier, latch, clock buffer) as schematic with estimated wire loads. Every figure below comes from the CI run of commit 5f6dd71 (`.ci/run` on a clean clone) unless its row says otherwise. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners. The .ac benches measure in both valid held DAC states and report the worse.
+The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from its layout, and the rest of the circuit (bias, DAC, preamplifier, latch, clock buffer) as schematic with estimated wire loads. Every figure below comes from the CI run of commit 5f6dd71 (`.ci/run` on a clean clone) unless its row says otherwise. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners. The trim, psr, stability and testmode benches measure in both valid held DAC states and report the worse, and the core-alone row holds one state through the DAC's inputs.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -125,7 +125,7 @@ make crossed
 
 One 320-cycle transient of the whole modulator at tt (805 ns with a 20 ps step, codes fixed, no searches) took 8.4 CPU minutes in ngspice on the schematic (506 s of analysis time), measured on the netlists of commit ca4972b.
 
-The .ac benches find every operating point by a 1 µs transient from the held state, and the searches add a 40 ns transient per Q code. The extracted core makes each run slower again: a trim run at tt takes about 5.5 CPU minutes with the merged netlist (24 with the finger-by-finger one), and the modulator bench about 20. The testmode bench, with about 25 .ac runs before its 810 ns transient with the counter, is the longest job at 30 to 35 minutes of wall time a corner. The CI run of commit 5f6dd71 on 8 cores took 57 minutes in `make test`. The core's configuration (DRC, LVS, its row and both faults) took under a minute of that, and the spec group of signoff/warpnotch.toml the rest, of which the ten mismatch samples of the trim and psr benches and the four testmode runs take the most. This is over the 30 minutes aimed at.
+The held-state .ac benches (trim, psr, stability, testmode) find every operating point by a 1 µs transient from the held state, and the searches add a 40 ns transient per Q code. The extracted core makes each run slower again: a trim run at tt takes about 5.5 minutes with the merged netlist, and the modulator bench about 20 (runs made while designing, with other runs on the machine). The testmode bench, with about 25 .ac runs before its 810 ns transient with the counter, is the longest job at 30 to 35 minutes of wall time a corner. The CI run of commit 5f6dd71 on 8 cores took 57 minutes in `make test`. The core's configuration (DRC, LVS, its row and both faults) took under a minute of that, and the spec group of signoff/warpnotch.toml the rest, of which the ten mismatch samples of the trim and psr benches and the four testmode runs take the most. This is over the 30 minutes aimed at.
 
 ## Ports
 

@@ -57,7 +57,7 @@ which `make crossed` starts for all four crossings (trim, psr, stability, startu
 
 The offset bench runs without mismatch here, so its figure only shows that the comparator resolves 1 mV at node B at every crossing. The test amplitude row was 15 mV when these runs were made, and it is judged here against its present 22 mV.
 
-On the schematic bank of those commits, the cap codes chosen at the crossings (12 to 17) lay well inside the code range. The bank was re-centred for the drawn core afterwards and puts ss_hot at code 3 and ff_cold at code 28 on the extracted core. Each crossing takes its resistors and capacitors, supply and temperature from between those two corners, so its gm/C lies between theirs and its code inside that range.
+On the schematic bank of those commits, the cap codes chosen at the crossings (12 to 17) lay well inside the code range. The bank was re-centred for the drawn core afterwards and puts ss_hot at code 3 and ff_cold at code 28 on the extracted core. Each crossing takes its resistors and capacitors, supply and temperature from between those two corners, so its gm/C is expected to lie between theirs and its code inside that range. That has not been run on the extracted core.
 
 ## What failed
 

@@ -136,7 +136,7 @@ The third attempt on the test-mode offset widened the gm_res cascodes to 80 µm,
 The first drawing of the core was a tall column with the tank nets run on long metal3 tracks out to metal4 spines at the sides. Each tank net carried 195 to 249 fF of extracted wiring, about ten times the 20 fF estimated on the schematic, with 10 fF between an and bp but almost none between ap and bn. The core alone resonated 19 % low at every corner (core_centre: 81.5 MHz against 100.0 MHz on the schematic at tt). The floorplan was redrawn with node A's blocks below the bank, node B's above it and the tank spines near the centre line. That left 122 to 130 fF on each net with symmetric coupling between the nodes, and the bank was re-centred for it.
 
 ## Finger-by-finger extraction too slow to simulate
-Magic extracts every drawn finger as its own transistor, so the extracted core held 512 MOS instances against about 120 in the schematic, and one trim run at tt took 24 minutes instead of 4. Merging each device's fingers into one instance with ng summed was not equivalent: PSP places the junction edges of ng fingers differently, and the tank moved from 97.0 to 101.4 MHz at tt. Fingers that are alike in every net and parameter are now written as one instance with m (layout/merge.py), which reads 97.03 MHz and Q 135.2 in both netlists, and the trim run takes 5.5 minutes.
+Magic extracts every drawn finger as its own transistor, so the extracted core held 512 MOS instances against about 120 in the schematic, and one trim run at tt took 24 minutes instead of 4. Merging each device's fingers into one instance with ng summed was not equivalent: PSP places the junction edges of ng fingers differently, and the tank moved from 97.0 to 101.4 MHz at tt. Fingers that are alike in every net and parameter are now written as one instance with m (layout/merge.py), which reads 97.03 MHz and Q 135.2 in both netlists in an .ac run at tt. A trim run at tt on a merged netlist of the later floorplan took 5.5 minutes.
 
 ## Bank span after the re-centring
 The first re-centre only shrank the fixed part, which put ss_hot at code 3 but needed code 32 at ff_cold, and ss_cold's Q search ran to Q code 31. A 34 fF unit with a 15.9 µm fixed part brings ss_hot to code 3 and ff_cold to code 28 on the extracted core. ss_cold still takes Q code 31, the top of the Q trim, where its loaded Q is 68.6, so a die there has no Q code to spare.
