@@ -14,13 +14,13 @@ C {iopin.sym} -300 180 0 0 {name=p7 lab=q4}
 C {iopin.sym} -300 240 0 0 {name=p9 lab=vbn}
 C {iopin.sym} -300 270 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -300 300 0 0 {name=p11 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=p}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=n}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {trimmed cross-coupled pair, weak inversion} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l5 sig_type=std_logic lab=n}
 C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=p}
 C {lab_pin.sym} 540 30 0 0 {name=l7 sig_type=std_logic lab=s2}

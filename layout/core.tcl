@@ -1,30 +1,13 @@
 # warpnotch core layout
 
-# Device sizes: kind, total width, length, fingers (rppd and cmim: width, length)
-set size [dict create \
-    gmin_pair    {nmos 16 0.5 4} \
-    gmin_casc    {nmos 16 0.5 4} \
-    gmin_tail    {nmos 40 1 8} \
-    gmin_steer   {nmos 10 0.13 2} \
-    gmin_park    {nmos 4 0.13 1} \
-    gmin_invn    {nmos 1 0.13 1} \
-    gmin_invp    {pmos 2 0.13 1} \
-    gmin_degen   {rppd 1 21} \
-    gres_pair    {nmos 40 0.5 8} \
-    gres_casc    {nmos 40 0.5 8} \
-    gres_tail    {nmos 100 1 20} \
-    gres_degen   {rppd 2 10} \
-    gres_shunt   {cmim 6.5 6.5} \
-    neg_pair     {nmos 4 0.5 2} \
-    neg_degen    {rppd 0.5 40} \
-    neg_switch   {nmos 0.5 0.13 1} \
-    neg_source   {nmos 0.6 8 1} \
-    cmfb_sense   {nmos 8 0.5 2} \
-    cmfb_degen   {rppd 1 12} \
-    cmfb_tail    {nmos 20 1 4} \
-    cmfb_load    {pmos 20 1 4} \
-    cmfb_mirror  {pmos 40 1 8} \
-    cmfb_source  {pmos 180 3 15} \
+# Schematic device behind each drawn size
+set sources [dict create \
+    gmin_pair gm_in.XM1     gmin_casc gm_in.XM3     gmin_tail gm_in.XM5     gmin_steer gm_in.XM7 \
+    gmin_park gm_in.XM9     gmin_invn gm_in.XM11    gmin_invp gm_in.XM12    gmin_degen gm_in.XR1 \
+    gres_pair gm_res.XM1    gres_casc gm_res.XM3    gres_tail gm_res.XM5    gres_degen gm_res.XR1 \
+    gres_shunt gm_res.XC1   neg_pair negres.XM1     neg_degen negres.XR1    neg_switch negres.XMS01 \
+    neg_source negres.XMU01 cmfb_sense cmfb.XM1     cmfb_degen cmfb.XR1     cmfb_tail cmfb.XM5 \
+    cmfb_load cmfb.XM7      cmfb_mirror cmfb.XM9    cmfb_source cmfb.XM13 \
 ]
 
 set netlist build/core.spice
@@ -95,6 +78,46 @@ proc read_bank {path} {
         }
     }
     return $bank
+}
+
+# Read every other drawn size from the schematic
+proc tidy {value} {
+    if {$value == round($value)} { return [expr {int(round($value))}] }
+    return [format %g $value]
+}
+
+proc read_sizes {path sources} {
+    if {![file readable $path]} { fail "$path is missing; run make build/core.spice" }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set lower [string tolower $text]
+    set size [dict create]
+    dict for {key source} $sources {
+        lassign [split $source .] cell device
+        set start [string first "\n.subckt $cell " $lower]
+        set end [string first "\n.ends" $lower [expr {$start + 1}]]
+        if {$start < 0 || $end < 0} { fail "$path has no subcircuit $cell" }
+        set found ""
+        foreach line [split [string range $text $start $end] \n] {
+            if {[string toupper [lindex [split [string trim $line]] 0]] eq $device} { set found $line }
+        }
+        if {$found eq ""} { fail "$cell in $path has no $device" }
+        set w [tidy [spice_value $found w]]
+        set l [tidy [spice_value $found l]]
+        if {[string match "* sg13_lv_nmos *" $found]} {
+            dict set size $key [list nmos $w $l [tidy [spice_value $found ng]]]
+        } elseif {[string match "* sg13_lv_pmos *" $found]} {
+            dict set size $key [list pmos $w $l [tidy [spice_value $found ng]]]
+        } elseif {[string match "* rppd *" $found]} {
+            dict set size $key [list rppd $w $l]
+        } elseif {[string match "* cap_cmim *" $found]} {
+            dict set size $key [list cmim $w $l]
+        } else {
+            fail "$device of $cell in $path is no device that this script draws"
+        }
+    }
+    return $size
 }
 
 # Build device cells from the kit generators
@@ -227,6 +250,9 @@ proc cmfb_prows {prefix map} {
         [unit $prefix $map cmfb_load vctl vctl vdd]]
     row ${prefix}_source p [list [unit $prefix $map cmfb_source p vbp vdd]]
 }
+
+# Device sizes from the schematic: kind, total width, length, fingers (rppd and cmim: width, length)
+set size [read_sizes $netlist $sources]
 
 # Bank switches, read from the schematic
 set bank [read_bank $netlist]

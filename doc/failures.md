@@ -149,3 +149,6 @@ In the same run the planted fault that wires the bank's MSB switches to bit 3 le
 
 ## Test-mode oscillation decays at the slow corners on the extracted core
 On the extracted core, at the trimmed Q code, the limited test-mode oscillation at ss_hot and ss_cold peaks near 23 mV per side about 450 ns after the kick and falls to 8.4 and 11.4 mV by the end of the window (CI run of commit 5f6dd71). The counts are still within 1.8 % of the .ac centre, because the ringing tank keeps toggling the comparator, but the test amplitude row misses there. On the schematic the same corners held 24.7 and 29.2 mV (CI run of commit fd90f95). The cause has not been traced. The extracted core takes higher Q codes at ss_cold (31 against 21 to 23), which suggests more loss in test mode than the limiter's tail replaces. The row stays open.
+
+## Drawn sizes copied into the layout script
+The first layout script kept its own table of device sizes beside the schematic. It drew each negres pair device as two 2 µm fingers, where the schematic had one 4 µm finger, and LVS passed because it merges parallel fingers before it compares widths. The script now reads every size from build/core.spice, and the negres pair devices are two fingers in the schematic too. The extracted netlist came out identical to the one of the CI run of commit 5f6dd71.
