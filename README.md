@@ -19,7 +19,7 @@ In test mode the input pair's tails are steered into its own cascodes, so node A
 
 ### Core layout
 
-The resonator core (gm_in, both gm_res, both capbank, both negres and both cmfb, the subcircuit `core` in spice/core.spice) is drawn by layout/core.tcl from the kit's Magic device generators. Every device size is read from the schematic netlist (build/core.spice), so the drawing cannot drift from it. Node A's blocks sit below the bank and node B's above it, each transconductor's input pair on its input node's side and its cascodes on its output node's side. The tank nets run on TopMetal2 spines near the centre line, over the bank's column gaps, with the supply and bias spines at the outer edges. Every differential pair is interdigitated, the cmfb sense pairs are common-centroid, and the two nodes' bank units share one common-centroid array with a ring of dummies. Routing of the tank nets is mirror-symmetric, and a substrate guard ring surrounds the core. The drawn core measures 200 by 705 µm (141,066 µm², CI run of commit 5f6dd71).
+The resonator core (gm_in, both gm_res, both capbank, both negres and both cmfb, the subcircuit `core` in spice/core.spice) is drawn by layout/core.tcl from the kit's Magic device generators. Every device size is read from the schematic netlist (build/core.spice), so the drawn sizes cannot drift from it. Node A's blocks sit below the bank and node B's above it, each transconductor's input pair on its input node's side and its cascodes on its output node's side. The tank nets run on TopMetal2 spines near the centre line, over the bank's column gaps, with the supply and bias spines at the outer edges. Every differential pair is interdigitated, the cmfb sense pairs are common-centroid, and the two nodes' bank units share one common-centroid array with a ring of dummies. Routing of the tank nets is mirror-symmetric, and a substrate guard ring surrounds the core. The drawn core measures 200 by 705 µm (141,066 µm², CI run of commit 5f6dd71).
 
 `make layout` writes build/layout/core.gds, and `make extract` extracts it with `signoff extract` and merges the fingers that are alike in every net and parameter into one instance with m (layout/merge.py). In an .ac run at tt the merged netlist read the same centre and Q as the finger-by-finger one (97.03 MHz, Q 135.2). A trim run at tt took 24 minutes on the finger-by-finger netlist of the first floorplan and 5.5 minutes on a merged one, both while other runs shared the machine. Every bench of signoff/warpnotch.toml simulates that netlist. Each tank net carries 122 to 130 fF of extracted wiring (the extraction of commit 5f6dd71's layout), against the 20 fF estimated on the schematic, so the bank was re-centred for the drawn core: its unit is now 34 fF and its fixed part 15.9 µm square. signoff/core.toml checks the core alone in DRC and LVS and holds its own row, the centre at cap code 15 and Q code 0.
 
