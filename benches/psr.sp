@@ -42,6 +42,7 @@ repeat 2
   alterparam ain = 1
   alterparam asup = 0
   reset
+  option reltol=1e-3
   optran 0 0 0 1n 1u 0
   op
   echo "state $&const.state: out $&v(out) qb $&v(xdut.qb) dac1 gates $&v(xdut.xdac.g1p) $&v(xdut.xdac.g1n) dac2 gates $&v(xdut.xdac.g2p) $&v(xdut.xdac.g2n)"
@@ -52,6 +53,7 @@ repeat 2
   alterparam ain = 0
   alterparam asup = 1
   reset
+  option reltol=1e-3
   optran 0 0 0 1n 1u 0
   ac lin 1 100e6 100e6
   let hsup = abs(v(xdut.bp) - v(xdut.bn))

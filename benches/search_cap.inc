@@ -14,6 +14,8 @@ let cmid = 0
 let fc = 0
 let flo = 0
 let fhi = 0
+let flo_known = 0
+let fhi_known = 0
 let cbest = 0
 let cref = 0
 let ctry = 0
@@ -27,6 +29,13 @@ if $?plainop = 1
   echo "plain state: out $&v(out) qb $&v(xdut.qb) dac1 gates $&v(xdut.xdac.g1p) $&v(xdut.xdac.g1n) dac2 gates $&v(xdut.xdac.g2p) $&v(xdut.xdac.g2n)"
 end
 
+* The operating point comes from a transient (optran) from the held state. That
+* transient only has to settle, and at 1e-3 tolerance it reaches the same point as at
+* the bench's 1e-4 (the same .ac peak, and a loaded Q 0.01 % apart, at tt and ff_cold)
+* in about 60 % of the time. reset restores the bench's tolerance. A transient that
+* looks for a ringing tank keeps 1e-4: at ff_cold, Q code 8, a growing tank rang by
+* 0.41 V in 40 ns at 1e-4 but by 0.15 mV at 1e-3, which damps the growth.
+
 * Find the cap code nearest 100 MHz at Q code 0; f0 falls as the code rises
 alterparam qcode = 0
 repeat 5
@@ -35,6 +44,7 @@ repeat 5
   alterparam capcode = $&cmid
   reset
   if $?plainop = 0
+    option reltol=1e-3
     optran 0 0 0 1n 1u 0
   end
   ac dec 300 50e6 200e6
@@ -45,32 +55,45 @@ repeat 5
   setplot const
   if fc > 100e6
     let clo = cmid
+    let flo = fc
+    let flo_known = 1
   else
     let chi = cmid
+    let fhi = fc
+    let fhi_known = 1
   end
 end
+* Measure an end of the last interval only where the bisection has not measured it
 setplot const
-alterparam capcode = $&clo
-reset
-if $?plainop = 0
-  optran 0 0 0 1n 1u 0
+if flo_known = 0
+  setplot const
+  alterparam capcode = $&clo
+  reset
+  if $?plainop = 0
+    option reltol=1e-3
+    optran 0 0 0 1n 1u 0
+  end
+  ac dec 300 50e6 200e6
+  let phs = cph(v(xdut.bp) - v(xdut.bn)) - cph(v(xdut.bp) - v(xdut.bn))[0]
+  let cf0 = 0
+  meas ac cf0 when phs=-1.5707963 fall=1
+  let const.flo = cf0
 end
-ac dec 300 50e6 200e6
-let phs = cph(v(xdut.bp) - v(xdut.bn)) - cph(v(xdut.bp) - v(xdut.bn))[0]
-let cf0 = 0
-meas ac cf0 when phs=-1.5707963 fall=1
-let const.flo = cf0
 setplot const
-alterparam capcode = $&chi
-reset
-if $?plainop = 0
-  optran 0 0 0 1n 1u 0
+if fhi_known = 0
+  setplot const
+  alterparam capcode = $&chi
+  reset
+  if $?plainop = 0
+    option reltol=1e-3
+    optran 0 0 0 1n 1u 0
+  end
+  ac dec 300 50e6 200e6
+  let phs = cph(v(xdut.bp) - v(xdut.bn)) - cph(v(xdut.bp) - v(xdut.bn))[0]
+  let cf0 = 0
+  meas ac cf0 when phs=-1.5707963 fall=1
+  let const.fhi = cf0
 end
-ac dec 300 50e6 200e6
-let phs = cph(v(xdut.bp) - v(xdut.bn)) - cph(v(xdut.bp) - v(xdut.bn))[0]
-let cf0 = 0
-meas ac cf0 when phs=-1.5707963 fall=1
-let const.fhi = cf0
 setplot const
 let cbest = chi
 if abs(flo - 100e6) < abs(fhi - 100e6)

@@ -19,6 +19,8 @@ repeat 5
     tran 0.1n 40n
     let vring = v(xdut.bp) - v(xdut.bn) + v(xdut.ap) - v(xdut.an)
     let const.ring = vecmax(vring) - vecmin(vring)
+    option reltol=1e-3
+    optran 0 0 0 1n 1u 0
   end
   ac lin 2001 90e6 110e6
   let hb = v(xdut.bp) - v(xdut.bn)
@@ -60,6 +62,7 @@ repeat 3
       alterparam capcode = $&ctry
       reset
       if $?plainop = 0
+        option reltol=1e-3
         optran 0 0 0 1n 1u 0
       end
       ac lin 2001 90e6 110e6

@@ -53,6 +53,7 @@ repeat 2
   alterparam outstate = $&state
   alterparam loop_a = 1
   reset
+  option reltol=1e-3
   optran 0 0 0 1n 1u 0
   op
   echo "state $&const.state: out $&v(out) qb $&v(xdut.qb) dac1 gates $&v(xdut.xdac.g1p) $&v(xdut.xdac.g1n) dac2 gates $&v(xdut.xdac.g2p) $&v(xdut.xdac.g2n)"
@@ -79,6 +80,7 @@ repeat 2
   * Loop B
   alterparam loop_a = 0
   reset
+  option reltol=1e-3
   optran 0 0 0 1n 1u 0
   ac dec 100 1e4 10e9
   let gain = -(v(bp) + v(bn)) / (v(sbp) + v(sbn))

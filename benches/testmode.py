@@ -46,24 +46,29 @@ def ac_deck(header, netlist, root, capcode, qcode, state, show_state):
     lines += [f".include {root}/benches/state.inc", f".param outstate={state}",
               "vclk clksrc 0 0", "rclk clksrc clk 50", "vkick kick 0 0",
               ".options method=gear reltol=1e-4", ".control", "set num_threads=1"]
+    # Fast operating-point transients as in benches/search_cap.inc; the one before the
+    # ring check keeps the bench's tolerance, because coarse steps damp a growing tank
+    fast = ["option reltol=1e-3", "optran 0 0 0 1n 1u 0"]
     if show_state:
-        lines += ["optran 0 0 0 1n 1u 0", "op",
+        lines += [*fast, "op",
                   'echo "gates = $&v(out) $&v(xdut.qb) $&v(xdut.xdac.g1p) $&v(xdut.xdac.g1n)'
                   ' $&v(xdut.xdac.g2p) $&v(xdut.xdac.g2n)"',
                   "reset"]
     lines += [
+        "option reltol=1e-4",
         "optran 0 0 0 1n 1u 0",
         "tran 0.1n 40n",
         "let vring = v(xdut.bp) - v(xdut.bn) + v(xdut.ap) - v(xdut.an)",
         "let ring = vecmax(vring) - vecmin(vring)",
         'echo "ring = $&ring"',
+        *fast,
         "ac dec 200 50e6 200e6",
         "let mag = abs(v(xdut.bp) - v(xdut.bn))",
         "meas ac fcoarse max_at mag",
         "let flow = fcoarse * 0.88",
         "let fhigh = fcoarse * 1.12",
         "reset",
-        "optran 0 0 0 1n 1u 0",
+        *fast,
         "ac lin 2401 $&flow $&fhigh",
         "let hb = v(xdut.bp) - v(xdut.bn)",
         "let mag = abs(hb)",

@@ -45,14 +45,19 @@ repeat 2
   setplot const
   alterparam outstate = $&state
   reset
+  option reltol=1e-3
   optran 0 0 0 1n 1u 0
   op
   echo "state $&const.state: out $&v(out) qb $&v(xdut.qb) dac1 gates $&v(xdut.xdac.g1p) $&v(xdut.xdac.g1n) dac2 gates $&v(xdut.xdac.g2p) $&v(xdut.xdac.g2n)"
   let const.valid = abs(v(xdut.xdac.g1p) - v(xdut.xdac.g1n)) gt 0.8 * v(vdd) and abs(v(xdut.xdac.g2p) - v(xdut.xdac.g2n)) gt 0.8 * v(vdd)
+  option reltol=1e-4
+  optran 0 0 0 1n 1u 0
   tran 0.1n 40n
   let vring = v(xdut.bp) - v(xdut.bn) + v(xdut.ap) - v(xdut.an)
   let const.ring = vecmax(vring) - vecmin(vring)
   echo "ring_v_state$&const.state = $&const.ring"
+  option reltol=1e-3
+  optran 0 0 0 1n 1u 0
   ac lin 2001 90e6 110e6
   let hb = v(xdut.bp) - v(xdut.bn)
   let mag = abs(hb)
