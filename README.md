@@ -79,7 +79,7 @@ The project's own rows guard the trim until the model exists, and signoff/core.t
 | Comparator offset (schematic), 10 mismatch samples at tt, mean and 3 sigma (mV) | -30 to 30 | -1.0 ± 20.9 | | | | met |
 | Core alone, centre at cap code 15 and Q code 0 (MHz) | 70 to 135 | 96.1 | 76.3 | 90.6 | 121.2 | met, with DRC and LVS clean |
 
-At ss_hot and ss_cold the limited test-mode oscillation decays after the kick, so the count there is taken on a ringing tank (doc/design_review.rst, TR4). At ss_hot the step from code 3 to code 4, where the three low bits turn off and bit 2 turns on, is 4.2 %, far above the 1.7 % of the step below it, and it sets most of the residual bound there.
+At ss_hot and ss_cold the limited test-mode oscillation settles at about 17 mV per side, and the 101 MHz interferer, which reaches node B through gm_in's parked pair with about 7 mV, beats with it, so the end-of-window peak that the test amplitude row reads falls to 8.4 and 11.4 mV there (runs without the input tone, doc/failures.md). At ss_hot the step from code 3 to code 4, where the three low bits turn off and bit 2 turns on, is 4.2 %, far above the 1.7 % of the step below it, and it sets most of the residual bound there.
 
 The benches also print figures that no row judges:
 

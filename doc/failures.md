@@ -147,8 +147,10 @@ The CI run of commit f48265b gave no test-mode figure at any corner. The bench m
 ## Cap-bank fault no longer caught
 In the same run the planted fault that wires the bank's MSB switches to bit 3 left every centre row passing, because the benches simulate the extracted core and a schematic change does not reach it. The fault moved to signoff/core.toml, where the core's LVS fails on it.
 
-## Test-mode oscillation decays at the slow corners on the extracted core
-On the extracted core, at the trimmed Q code, the limited test-mode oscillation at ss_hot and ss_cold peaks near 23 mV per side about 450 ns after the kick and falls to 8.4 and 11.4 mV by the end of the window (CI run of commit 5f6dd71). The counts are still within 1.8 % of the .ac centre, because the ringing tank keeps toggling the comparator, but the test amplitude row misses there. On the schematic the same corners held 24.7 and 29.2 mV (CI run of commit fd90f95). The cause has not been traced. The extracted core takes higher Q codes at ss_cold (31 against 21 to 23), which suggests more loss in test mode than the limiter's tail replaces. The row stays open.
+## Test-mode amplitude at the slow corners on the extracted core
+On the extracted core, at the trimmed Q code, the limited test-mode oscillation at ss_hot and ss_cold peaks near 23 mV per side about 450 ns after the kick and falls to 8.4 and 11.4 mV by the end of the window (CI run of commit 5f6dd71). The counts are still within 1.8 % of the .ac centre, but the test amplitude row misses there. On the schematic the same corners held 24.7 and 29.2 mV (CI run of commit fd90f95).
+
+The cause is the 101 MHz interferer, not a decay. The envelope of node B in those runs, as the peak of each 50 ns, falls from 32 to 8 mV, rises to 23 mV and falls to 6 mV again at ss_hot, a beat of about 550 ns, near the 510 ns period of the 1.96 MHz between the free oscillation (99.04 MHz, below) and the interferer. The same transients rerun with the input tone removed, codes and everything else alike (scratch runs on the CI folders of commit 5f6dd71), settle at 17.0 mV per side at ss_hot and 17.6 mV at ss_cold and stay there to the end of the window. So the limited oscillation is steady but small at the slow corners, about 17 mV against the 22 mV of the row, and the interferer adds about 7 mV at node B through gm_in's parked pair, which the end-of-window peak catches at a minimum of the beat. The interferer also pulls the oscillation: at ss_hot the crossing frequency over the counting window read 99.72 MHz with the tone and 99.04 MHz without it, 0.69 % towards 101 MHz; at ss_cold 98.97 against 99.08 MHz. The row stays open. What would close it: less of the interferer on the tank in test mode (the parked pair's gate-drain capacitance cancelled by a cross-coupled pair of dummies, a change of the drawn core), and more limiter current at the slow corners without more amplitude at tt, where the oscillation still grows through the window to 50 mV.
 
 ## Drawn sizes copied into the layout script
 The first layout script kept its own table of device sizes beside the schematic. It drew each negres pair device as two 2 µm fingers, where the schematic had one 4 µm finger, and LVS passed because it merges parallel fingers before it compares widths. The script now reads every size from build/core.spice, and the negres pair devices are two fingers in the schematic too. The extracted netlist came out identical to the one of the CI run of commit 5f6dd71.
