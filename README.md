@@ -53,7 +53,7 @@ Five port lists differ from the first plan. Both DACs share one cell and one fil
 
 ## Results
 
-The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from its layout, and the rest of the circuit (bias, DAC, preamplifier, latch, clock buffer) as schematic with estimated wire loads. Every figure below comes from the CI run of commit 5f6dd71 (`.ci/run` on a clean clone) unless its row says otherwise. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners. The trim, psr, stability and testmode benches measure in both valid held DAC states and report the worse, and the core-alone row holds one state through the DAC's inputs.
+The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from its layout, and the rest of the circuit (bias, DAC, preamplifier, latch, clock buffer) as schematic with estimated wire loads. Every figure below comes from the CI run of commit a6e5176 (`.ci/run` on a clean clone) unless its row says otherwise; the CI run of commit 5f6dd71, before the benches found their operating points at a relaxed tolerance, gave the same figures to the digits shown. signoff's own table marks these rows "on the schematic"; the core's netlist in them is the extracted one that layout/merge.py writes, which each run's cells.spice names as "core, extracted by the project". The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners. The trim, psr, stability and testmode benches measure in both valid held DAC states and report the worse, and the core-alone row holds one state through the DAC's inputs.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -125,7 +125,19 @@ make crossed
 
 One 320-cycle transient of the whole modulator at tt (805 ns with a 20 ps step, codes fixed, no searches) took 8.4 CPU minutes in ngspice on the schematic (506 s of analysis time), measured on the netlists of commit ca4972b.
 
-The held-state .ac benches (trim, psr, stability, testmode) find every operating point by a 1 µs transient from the held state, and the searches add a 40 ns transient per Q code. The extracted core makes each run slower again: a trim run at tt takes about 5.5 minutes with the merged netlist, and the modulator bench about 20 (runs made while designing, with other runs on the machine). The testmode bench, with about 25 .ac runs before its 810 ns transient with the counter, is the longest job at 30 to 35 minutes of wall time a corner. The CI run of commit 5f6dd71 on 8 cores took 57 minutes in `make test`. The core's configuration (DRC, LVS, its row and both faults) took under a minute of that, and the spec group of signoff/warpnotch.toml the rest, of which the ten mismatch samples of the trim and psr benches and the four testmode runs take the most. This is over the 30 minutes aimed at.
+The CI run of commit a6e5176 took 2440 s (40.7 minutes) in `make test` on 8 cores: under a minute for signoff/core.toml (DRC, LVS, its row and both faults) and 2403 s for the spec group of signoff/warpnotch.toml. Each run's wall time there, with eight at once:
+
+| Bench | Runs | Seconds a run | Seconds in all |
+|---|---|---|---|
+| testmode: code searches by .ac, then the 810 ns transient with the counter | 4 corners | 1240 to 1490 (360 to 530, then 880 to 940) | 5540 |
+| trim | 4 corners, 10 samples | about 250 | 3540 |
+| psr | 4 corners, 10 samples | about 250 | 3450 |
+| modulator | 4 corners | about 680 | 2740 |
+| startup | 4 corners | about 420 | 1670 |
+| offset | 10 samples | about 50 | 510 |
+| stability | 4 corners | about 40 | 170 |
+
+That is about 17,600 s of simulation, 37 minutes on 8 cores at best. signoff starts the runs in the order of the rows, so the four testmode runs start 13 to 15 minutes in, and their end sets the total. The held-state .ac benches find every operating point by a 1 µs transient from the held state. Those transients now run at a tolerance of 1e-3 (1e-4 where a ring check follows, because a looser tolerance damps a growing tank), which reaches the same operating points and took the trim and psr runs from about 420 s to about 250 s; the CI run of commit 5f6dd71, before that, took 57 minutes. This is still over the 30 minutes aimed at: the searches of the 20 mismatch runs (about 4900 s) and the four testmode runs are most of what remains.
 
 ## Ports
 
