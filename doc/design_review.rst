@@ -78,7 +78,7 @@ The plan went through a design review before design work began, and a second set
      - major
      - Bisection code searches, a 200 ns start-up ramp, a test-mode run from rest, and a planted fault on the short trim bench.
      - CI run time, recorded in the README
-     - 40.7 minutes of `make test` on 8 cores in the CI run of commit a6e5176, with the extracted core in every bench (19.8 minutes on the schematic at commit 013b12e); over the 30 minutes aimed at, with the breakdown in the README.
+     - 40.7 minutes of ``make test`` on 8 cores in the CI run of commit a6e5176, with the extracted core in every bench (19.8 minutes on the schematic at commit 013b12e); over the 30 minutes aimed at, with the breakdown in the README.
    * - S1
      - A kick at every window makes a tank just below threshold look sustained to the Q trim.
      - major
