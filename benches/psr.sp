@@ -27,6 +27,7 @@ cout out 0 20f
 
 .options method=gear reltol=1e-4
 .include benches/search.inc
+.include benches/tank.inc
 
 .control
 let gin = 0
