@@ -72,13 +72,13 @@ The plan went through a design review before design work began, and a second set
      - major
      - The switch drivers run from a rail filtered by two sections of 6 kOhm rppd and 2.7 pF cap_cmim, 40 dB down at 100 MHz (schematic, tt, run while designing). The rejection is still short, through a common-mode path that the rail filter does not touch (doc/failures.md).
      - psr bench, with the DAC state held through the real latch and drivers
-     - Missed on the extracted core in valid held states: 26.4, 21.2, 27.6 and 29.6 dB at tt, ss_hot, ss_cold and ff_cold, 25.8 to 27.0 dB over the mismatch samples (CI run of commit a6e5176, listed).
+     - Missed on the extracted core in valid held states: 26.4, 21.2, 27.6 and 29.6 dB at tt, ss_hot, ss_cold and ff_cold, 25.8 to 27.0 dB over the mismatch samples (CI run of commit 5850960, listed).
    * - DR11
      - CI time did not close with full-grid code searches and transistor transients in the model fault.
      - major
      - Bisection code searches, a 200 ns start-up ramp, a test-mode run from rest, and a planted fault on the short trim bench.
      - CI run time, recorded in the README
-     - 40.7 minutes of ``make test`` on 8 cores in the CI run of commit a6e5176, with the extracted core in every bench (19.8 minutes on the schematic at commit 013b12e); over the 30 minutes aimed at, with the breakdown in the README.
+     - 37.9 minutes of ``make test`` on 8 cores in the CI run of commit 5850960, with the extracted core in every bench (19.8 minutes on the schematic at commit 013b12e); over the 30 minutes aimed at, with the breakdown in the README.
    * - S1
      - A kick at every window makes a tank just below threshold look sustained to the Q trim.
      - major

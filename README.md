@@ -53,7 +53,7 @@ Five port lists differ from the first plan. Both DACs share one cell and one fil
 
 ## Results
 
-The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from its layout, and the rest of the circuit (bias, DAC, preamplifier, latch, clock buffer) as schematic with estimated wire loads. Every figure below comes from the CI run of commit a6e5176 (`.ci/run` on a clean clone) unless its row says otherwise; the CI run of commit 5f6dd71, before the benches found their operating points at a relaxed tolerance, gave the same figures to the digits shown. signoff's own table marks these rows "on the schematic"; the core's netlist in them is the extracted one that layout/merge.py writes, which each run's cells.spice names as "core, extracted by the project". The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners. The trim, psr, stability and testmode benches measure in both valid held DAC states and report the worse, and the core-alone row holds one state through the DAC's inputs.
+The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from its layout, and the rest of the circuit (bias, DAC, preamplifier, latch, clock buffer) as schematic with estimated wire loads. Every figure below comes from the CI run of commit 5850960 (`.ci/run` on a clean clone) unless its row says otherwise; the CI runs of commits 5f6dd71 (before the benches found their operating points at a relaxed tolerance) and a6e5176 gave the same figures to the digits shown. signoff's own table marks these rows "on the schematic"; the core's netlist in them is the extracted one that layout/merge.py writes, which each run's cells.spice names as "core, extracted by the project". The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners. The trim, psr, stability and testmode benches measure in both valid held DAC states and report the worse, and the core-alone row holds one state through the DAC's inputs.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -79,7 +79,7 @@ The project's own rows guard the trim until the model exists, and signoff/core.t
 | Comparator offset (schematic), 10 mismatch samples at tt, mean and 3 sigma (mV) | -30 to 30 | -1.0 ± 20.9 | | | | met |
 | Core alone, centre at cap code 15 and Q code 0 (MHz) | 70 to 135 | 96.1 | 76.3 | 90.6 | 121.2 | met, with DRC and LVS clean |
 
-At ss_hot and ss_cold the limited test-mode oscillation settles at about 17 mV per side, and the 101 MHz interferer, which reaches node B through gm_in's parked pair with about 7 mV, beats with it, so the end-of-window peak that the test amplitude row reads falls to 8.4 and 11.4 mV there (runs without the input tone, doc/failures.md). At ss_hot the step from code 3 to code 4, where the three low bits turn off and bit 2 turns on, is 4.2 %, far above the 1.7 % of the step below it, and it sets most of the residual bound there.
+The centre and loaded Q of the mismatch samples come from the psr bench's runs, which find the codes and measure the tank as the trim bench does (benches/tank.inc). At ss_hot and ss_cold the limited test-mode oscillation settles at about 17 mV per side, and the 101 MHz interferer, which reaches node B through gm_in's parked pair with about 7 mV, beats with it, so the end-of-window peak that the test amplitude row reads falls to 8.4 and 11.4 mV there (runs without the input tone, doc/failures.md). At ss_hot the step from code 3 to code 4, where the three low bits turn off and bit 2 turns on, is 4.2 %, far above the 1.7 % of the step below it, and it sets most of the residual bound there.
 
 The benches also print figures that no row judges:
 
@@ -125,19 +125,19 @@ make crossed
 
 One 320-cycle transient of the whole modulator at tt (805 ns with a 20 ps step, codes fixed, no searches) took 8.4 CPU minutes in ngspice on the schematic (506 s of analysis time), measured on the netlists of commit ca4972b.
 
-The CI run of commit a6e5176 took 2440 s (40.7 minutes) in `make test` on 8 cores: under a minute for signoff/core.toml (DRC, LVS, its row and both faults) and 2403 s for the spec group of signoff/warpnotch.toml. Each run's wall time there, with eight at once:
+The CI run of commit 5850960 took 2272 s (37.9 minutes) in `make test` on 8 cores: under a minute for signoff/core.toml (DRC, LVS, its row and both faults) and 2226 s for the spec group of signoff/warpnotch.toml. Each run's wall time there, with eight at once:
 
 | Bench | Runs | Seconds a run | Seconds in all |
 |---|---|---|---|
-| testmode: code searches by .ac, then the 810 ns transient with the counter | 4 corners | 1240 to 1490 (360 to 530, then 880 to 940) | 5540 |
-| trim | 4 corners, 10 samples | about 250 | 3540 |
-| psr | 4 corners, 10 samples | about 250 | 3450 |
-| modulator | 4 corners | about 680 | 2740 |
-| startup | 4 corners | about 420 | 1670 |
-| offset | 10 samples | about 50 | 510 |
-| stability | 4 corners | about 40 | 170 |
+| testmode: code searches by .ac, then the 810 ns transient with the counter | 4 corners | 1100 to 1370 (280 to 430, then 830 to 930) | 5040 |
+| psr: code search, centre and Q, supply rejection | 4 corners, 10 samples | 210 to 330 | about 4000 |
+| modulator | 4 corners | 470 to 750 | 2410 |
+| startup | 4 corners | 360 to 420 | 1550 |
+| trim | 4 corners | 180 to 270 | 920 |
+| offset | 10 samples | 40 to 60 | 530 |
+| stability | 4 corners | about 40 | 150 |
 
-That is about 17,600 s of simulation, 37 minutes on 8 cores at best. signoff starts the runs in the order of the rows, so the four testmode runs start 13 to 15 minutes in, and their end sets the total. The held-state .ac benches find every operating point by a 1 µs transient from the held state. Those transients now run at a tolerance of 1e-3 (1e-4 where a ring check follows, because a looser tolerance damps a growing tank), which reaches the same operating points and took the trim and psr runs from about 420 s to about 250 s; the CI run of commit 5f6dd71, before that, took 57 minutes. This is still over the 30 minutes aimed at: the searches of the 20 mismatch runs (about 4900 s) and the four testmode runs are most of what remains.
+That is about 14,600 s of simulation, 30 minutes on 8 cores at best. signoff starts the runs in the order of the rows, so the four testmode runs start 12 to 14 minutes in, after the psr runs of the mismatch samples, and their end sets the total. Three changes took the run from the 57 minutes of the CI run of commit 5f6dd71 to this, each checked to give the same figures: the held-state .ac benches find their operating points by transients at a tolerance of 1e-3 instead of 1e-4 (except the one before each ring check, because a looser tolerance damps a growing tank); the psr runs measure the centre and loaded Q too, so the mismatch samples of those rows need no trim runs of their own; and the cap searches measure no code twice, and the testmode bench runs no ring check at Q code 0. A test-mode transient with a 40 ps step instead of 20 ps was only 7 % faster in a scratch run at tt, so the step stays. The run is still over the 30 minutes aimed at, by the length of the testmode runs, which cannot start before the rows ahead of them in the locked limits.
 
 ## Ports
 
