@@ -16,6 +16,9 @@ let flo = 0
 let fhi = 0
 let flo_known = 0
 let fhi_known = 0
+let cend = 0
+let known = 0
+let side = 0
 let cbest = 0
 let cref = 0
 let ctry = 0
@@ -64,35 +67,33 @@ repeat 5
   end
 end
 * Measure an end of the last interval only where the bisection has not measured it
-setplot const
-if flo_known = 0
+let cend = clo
+let known = flo_known
+let side = 0
+repeat 2
   setplot const
-  alterparam capcode = $&clo
-  reset
-  if $?plainop = 0
-    option reltol=1e-3
-    optran 0 0 0 1n 1u 0
+  if known = 0
+    alterparam capcode = $&cend
+    reset
+    if $?plainop = 0
+      option reltol=1e-3
+      optran 0 0 0 1n 1u 0
+    end
+    ac dec 300 50e6 200e6
+    let phs = cph(v(xdut.bp) - v(xdut.bn)) - cph(v(xdut.bp) - v(xdut.bn))[0]
+    let cf0 = 0
+    meas ac cf0 when phs=-1.5707963 fall=1
+    let const.fc = cf0
+    setplot const
+    if side = 0
+      let flo = fc
+    else
+      let fhi = fc
+    end
   end
-  ac dec 300 50e6 200e6
-  let phs = cph(v(xdut.bp) - v(xdut.bn)) - cph(v(xdut.bp) - v(xdut.bn))[0]
-  let cf0 = 0
-  meas ac cf0 when phs=-1.5707963 fall=1
-  let const.flo = cf0
-end
-setplot const
-if fhi_known = 0
-  setplot const
-  alterparam capcode = $&chi
-  reset
-  if $?plainop = 0
-    option reltol=1e-3
-    optran 0 0 0 1n 1u 0
-  end
-  ac dec 300 50e6 200e6
-  let phs = cph(v(xdut.bp) - v(xdut.bn)) - cph(v(xdut.bp) - v(xdut.bn))[0]
-  let cf0 = 0
-  meas ac cf0 when phs=-1.5707963 fall=1
-  let const.fhi = cf0
+  let cend = chi
+  let known = fhi_known
+  let side = 1
 end
 setplot const
 let cbest = chi

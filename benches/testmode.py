@@ -46,8 +46,8 @@ def ac_deck(header, netlist, root, capcode, qcode, state, show_state):
     lines += [f".include {root}/benches/state.inc", f".param outstate={state}",
               "vclk clksrc 0 0", "rclk clksrc clk 50", "vkick kick 0 0",
               ".options method=gear reltol=1e-4", ".control", "set num_threads=1"]
-    # Fast operating-point transients as in benches/search_cap.inc; the one before the
-    # ring check keeps the bench's tolerance, because coarse steps damp a growing tank
+    # Operating-point transients at 1e-3 as in benches/search_cap.inc; the one before the
+    # ring check keeps the bench's 1e-4, because the looser tolerance damps a growing tank
     fast = ["option reltol=1e-3", "optran 0 0 0 1n 1u 0"]
     if show_state:
         lines += [*fast, "op",

@@ -202,7 +202,7 @@ The plan went through a design review before design work began, and a second set
    * - M1
      - Matching moves the trim (bank and gm_res mismatch) and the comparator offset, but only supply rejection had a mismatch row.
      - major
-     - The project's own rows run the trim bench's centre and loaded Q and the comparator offset on the 10 fixed-seed samples. A bit's bank units are m copies and share one mismatch draw, while the bits and the two nodes' banks draw independently, as capbank.sch says.
+     - The project's own rows run the centre and loaded Q (measured by the psr bench with the trim bench's measurement, benches/tank.inc) and the comparator offset on the 10 fixed-seed samples. A bit's bank units are m copies and share one mismatch draw, while the bits and the two nodes' banks draw independently, as capbank.sch says.
      - centre_mismatch, q_loaded_mismatch and offset_mismatch rows
      - See the README's results table.
    * - X1
