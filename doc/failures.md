@@ -153,10 +153,10 @@ On the extracted core, at the trimmed Q code, the limited test-mode oscillation 
 The cause is the 101 MHz interferer, not a decay. The envelope of node B in those runs, as the peak of each 50 ns, falls from 32 to 8 mV, rises to 23 mV and falls to 6 mV again at ss_hot, a beat of about 550 ns, near the 510 ns period of the 1.96 MHz between the free oscillation (99.04 MHz, below) and the interferer. The same transients rerun with the input tone removed, codes and everything else alike (scratch runs on the CI folders of commit 5f6dd71), settle at 17.0 mV per side at ss_hot and 17.6 mV at ss_cold and stay there to the end of the window. So the limited oscillation is steady but small at the slow corners, about 17 mV against the 22 mV of the row, and the interferer adds about 7 mV at node B through gm_in's parked pair, which the end-of-window peak catches at a minimum of the beat. The interferer also pulls the oscillation: at ss_hot the crossing frequency over the counting window read 99.72 MHz with the tone and 99.04 MHz without it, 0.69 % towards 101 MHz; at ss_cold 98.97 against 99.08 MHz. The row stays open. What would close it: less of the interferer on the tank in test mode (the parked pair's gate-drain capacitance cancelled by a cross-coupled pair of dummies, a change of the drawn core), and more limiter current at the slow corners without more amplitude at tt, where the oscillation still grows through the window to 50 mV.
 
 ## Limiter tail raised for the slow corners
-To lift the slow corners' test amplitude over the 22 mV row, the limiter tail (ML4 in the preamplifier) was widened from 0.6 to 0.9 µm, 1.5 times its current. The test-mode transients of the CI run of commit 5f6dd71 were rerun with it, at their codes and with the interferer (scratch runs, extracted core). At ss_hot the peak of node B per side over the last 50 ns rose from 6.4 to 27.6 mV, but the stronger oscillation was no longer pulled up by the interferer, and the crossing frequency of the counting window fell from 99.72 to 98.67 MHz, 2.3 % under the held-state centre of 101.0 MHz, outside the ±2 % testmode row. At tt the amplitude rose from 50 to 60 mV per side and the crossing frequency fell from 99.60 to 99.35 MHz, and at ff_cold from 35 to 44 mV and from 100.64 to 100.36 MHz, both by gm_res compression. The change was not taken in: more limiter current alone trades the test amplitude against the count's accuracy at every corner.
+To lift the slow corners' test amplitude over the 22 mV row, the limiter tail (ML4 in the preamplifier) was widened from 0.6 to 0.9 µm at the same length, for about 1.5 times its current. The test-mode transients of the CI run of commit 5f6dd71 were rerun with it, at their codes and with the interferer (scratch runs, extracted core). At ss_hot the peak of node B per side over the last 50 ns rose from 6.4 to 27.6 mV, but the stronger oscillation was no longer pulled up by the interferer, and the crossing frequency of the counting window fell from 99.72 to 98.67 MHz, 2.3 % under the held-state centre of 101.0 MHz, outside the ±2 % testmode row. At tt the amplitude rose from 50 to 60 mV per side and the crossing frequency fell from 99.60 to 99.35 MHz, and at ff_cold from 35 to 44 mV and from 100.64 to 100.36 MHz, both by gm_res compression. The change was not taken in: more limiter current alone trades the test amplitude against the count's accuracy at every corner.
 
 ## Operating-point transients at a relaxed tolerance
-To shorten CI, the 1 µs operating-point transients of the held-state .ac benches were first run at 1e-3 tolerance with 20 ns steps. At tt the trim and testmode runs then stopped with "Transient op failed, timestep too small" on the Q codes whose tank grows (Q code 12 at code 11 in the testmode bench, and in the trim run at tt), and in a 40 ns ring check after such a transient a growing tank at ff_cold, Q code 8, rang by 0.15 mV instead of the 0.41 V it reaches at 1e-4, so a looser tolerance hides growth. The transients now keep 1 ns steps and run at 1e-3 only where no ring check follows; the one before each ring check keeps 1e-4. At tt and ff_cold this gave the same .ac peaks and loaded Q within 0.01 % (scratch runs on the CI folders of commit 5f6dd71), and the CI runs of commits a6e5176 and 5850960 gave the figures of 5f6dd71.
+To shorten CI, the 1 µs operating-point transients of the held-state .ac benches were first run at 1e-3 tolerance with 20 ns steps. At tt the trim and testmode runs then stopped with "Transient op failed, timestep too small" on the Q codes whose tank grows (Q code 12 at code 11 in the testmode bench, and in the trim run at tt), and with the whole deck at 1e-3 (1 ns steps) a growing tank at ff_cold, Q code 8, rang by 0.15 mV in the 40 ns ring check instead of the 0.41 V it reaches at 1e-4, so a looser tolerance hides growth. The transients now keep 1 ns steps and run at 1e-3 only where no ring check follows; the one before each ring check keeps 1e-4. At tt and ff_cold this gave the same .ac peaks and loaded Q within 0.01 % (scratch runs on the CI folders of commit 5f6dd71), and the CI runs of commits a6e5176 and 5850960 gave the figures of 5f6dd71.
 
 ## Drawn sizes copied into the layout script
 The first layout script kept its own table of device sizes beside the schematic. It drew each negres pair device as two 2 µm fingers, where the schematic had one 4 µm finger, and LVS passed because it merges parallel fingers before it compares widths. The script now reads every size from build/core.spice, and the negres pair devices are two fingers in the schematic too. The extracted netlist came out identical to the one of the CI run of commit 5f6dd71.
