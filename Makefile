@@ -9,9 +9,9 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all cells rtl sim test crossed clean
+.PHONY: all cells rtl model sim test crossed clean
 
-all: cells build/core.spice rtl layout extract
+all: cells build/core.spice rtl model layout extract
 
 cells: $(NETLISTS)
 
@@ -32,11 +32,27 @@ build/testctl.vvp: rtl/testctl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
-# Typical modulator with its spectrum plot
+# Real-number model, 32 steps a clock, and 64 for the step check
+MODEL_SOURCES := model/model_tb.sv model/warpnotch_model.sv rtl/testctl.sv
+VERILATOR_FLAGS := --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module model_tb
+model: build/model/model
+
+build/model/model: $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	verilator $(VERILATOR_FLAGS) -DMODEL_STEPS=32 --Mdir build/model/obj32 -o ../model $(MODEL_SOURCES) \
+	  > build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
+
+build/model/model64: $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	verilator $(VERILATOR_FLAGS) -DMODEL_STEPS=64 --Mdir build/model/obj64 -o ../model64 $(MODEL_SOURCES) \
+	  > build/model/verilator64.log 2>&1 || { cat build/model/verilator64.log; exit 1; }
+
+# Typical modulator with its spectrum plot, under build/
 sim: all
+	$(PYTHON) -c "import matplotlib" 2> /dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim signoff/warpnotch.toml modulator --corner tt
 	$(PYTHON) benches/modulator_post.py --data build/signoff/warpnotch.sim.modulator/spec/modulator/tt/modulator.dat \
-	  --vdd 1.2 --plot doc/spectrum_tt.png --title "modulator bench, extracted core, tt, 256 bits"
+	  --vdd 1.2 --plot build/spectrum_tt.png --title "modulator bench, extracted core, tt, 256 bits"
 
 # Every configuration in signoff/ is run, and the target fails if any of them fails
 CONFIGS := signoff/core.toml signoff/warpnotch.toml
@@ -62,6 +78,36 @@ psr-tran: all
 
 $(PSR_TRAN): psr-tran-%:
 	signoff sim signoff/warpnotch.toml psr_tran --corner $* --samples 0 -j 1 --out build/psr_tran/$*
+
+# Running-loop notch and in-band SNDR at a cap code and both neighbours, three at a time, outside CI
+NOTCH_CORNERS ?= ss_hot tt
+NOTCH_CAP_ss_hot ?= 3
+NOTCH_Q_ss_hot ?= 24
+NOTCH_CAP_tt ?= 12
+NOTCH_Q_tt ?= 8
+NOTCH_KEEP ?= 4096
+NOTCH_BAND ?= 1e6
+NOTCH_SPAN ?= 8e6
+NOTCH_CODES = $(shell for code in $$(($(1) - 1)) $(1) $$(($(1) + 1)); do [ $$code -ge 0 ] && [ $$code -le 31 ] && echo $$code; done)
+NOTCH_RUNS := $(foreach corner,$(NOTCH_CORNERS),$(foreach code,$(call NOTCH_CODES,$(NOTCH_CAP_$(corner))),notch-$(corner)-$(code)))
+notch_corner = $(word 1,$(subst -, ,$*))
+notch_code = $(word 2,$(subst -, ,$*))
+.PHONY: notch $(NOTCH_RUNS)
+
+notch: all
+	@status=0; $(MAKE) -k -j 3 $(NOTCH_RUNS) || status=1; \
+	  grep -H "sndr_db\|notch_mhz\|error" $(NOTCH_RUNS:notch-%=build/notch/%.log) \
+	    $(NOTCH_RUNS:notch-%=build/notch/model-%.log); exit $$status
+
+$(NOTCH_RUNS): notch-%:
+	@mkdir -p build/notch
+	signoff sim benches/notch.toml notch --corner $(notch_corner) --samples 0 -j 1 --at capcode=$(notch_code) \
+	  --at qcode=$(NOTCH_Q_$(notch_corner)) --at keep=$(NOTCH_KEEP) --out build/notch/$* > build/notch/$*.log 2>&1
+	$(PYTHON) benches/notch_post.py --data "$$(ls build/notch/$*/spec/notch/*/notch.dat)" --band $(NOTCH_BAND) \
+	  --span $(NOTCH_SPAN) >> build/notch/$*.log 2>&1
+	signoff sim benches/notch.toml notch_model --corner $(notch_corner) --samples 0 -j 1 --at capcode=$(notch_code) \
+	  --at qcode=$(NOTCH_Q_$(notch_corner)) --at keep=$(NOTCH_KEEP) --out build/notch/model-$* \
+	  > build/notch/model-$*.log 2>&1
 
 clean:
 	rm -rf build

@@ -186,7 +186,7 @@ The plan went through a design review before design work began, and a second set
      - medium
      - The transistor testmode bench counts one window and measures the crossing-interpolated frequency, and the 16-window procedure runs on the model.
      - testmode bench, model bench
-     - Open for the model (model).
+     - The model runs the 16-window procedure at every corner (model bench).
    * - TR9
      - The element that raises the negative conductance in test mode moved out of negres into the preamplifier, which is not in the drawn core.
      - low
@@ -211,3 +211,28 @@ The plan went through a design review before design work began, and a second set
      - Each block's shortest bench runs at four crossings with `make crossed` (doc/crossed_corners.md).
      - doc/crossed_corners.md
      - The centre, loaded Q and stability held where they finished; supply rejection missed 35 dB there as at the locked corners. Part of the runs did not finish (listed as crossed).
+   * - R8, W3
+     - Nothing held the model's centres, test-mode frequency or notch to the transistors, and model_agreement compares only the tone, which a detuned notch hardly moves.
+     - blocker
+     - The model carries the extracted core's capacitance at every cap code and Q code and against each node's DC differential, and its blocks' large-signal curves. The model bench compares its held-state centre and its test-mode frequency with the extracted core at the codes its count picks, as rows of the project's own within 0.3 %.
+     - centre_delta and testmode_delta rows of the model bench
+     - See the README's results table. make notch, which compares the notch of the running loop, has not been run at 4096 bits.
+   * - W2
+     - With boost low, a 101 MHz interferer on the input toggles the comparator and passes for an oscillation in the Q procedure.
+     - blocker
+     - Not fixed in the circuit. The model bench runs the procedures with the interferer, as the SNDR row requires, and prints the thresholds of the procedure without it beside them. The row sndr_quiet judges a die trimmed with no input.
+     - model bench (sndr and sndr_quiet rows, q_threshold and q_threshold_quiet figures)
+     - Confirmed on the model at every corner: the trims with the interferer leave the SNDR row at 12 to 40 dB (listed as warpnotch:spec:sndr and interferer).
+   * - R11
+     - ``make sim`` stopped on a clean machine for want of matplotlib, and wrote its plot over a committed file.
+     - major
+     - ``make sim`` installs matplotlib from PyPI where Python lacks it, and writes its plot to build/spectrum_tt.png.
+     - ``make sim`` on a clean clone with an empty HOME
+     - See the README's run-time section.
+   * - R9, W4
+     - The model and agreement benches would take CI past 180 CPU-minutes.
+     - major
+     - The agreement bench runs 64 + 128 transistor cycles and characterises normal operation at its own codes alone; the model fault is aimed at sndr_quiet, so its reruns run no long transistor transient. The README's table gives each bench's CPU-minutes.
+     - the CI run's CPU time, the README's table
+     - See the README's run-time section.
+

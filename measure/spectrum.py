@@ -83,12 +83,12 @@ def rising_edges(time, clock, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def sample_bits(record, vdd):
+def sample_bits(record, vdd, keep=KEEP_BITS):
     """Take each bit just before the next rising edge, so it is the bit that edge launched."""
     threshold = vdd / 2
     edges = rising_edges(record["time"], record["clkv"], threshold)
-    if len(edges) < SKIP_BITS + KEEP_BITS + 1:
-        raise MeasureError(f"only {len(edges)} rising clock edges, need {SKIP_BITS + KEEP_BITS + 1}")
+    if len(edges) < SKIP_BITS + keep + 1:
+        raise MeasureError(f"only {len(edges)} rising clock edges, need {SKIP_BITS + keep + 1}")
     period = float(np.median(np.diff(edges)))
     instants = edges[1:] - 0.1 * period
     levels = np.interp(instants, record["time"], record["bitv"])
@@ -123,9 +123,9 @@ def wrap_degrees(angle):
     return (angle + 180.0) % 360.0 - 180.0
 
 
-def measure(record, vdd, bandwidth=1e6):
-    bits, edges, period = sample_bits(record, vdd)
-    kept = bits[SKIP_BITS:SKIP_BITS + KEEP_BITS]
+def measure(record, vdd, bandwidth=1e6, keep=KEEP_BITS):
+    bits, edges, period = sample_bits(record, vdd, keep)
+    kept = bits[SKIP_BITS:SKIP_BITS + keep]
     start = edges[SKIP_BITS + 1]
     rate = 1.0 / period
 
@@ -133,7 +133,7 @@ def measure(record, vdd, bandwidth=1e6):
     bit_amplitude, bit_phase = tone_phasor(kept, rate, TONE_HZ)
 
     # input tone over the same span, phase at the same instant
-    span = (record["time"] >= start) & (record["time"] < start + KEEP_BITS * period)
+    span = (record["time"] >= start) & (record["time"] < start + keep * period)
     if np.count_nonzero(span) < 16:
         raise MeasureError("too few input samples in the analysis span")
     input_amplitude, input_phase = fit_sine(record["time"][span] - start, record["vinv"][span], TONE_HZ)

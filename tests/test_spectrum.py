@@ -344,3 +344,13 @@ def test_bench_inputs_missing_or_garbled(monkeypatch):
         bench_inputs("given.dat", None, "record.dat")
     with pytest.raises(MeasureError, match="out of range"):
         bench_inputs("given.dat", 12.0, "record.dat")
+
+
+def test_shorter_record_keeps_its_scale_and_length():
+    print("test_spectrum: 128 kept bits, a factor of two in the input, and a record too short for 256")
+    bits, _ = bandpass_bits(0.5, 200)
+    single = measure(record(bits, 0.1), VDD, keep=128)["tone_error_db"]
+    double = measure(record(bits, 0.2), VDD, keep=128)["tone_error_db"]
+    assert double - single == pytest.approx(-6.02, abs=0.02)
+    with pytest.raises(MeasureError):
+        measure(record(bits, 0.1), VDD, keep=256)

@@ -1,0 +1,158 @@
+"""Known-answer tests of the real-number model and its procedures"""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import characterise  # noqa: E402
+import procedures  # noqa: E402
+
+BINARY = os.path.join(ROOT, "build/model/model")
+POINTS = 61
+CODES = 32
+
+
+def ideal_tank(path, gm=2 * math.pi * 100e6 * 1e-12, capacitance=1e-12, loss=6.283e-6, dac=1e-6):
+    """Parameter file of a lossy ideal resonator: f0 = gm / (2 pi C), Q = gm / (2 loss)."""
+    volts = np.linspace(-0.3, 0.3, POINTS)
+    lines = ["sweep_low 0 0 -0.3", "sweep_step 0 0 0.01"]
+    lines += [f"bias_point {index} 0 {value}" for index, value in enumerate(characterise.BIAS_POINTS)]
+    for mode in (0, 1):
+        for q in range(CODES):
+            row = mode * CODES + q
+            for point, v in enumerate(volts):
+                lines += [f"faa {row} {point} {-loss * v:.9e}", f"fbb {row} {point} {-loss * v:.9e}",
+                          f"fab {row} {point} {-gm * v:.9e}", f"fba {row} {point} {gm * v:.9e}"]
+            for key in ("gaa", "gab", "gba", "gbb", "dcaa", "dcab", "dcba", "dcbb"):
+                lines.append(f"{key} {mode} {q} 0")
+        for cap in range(CODES):
+            lines += [f"caa {mode} {cap} {capacitance}", f"cbb {mode} {cap} {capacitance}",
+                      f"cab {mode} {cap} 0", f"cba {mode} {cap} 0"]
+        for point in range(len(characterise.BIAS_POINTS)):
+            lines += [f"{key} {mode} {point} 0" for key in ("dcvaa", "dcvab", "dcvba", "dcvbb",
+                                                            "dgvaa", "dgvab", "dgvba", "dgvbb")]
+        lines += [f"gin_b {mode} 0 0", f"cin_b {mode} 0 0", f"gain_a {mode} 0 0", f"cin_a {mode} 0 0"]
+    lines += [f"fin 0 {point} 0" for point in range(POINTS)] + [f"flim 0 {point} 0" for point in range(POINTS)]
+    lines += ["gin 0 0 0", "cin 0 0 0", "tau_limiter 0 0 0", "kick 0 0 0", "sample_delay 0 0 0", "noise_current 0 0 0"]
+    grid = np.linspace(0.0, 1.0, characterise.TEMPLATE_BINS + 1)
+    for dac_name in ("dac1", "dac2"):
+        for previous in (0, 1):
+            for decision in (0, 1):
+                level = dac if decision else -dac
+                charge = level * 2.5e-9 * grid
+                lines += [f"{dac_name} {2 * previous + decision} {point} {value:.9e}"
+                          for point, value in enumerate(charge)]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def test_ideal_tank_rings_at_its_design_frequency(tmp_path):
+    print("test_model: ringing an ideal 100 MHz tank")
+    params = ideal_tank(str(tmp_path / "ideal.txt"))
+    model = procedures.Model(BINARY, params, str(tmp_path))
+    frequency, crossings = model.ring(0, 0, 1)
+    assert crossings > 50
+    assert frequency == pytest.approx(100e6, rel=5e-4)
+
+
+def test_capacitance_moves_the_ring_as_its_square_root(tmp_path):
+    print("test_model: ringing the tank with four times the capacitance")
+    params = ideal_tank(str(tmp_path / "heavy.txt"), capacitance=4e-12, loss=25.13e-6)
+    model = procedures.Model(BINARY, params, str(tmp_path))
+    frequency, _ = model.ring(0, 0, 0)
+    assert frequency == pytest.approx(25e6, rel=5e-4)
+
+
+def test_model_stops_on_a_missing_parameter(tmp_path):
+    print("test_model: a parameter file with an unknown name")
+    path = tmp_path / "bad.txt"
+    path.write_text("sweep_low 0 0 -0.3\nbogus 0 0 1\n")
+    model = procedures.Model(BINARY, str(path), str(tmp_path))
+    with pytest.raises(procedures.ModelError):
+        model.ring(0, 0, 1)
+
+
+class FakeModel:
+    """Counts from a table: a die whose tank oscillates from Q code 9 at every cap code."""
+
+    def __init__(self, threshold=9, interferer_toggles=False):
+        self.threshold, self.interferer_toggles = threshold, interferer_toggles
+
+    def counts(self, cap, q, boost, windows, interferer=0.5):
+        if boost:
+            return [int(round((140 - cap) * 0.95))] * windows
+        if q >= self.threshold or (interferer > 0 and self.interferer_toggles):
+            return [128] * windows
+        return [100, 40, 5, 0][:windows]
+
+
+def test_q_procedure_takes_the_first_toggling_code_less_the_backoff():
+    print("test_model: Q procedure on a table of counts")
+    assert procedures.q_procedure(FakeModel(threshold=9), 16, backoff=2) == (9, 7)
+    assert procedures.q_procedure(FakeModel(threshold=1), 16, backoff=2) == (1, 0)
+
+
+def test_q_procedure_takes_the_top_code_when_nothing_toggles():
+    assert procedures.q_procedure(FakeModel(threshold=99), 16, backoff=2) == (32, 31)
+
+
+def test_q_procedure_is_fooled_by_a_toggling_interferer():
+    print("test_model: an interferer that toggles the comparator at every code")
+    assert procedures.q_procedure(FakeModel(interferer_toggles=True), 16, backoff=2) == (0, 0)
+    assert procedures.q_procedure(FakeModel(interferer_toggles=True), 16, backoff=2, interferer=0.0) == (9, 7)
+
+
+def test_cap_procedure_finds_the_code_nearest_the_target_in_either_direction():
+    print("test_model: cap bisection on a falling count")
+    model = FakeModel()
+    # 16 windows of (140 - cap) * 0.95 counts: 2048 lies nearest code 5 (2052)
+    assert procedures.cap_procedure(model, 7, target=2048)[0] == 5
+    assert procedures.cap_procedure(model, 7, target=1666)[0] == 30
+    assert procedures.cap_procedure(model, 7, target=3000)[0] == 0
+
+
+def test_crossing_frequency_reads_a_known_sine(tmp_path):
+    import model as bench
+    print("test_model: crossing frequency of a 99.3 MHz sine")
+    time = np.arange(0, 400e-9, 10e-12)
+    path = tmp_path / "sine.dat"
+    np.savetxt(path, np.column_stack([time, 0.02 * np.sin(2 * np.pi * 99.3e6 * time + 0.4)]))
+    frequency, swing = bench.crossing_frequency(str(path), 100e-9, 390e-9)
+    assert frequency == pytest.approx(99.3e6, rel=1e-4)
+    assert swing == pytest.approx(0.02, rel=1e-3)
+
+
+def test_crossing_frequency_fails_on_garbled_or_flat_records(tmp_path):
+    import model as bench
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("0 0.1\n1e-9 x\n")
+    with pytest.raises(bench.BenchError):
+        bench.crossing_frequency(str(garbled), 0, 1)
+    flat = tmp_path / "flat.dat"
+    np.savetxt(flat, np.column_stack([np.arange(0, 1e-7, 1e-11), np.zeros(10000)]))
+    with pytest.raises(bench.BenchError):
+        bench.crossing_frequency(str(flat), 0, 1e-7)
+
+
+def test_sweep_reader_fails_on_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(characterise.CharError):
+        characterise.read_sweep(str(tmp_path), "missing.dat")
+    bad = tmp_path / "bad.dat"
+    bad.write_text("v ia ib\n0 1 nan\n")
+    with pytest.raises(characterise.CharError):
+        characterise.read_sweep(str(tmp_path), "bad.dat")
+
+
+def test_scalars_reject_a_garbled_value():
+    assert characterise.scalars("fpeak = 1.5e8\n") == {"fpeak": 1.5e8}
+    with pytest.raises(characterise.CharError):
+        characterise.scalars("fpeak = 1.5e8x\n")

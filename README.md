@@ -29,11 +29,27 @@ The resonator core (gm_in, both gm_res, both capbank, both negres and both cmfb,
 
 The tester picks both codes of each die in test mode, and the receiver's controller runs the same steps again at power-up and after a temperature change. One count of a 256-clock window is fs/512, about 0.78 MHz.
 
-1. Set the cap code to the last one chosen, or 16 on a new die. Set test high and boost low, and step qtrim up from 0. At each Q code, raise start once and read the contiguous windows that follow without a new kick. The first code at which the count keeps toggling over four successive windows is the oscillation threshold, and the Q code is that threshold less the back-off that the datasheet gives.
-2. Set test and boost high with qtrim at the Q code of step 1. Bisect the cap code (the frequency falls as the code rises), and at each code raise start once and sum 16 contiguous windows. Keep the code whose sum lies nearest 2048 (16 times 128) corrected by the designed test-mode offset.
+1. Set the cap code to the last one chosen, or 16 on a new die. Set test high and boost low, and step qtrim up from 0. At each Q code, raise start once and read the contiguous windows that follow without a new kick. The first code at which the count keeps toggling over four successive windows is the oscillation threshold, and the Q code is that threshold less the back-off of 2 codes.
+2. Set test and boost high with qtrim at the Q code of step 1. Bisect the cap code (the frequency falls as the code rises), and at each code raise start once and sum 16 contiguous windows. Keep the code whose sum lies nearest 2050, which is 2048 (16 times 128) corrected by the designed test-mode offset of +0.1 %, comparing the ends of the last interval and their outer neighbours.
 3. Repeat step 1 at the chosen cap code, and step 2 once more if the Q code moved.
 
-The cap code is counted at the trimmed Q code, and not at qtrim 0, because the Q code moves the centre by up to 2 % at the slow corners (ss_hot: 99.9 MHz at Q code 0 and 102.1 MHz at Q code 23, code 3, schematic). The limiter bounds the amplitude there. The back-off and the designed offset are to be set from the model, which does not exist yet.
+The cap code is counted at the trimmed Q code, and not at qtrim 0, because the Q code moves the centre by up to 2 % at the slow corners (ss_hot: 99.9 MHz at Q code 0 and 102.1 MHz at Q code 23, code 3, schematic). The limiter bounds the amplitude there.
+
+A window toggles when it counts 112 or more. Where no Q code toggles, set the top code, 31. The back-off is 2 codes. On the model at tt, back-offs of 0, 1 and 2 read 50.7, 51.5 and 51.7 dB in the mean of three seeds, and 3 and 4 read 48.7 and 47.1 dB (scratch runs on parameters from a scratch characterisation at tt). The larger of the good back-offs leaves room for the tank's loss to drift after the trim. The designed offset is +0.1 %, so the target sum is 2050. It is the mean of the model's test-mode count less its running loop's notch, fitted to the noise, at tt, ss_cold and ff_cold (+0.15, -0.64 and +0.81 %, model bench run of the working tree before the CI run; the notch at ss_hot was not fitted). The spread between corners is larger than the offset itself.
+
+Both procedures fail today when a 101 MHz interferer at -6 dBFS stands on the input, as it can at a rerun in the field. The interferer reaches node B through gm_in's parked pair, and once the cap code tunes the tank near 101 MHz it toggles the comparator at every Q code with boost low, even with a comparator offset of 3 sigma. The model shows it at every corner (doc/failures.md). A tester trims with no input on the pins, and the project's row sndr_quiet judges the model there.
+
+### Model
+
+The SNDR row is judged on a real-number model of the whole modulator in SystemVerilog (model/warpnotch_model.sv), run by Verilator around the real testctl (model/model_tb.sv). It integrates the differentials of node A and node B with a fourth-order Runge-Kutta step of 1/32 of a clock:
+
+C(v) dv/dt = f(v) + (G + dG(v)) (v - v_slow) + i_input + i_dac + i_noise
+
+f(v) holds each block's large-signal current into each node against each node's differential, from DC sweeps. C(v) is the 2 by 2 capacitance of the tank at 100 MHz, by cap code, by Q code and against each node's DC differential, from .ac runs. G and dG(v) carry what the admittance at 100 MHz holds beyond the slope of f, and act on the node voltages less their slow part (a 5 MHz high-pass), so they leave the DC point to the curves. The DACs deliver the charge that they deliver in a clocked run of the DAC, latch and clock buffer, by the last two decisions, so their delay, their rise and fall and their memory of the previous bit are those of the circuit. The comparator samples node B with its offset at the delay of the clock buffer less the preamplifier's. In test mode the curves, capacitances and input coupling of test mode are used, the limiter is its measured curve behind its measured lag, and the kick is the DAC's held current. The noise is the held state's input-referred noise at 100 MHz from .noise, injected at node A as a seeded white current. ngspice devices are silent in a transient, so the model's noise is an estimate from .noise.
+
+model/characterise.py makes the parameters at each corner from the extracted core and the schematic of the other blocks. Each node's differential is held by a floating source, so its common mode is left to its own loop as in operation. The bottom plates of off bank units then sit at their DC level of 0 V, which the .ac benches' transient operating point does not give (doc/failures.md). The model bench (benches/model.py) runs the characterisation, both trim procedures for a die with the comparator offset at its mean less and plus 3 sigma (the offset row's figures, -1.0 and 20.9 mV) with the interferer, the same for the nominal die with no input, and 65536 cycles at -6 dBFS at 100.098 MHz at each set of codes. It prints the in-band SNDR in 1 MHz and the notch fitted to the noise (measure/notch.py). It then holds the model to the extracted core at the nominal die's codes. The held-state centre is compared with an .ac of the transistors from a Newton operating point with the DAC's inputs held, and the test-mode frequency with a transistor transient of 305 ns, test and boost high, the clock held low and one kick pulse, counted from 155 to 305 ns. Holding the clock changed that frequency by 0.02 % at tt (scratch runs). The agreement bench (benches/agreement.py) searches its codes as the modulator bench does, runs one transistor transient with the modulator bench's stimulus for 64 + 128 cycles, then characterises normal operation at those codes alone and runs the same on the model. It prints the model's tone less the transistors'. At tt, 128 kept bits read the tone of a 320-cycle transistor record within 0.03 dB and the model's within 0.16 dB (scratch runs).
+
+Halving the model's step to 64 steps a clock moved the 320-cycle tone at tt by 0.001 dB (-0.106 against -0.107 dB). The 65536-cycle SNDR of one seed moves by up to 1 dB from seed to seed, so it was compared in the mean of 16 seeds at each step, 51.19 dB at 32 steps and 51.09 dB at 64, 0.10 dB apart (scratch runs at tt, cap code 11, Q code 8, `make build/model/model64`).
 
 | Cell | Ports | Function |
 |---|---|---|
@@ -66,9 +82,10 @@ The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from i
 | Power (mW) | 13 or less | 2.72 | 2.29 | 2.25 | 3.14 | met at tt, the only corner the row names |
 | Worst common-mode loop phase margin (degrees) | 45 or more | 67.9 | 79.2 | 75.0 | 58.2 | met |
 | Start-up, settled after the 200 ns ramp (ns) | 500 or less | 326 | 318 | 332 | 300 | met |
-| SNDR on the model (dB) | 45 or more | | | | | model not built, pending |
+| SNDR on the model in 1 MHz, trims with the interferer, worse of the 3-sigma offsets (dB) | 45 or more | 21.4 | 40.3 | 12.4 | no tone 10 dB above the noise | missed, pending |
+| Model tone less transistor tone (dB) | -1 to 1 | 0.02 | -0.06 | -0.38 | 0.03 | met |
 
-The project's own rows guard the trim until the model exists, and signoff/core.toml holds one row on the core alone.
+The project's own rows guard the trim, hold the model to the extracted core, and judge the model with a tester's trim; signoff/core.toml holds one row on the core alone.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -78,8 +95,13 @@ The project's own rows guard the trim until the model exists, and signoff/core.t
 | Loaded Q, 10 mismatch samples at tt | 30 to 150 | 47.8 to 86.0 | | | | met |
 | Comparator offset (schematic), 10 mismatch samples at tt, mean and 3 sigma (mV) | -30 to 30 | -1.0 ± 20.9 | | | | met |
 | Core alone, centre at cap code 15 and Q code 0 (MHz) | 70 to 135 | 96.1 | 76.3 | 90.6 | 121.2 | met, with DRC and LVS clean |
+| SNDR on the model in 1 MHz, nominal die trimmed with no input (dB) | 45 or more | 51.9 | 47.4 | 48.7 | 45.2 | met |
+| Model less extracted core, held-state centre at the model's codes (%) | -0.3 to 0.3 | -0.16 | -0.10 | -0.06 | -0.27 | met |
+| Model less extracted core, test-mode frequency at the model's codes (%) | -0.3 to 0.3 | -0.19 | -0.24 | -0.16 | -0.25 | met |
 
 The centre and loaded Q of the mismatch samples come from the psr bench's runs, which find the codes and measure the tank as the trim bench does (benches/tank.inc). At ss_hot and ss_cold the limited test-mode oscillation settles at about 17 mV per side, and the 101 MHz interferer, which reaches node B through gm_in's parked pair with about 7 mV, beats with it, so the end-of-window peak that the test amplitude row reads falls to 8.4 and 11.4 mV there (runs without the input tone, doc/failures.md). At ss_hot the step from code 3 to code 4, where the three low bits turn off and bit 2 turns on, is 4.2 %, far above the 1.7 % of the step below it, and it sets most of the residual bound there.
+
+On the model the SNDR row fails at every corner because of the interferer. With it on the input, the Q procedure of a die stops at a low code once the cap code tunes the tank near 101 MHz, even with the comparator offset of 3 sigma, and the cap count at that low Q code follows the interferer (doc/failures.md). A die trimmed with no input on its pins, as a tester trims it, reads 45.2 to 51.9 dB, with 0.2 dB to spare at ff_cold. At ss_hot and ss_cold a die with an offset of 3 sigma finds no Q code that toggles with no input, and takes the top code. The model's notch, fitted to the noise of its 65536 bits, lies -1.5 to +0.5 % from 100 MHz after the quiet trim, and its test-mode count lies -0.8 to +0.7 % from its notch, so the designed offset of +0.1 % leaves up to 0.8 % of residual.
 
 The benches also print figures that no row judges:
 
@@ -91,27 +113,33 @@ The benches also print figures that no row judges:
 | Test-mode count (window of 256 clocks) | 127 | 127 | 126 | 129 |
 | Bank step to the neighbouring codes at the count's code (%) | 1.19, 1.49 | 1.66, 4.21 | 2.44, 1.35 | 1.06, 0.87 |
 
-The spectrum of the typical run's 256 kept bits is in `doc/spectrum_tt.png`, from a `signoff sim` run of the modulator bench on the extracted core of commit f48265b, whose netlists are those of this landing. With 256 bits the 1 MHz channel is narrower than one bin, so the bench's in-band SNDR figure is only an estimate and the SNDR row waits for the model.
+The spectrum of the typical run's 256 kept bits is in `doc/spectrum_tt.png`, from a `signoff sim` run of the modulator bench on the extracted core of commit f48265b, whose netlists are those of this landing. With 256 bits the 1 MHz channel is narrower than one bin, so the bench's in-band SNDR figure is only an estimate, and the SNDR rows are judged on the model's 65536 bits.
 
 ![Bitstream spectrum at tt](doc/spectrum_tt.png)
 
 ## Running it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, xschem, Magic, Icarus Verilog, Python 3 with numpy and the klayout module, and the `signoff` command, which is the project's sign-off tool. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on the pending list `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, xschem, Magic, Icarus Verilog, Verilator 5 for the model, Python 3 with numpy and the klayout module, and the `signoff` command, which is the project's sign-off tool. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on the pending list `signoff/pending`.
 
-The main job builds the netlists and runs the typical modulator transient with its spectrum plot (`doc/spectrum_tt.png`):
+The main job builds the netlists and the model and runs the typical modulator transient with its spectrum plot (`build/spectrum_tt.png`). It installs matplotlib from PyPI for the plot where Python lacks it:
 
 ```
 make sim
 ```
 
-The tests are what CI runs: the pytest known-answer tests of the spectrum measurement, then `signoff run` on `signoff/core.toml` (DRC, LVS and the core's own row) and on `signoff/warpnotch.toml` over every locked corner and the mismatch samples. Both build the core's layout and its extracted netlist first (`make layout extract`):
+The tests are what CI runs: the pytest known-answer tests of the spectrum and notch measurements and of the model, then `signoff run` on `signoff/core.toml` (DRC, LVS and the core's own row) and on `signoff/warpnotch.toml` over every locked corner and the mismatch samples. Both build the core's layout and its extracted netlist first (`make layout extract`):
 
 ```
 make test
 ```
 
 The supply rejection of the running loop (2048 kept bits, 100 mV of ripple at 99.41 MHz, a -12 dBFS tone at 100.98 MHz, codes from the plain operating point) runs outside CI with `make psr-tran`. On the schematic of commit 0fd8723 it read 39.7 dB at ss_hot, where the held-state psr bench reads 20.8 dB. At tt and ff_cold the ripple tone did not clear the neighbouring noise by 10 dB, so those runs bound it at 47.9 dB or more and 44.9 dB or more. ss_cold was not run. Each corner takes 40 to 50 CPU minutes.
+
+The running loop's notch on the extracted core, 4096 kept bits at -6 dBFS and 100.098 MHz, at a cap code and both its neighbours at ss_hot and tt (make variables NOTCH_CAP_ss_hot, NOTCH_Q_ss_hot and so on), with the model at the same codes and stimulus, runs outside CI with `make notch`. It prints the in-band SNDR and the notch fitted to the noise of each run, from benches/notch_post.py and benches/notch_model.py. Each transistor run takes about 100 CPU minutes, and the full set has not been run yet:
+
+```
+make notch
+```
 
 The crossed corners of doc/crossed_corners.md run outside CI, a few at a time, with their figures in `build/crossed_*.log`:
 
@@ -123,21 +151,24 @@ make crossed
 
 ## Run time
 
-One 320-cycle transient of the whole modulator at tt (805 ns with a 20 ps step, codes fixed, no searches) took 8.4 CPU minutes in ngspice on the schematic (506 s of analysis time), measured on the netlists of commit ca4972b.
+`make test` must stay within 180 CPU-minutes, so that CI finishes within 120 minutes on a 2-core machine, and near 30 minutes on 8 cores. It does not yet, and this stands in signoff/pending as ci-budget. A local `make test` on the working tree before the CI run of this landing took 287 CPU-minutes (the user and system time of every process) and 79 minutes on 8 cores, with other simulations sharing the machine. The table gives each bench's CPU-minutes from that run, estimated from each run's wall time, which the load of about two processes a core doubled; the estimates add up to the measured total.
 
-The CI run of commit 5850960 took 2272 s (37.9 minutes) in `make test` on 8 cores: under a minute for signoff/core.toml (DRC, LVS, its row and both faults) and 2226 s for the spec group of signoff/warpnotch.toml. Each run's wall time there, with eight at once:
+| Bench | Runs | CPU-minutes |
+|---|---|---|
+| psr: code search, centre and Q, supply rejection | 4 corners, 10 samples | 59 |
+| testmode: code searches by .ac, then the 810 ns transient with the counter | 4 corners | 53 |
+| modulator | 4 corners | 37 |
+| model: characterisation, trims, 65536-cycle runs, held .ac and test transient on the transistors | 4 corners | 31 |
+| startup | 4 corners | 23 |
+| agreement: code search, 64 + 128 transistor cycles, characterisation of normal operation | 4 corners | about 22 (45 in the local run, before the shorter record and characterisation) |
+| trim | 4 corners | 16 |
+| model fault (the model bench again) | 4 corners | 16 |
+| offset | 10 samples | 6 |
+| stability | 4 corners | 2 |
+| pytest, build, signoff/core.toml | | 3 |
+| testctl bench, reset test and flow, not built yet | | about 5, estimated |
 
-| Bench | Runs | Seconds a run | Seconds in all |
-|---|---|---|---|
-| testmode: code searches by .ac, then the 810 ns transient with the counter | 4 corners | 1100 to 1370 (280 to 430, then 830 to 930) | 5040 |
-| psr: code search, centre and Q, supply rejection | 4 corners, 10 samples | 210 to 330 | about 4000 |
-| modulator | 4 corners | 470 to 750 | 2410 |
-| startup | 4 corners | 360 to 420 | 1550 |
-| trim | 4 corners | 180 to 270 | 920 |
-| offset | 10 samples | 40 to 60 | 530 |
-| stability | 4 corners | about 40 | 150 |
-
-That is about 14,600 s of simulation, 30 minutes on 8 cores at best. signoff starts the runs in the order of the rows, so the four testmode runs start 12 to 14 minutes in, after the psr runs of the mismatch samples, and their end sets the total. Three changes took the run from the 57 minutes of the CI run of commit 5f6dd71 to this, each checked to give the same figures: the held-state .ac benches find their operating points by transients at a tolerance of 1e-3 instead of 1e-4 (except the one before each ring check, because a looser tolerance damps a growing tank); the psr runs measure the centre and loaded Q too, so the mismatch samples of those rows need no trim runs of their own; and the cap searches measure no code twice, and the testmode bench runs no ring check at Q code 0. A test-mode transient with a 40 ps step instead of 20 ps was only 7 % faster in a scratch run at tt, so the step stays. The run is still over the 30 minutes aimed at, by the length of the testmode runs, which cannot start before the rows ahead of them in the locked limits.
+That is about 273 CPU-minutes, 93 over the budget, and the benches that were there before the model take about 195 of them. The psr, trim and testmode benches each search their codes with .ac runs from a held state, and the psr bench does so for each of its 14 runs, so those searches are the cut to make. No bench whose figures are locked was cut here. The characterisation starts each .ac run from node sets at an operating point it has found once, because the circuit's own operating point fails its first Newton pass and falls back to gmin stepping, which took about ten times as long a run.
 
 ## Ports
 
@@ -164,8 +195,9 @@ The kick input was added to the planned port list, because the test-mode counter
 | spice/ | hand-written levels above the leaves (core, warpnotch) and the testctl co-simulation wrapper |
 | layout/ | the core's Magic script, its GDS finishing, the finger merge and the layout plot |
 | rtl/ | testctl in SystemVerilog |
-| benches/ | ngspice benches, the modulator's post script and the test-mode bench script |
-| measure/ | the numpy spectrum measurement |
+| model/ | the real-number model, its testbench, the block characterisation that makes its parameters, and the trim procedures |
+| benches/ | ngspice benches, their post scripts, and the test-mode, model and agreement bench scripts |
+| measure/ | the numpy spectrum, in-band SNDR and notch measurements |
 | tests/ | pytest tests, planted faults under tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table, design failures, plots |

@@ -160,3 +160,15 @@ To shorten CI, the 1 µs operating-point transients of the held-state .ac benche
 
 ## Drawn sizes copied into the layout script
 The first layout script kept its own table of device sizes beside the schematic. It drew each negres pair device as two 2 µm fingers, where the schematic had one 4 µm finger, and LVS passed because it merges parallel fingers before it compares widths. The script now reads every size from build/core.spice, and the negres pair devices are two fingers in the schematic too. The extracted netlist came out identical to the one of the CI run of commit 5f6dd71.
+
+## Bank bottom plates left charged by the transient operating point
+The first model of the tank, built from the extracted core with both tank nodes driven by sources, read its held-state centre 0.28 % under the trim bench's .ac at tt (99.52 against 99.80 MHz at codes 12 and 8). Bisecting the difference between the two circuits found no device or connection that differed. It was the operating point. The .ac benches find theirs by a 1 µs transient from initial conditions (benches/state.inc), and in that transient the bottom plate of every unit whose switch is off is charged by its cap_cmim as the tank nodes rise, and stays there: 0.38 to 0.54 V at tt. Such a node has DC paths only to ground, through the off switch's channel and junction, so its DC level is 0 V, which a Newton operating point finds. The off switches' junction capacitance differs between the two levels, and the centre at codes 12 and 8 moved from 99.80 to 99.52 MHz. The same circuit with the DAC's inputs held by sources read 99.795 MHz from the transient operating point and 99.52 MHz from a Newton one (scratch runs at tt on the extracted core of commit f3c3dd5). On a die the plates leak to 0 V within microseconds to milliseconds of power-up, so the Newton level is the one that the running loop and a trimmed die see. The test-mode and modulator transients start from a Newton point too, so part of the offset that the testmode and residual_bound rows charge against the held-state centre comes from the bench's own operating point. The model and its comparison with the transistors use the Newton level. The .ac benches still use the transient one, which stands as floating-plates in signoff/pending.
+
+## Interferer taken for an oscillation by the model's Q procedure
+On the model at tt, with the comparator offset at its mean (-1 mV) and the 101 MHz interferer at -6 dBFS on the input, every Q code counted 128 to 130 in each of the four windows after the kick, so the Q procedure stopped at code 0 and the long run at those codes read 34.7 dB (scratch runs of the model on parameters from a scratch characterisation at tt). Without the interferer the counts at codes 0 to 8 came from the tank's thermal noise (44 to 124, changing from window to window), and the first code that toggled in all four windows was 10. The interferer reaches node B through gm_in's parked pair (2.7 µS from the input to node A in test mode, against 136 µS in normal mode). This is the failing case of the review's W2 on the model. The model bench prints both thresholds and judges the SNDR row at the codes of the procedure with the interferer, as the row requires. The cure is in the circuit, by taking the input off the tank in test mode.
+
+## Model tank composed from the wrong measurements
+The first characterisation held each tank node with grounded sources at its common mode, drove both nodes together to measure each cap code and each Q code, and took the cross terms from the reference codes alone. At tt, codes 12 and 8, its linearised tank read 99.07 MHz and Q 66 in the held state, against 99.80 MHz and Q 76 on the transistors (scratch runs on the extracted core of commit f3c3dd5). Three causes were found by measuring the admittance matrix directly at those codes. The grounded sources also held each node's common mode at 100 MHz, which in the held state, with its DC differential, couples back into the differential. The cross capacitance between the nodes moves with the cap code (-10.9 fF at code 16, -6.1 fF at code 12), because the bottom-plate nets of the two nodes' banks couple across the shared array. And the cross conductance moves with the Q code (by 0.5 µS from code 16 to code 8) through the common-mode shift of the trim pair's tail current, which the summed drive charged to the node itself. Q is that sensitive because the net loss of each node is only a few microsiemens. The characterisation now holds each node's differential with a floating source and leaves its common mode to its own loop, drives one node at a time at every cap code and every measured Q code, and measures the change of the admittance with each node's DC differential. The model's held-state centre then read within 0.16 % and its test-mode frequency within 0.15 % of the transistors at tt.
+
+## Model's held tank read as growing
+The first ring-down of the model's held state read 42.8 MHz and did not decay. The model was not unstable: its thermal noise, 81 nV/rtHz referred to the input and injected at node A as 11 pA/rtHz, kept the tank ringing at about 2 mV rms, and the crossings of that noise about the last sample gave no frequency. The ring-down and the test-mode comparison now run with the noise off, as the transistors' .ac and transient are noiseless.
