@@ -22,30 +22,33 @@ LEVEL = 0.5
 KEEP = KEEP_BITS // 2
 CYCLES = SKIP_BITS + KEEP
 
-# Measures of the code search that may fail on a code, as in the modulator bench
-SEARCH_MAY_FAIL = ("qf1", "qf2", "qrise", "cf0")
+# The model's nominal die, trimmed with no input as the model bench does for its comparisons
+OFFSET_MEAN = -1.0e-3
+BACKOFF = 2
+DESIGNED_OFFSET_PCT = 0.1
 
 
-def transient_deck(header, netlist, root, vdd):
-    """The modulator bench's circuit, stimulus and code search, then 64 + 128 clock cycles."""
+def transient_deck(header, netlist, root, cap, q, vdd):
+    """The modulator bench's stimulus at fixed codes: -6 dBFS at 100 MHz from 100 ohm, 192 clock cycles."""
     stop = 1.25 + 2.5 * CYCLES + 3.75
+    amplitude = LEVEL * FULL_SCALE / 2
     lines = ["* warpnotch agreement transient", f".include {header}", f".include {netlist}",
              f".include {root}/spice/warpnotch.spice",
-             f".param capcode=15 qcode=16 vin_cm={characterise.VIN_CM} vin_pk={LEVEL * FULL_SCALE}",
              "vdd vdd 0 {vdd}", "iib vdd ibias 50u",
              "vclk clksrc 0 pulse(0 {vdd} 1.25n 50p 50p 1.2n 2.5n)", "rclk clksrc clk 50",
-             f"vsp sinp 0 dc {{vin_cm}} sin({{vin_cm}} {{vin_pk/2}} {TONE_HZ} 0 0 0)",
-             f"vsn sinn 0 dc {{vin_cm}} sin({{vin_cm}} {{-vin_pk/2}} {TONE_HZ} 0 0 0)",
-             "rsp sinp inp 50", "rsn sinn inn 50",
-             f".include {root}/benches/pins.inc",
-             "xdut inp inn clk ibias k0 k1 k2 k3 k4 t0 t1 t2 t3 t4 test boost kick out vdd 0 warpnotch",
-             "cout out 0 20f", ".nodeset v(out)=1 v(xdut.qb)=0",
-             ".control", "set plainop", ".endc",
-             ".options method=gear reltol=1e-4", f".include {root}/benches/search.inc",
-             ".control", "reset", f"tran 20p {stop}n 0 20p",
-             "linearize v(clk) v(out) v(inp) v(inn)",
-             "let clkv = v(clk)", "let bitv = v(out)", "let vinv = v(inp) - v(inn)",
-             "set wr_singlescale", "set wr_vecnames", "wrdata agreement.dat clkv bitv vinv", ".endc", ".end"]
+             f"vsp sinp 0 dc {characterise.VIN_CM} sin({characterise.VIN_CM} {amplitude} {TONE_HZ} 0 0 0)",
+             f"vsn sinn 0 dc {characterise.VIN_CM} sin({characterise.VIN_CM} {-amplitude} {TONE_HZ} 0 0 0)",
+             "rsp sinp inp 50", "rsn sinn inn 50"]
+    lines += [f"vk{bit} k{bit} 0 {vdd * ((cap >> bit) & 1)}" for bit in range(5)]
+    lines += [f"vq{bit} t{bit} 0 {vdd * ((q >> bit) & 1)}" for bit in range(5)]
+    lines += ["vtest test 0 0", "vboost boost 0 0", "vkick kick 0 0",
+              "xdut inp inn clk ibias k0 k1 k2 k3 k4 t0 t1 t2 t3 t4 test boost kick out vdd 0 warpnotch",
+              "cout out 0 20f", ".nodeset v(out)=1 v(xdut.qb)=0",
+              ".options method=gear reltol=1e-4", ".control", "set num_threads=1",
+              f"tran 20p {stop}n 0 20p",
+              "linearize v(clk) v(out) v(inp) v(inn)",
+              "let clkv = v(clk)", "let bitv = v(out)", "let vinv = v(inp) - v(inn)",
+              "set wr_singlescale", "set wr_vecnames", "wrdata agreement.dat clkv bitv vinv", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -67,20 +70,19 @@ def main():
         if not os.path.isfile(binary):
             raise procedures.ModelError(f"{binary} is missing; run make model")
 
-        # One transistor transient at the codes of the modulator bench's search
-        log = characterise.run(folder, "agreement.sp", transient_deck(header, netlist, root, vdd),
-                               may_fail=SEARCH_MAY_FAIL)
-        found = characterise.scalars(log)
-        cap, q = int(characterise.need(found, "cap_code")), int(characterise.need(found, "q_code"))
-        print(f"cap_code = {cap}")
-        print(f"q_code = {q}")
-        transistor = measure(read_record(os.path.join(folder, "agreement.dat")), vdd, keep=KEEP)["tone_error_db"]
-
-        # The model of normal operation at those codes, from this corner's block simulations
-        params = characterise.characterise(header, netlist, root, folder, vdd, cref=cap, qref=q, full=False)
+        # Model of this corner, and the codes its trims pick for the nominal die
+        params = characterise.characterise(header, netlist, root, folder, vdd)
         path = os.path.join(folder, "model_params.txt")
         characterise.write_params(params, path)
-        model = procedures.Model(binary, path, folder)
+        model = procedures.Model(binary, path, folder, offset=OFFSET_MEAN)
+        codes = procedures.trim(model, BACKOFF, DESIGNED_OFFSET_PCT, interferer=0.0, log=procedures.stderr_log)
+        cap, q = codes["cap"], codes["q"]
+        print(f"cap_code = {cap}")
+        print(f"q_code = {q}")
+
+        # One transistor transient and the same run on the model
+        characterise.run(folder, "agreement.sp", transient_deck(header, netlist, root, cap, q, vdd))
+        transistor = measure(read_record(os.path.join(folder, "agreement.dat")), vdd, keep=KEEP)["tone_error_db"]
         modelled = model_tone_error(model, cap, q)
     except (characterise.CharError, procedures.ModelError, MeasureError) as error:
         print(f"agreement: error: {error}", file=sys.stderr)

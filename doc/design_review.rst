@@ -232,7 +232,7 @@ The plan went through a design review before design work began, and a second set
    * - R9, W4
      - The model and agreement benches would take CI past 180 CPU-minutes.
      - major
-     - The agreement bench runs 64 + 128 transistor cycles and characterises normal operation at its own codes alone; the model fault is aimed at sndr_quiet, so its reruns run no long transistor transient. The README's table gives each bench's CPU-minutes.
+     - The agreement bench runs 64 + 128 transistor cycles instead of 320, and the model fault is aimed at sndr_quiet, so its reruns run no long transistor transient. The README's table gives each bench's CPU-minutes, which are still over the budget (listed as ci-budget).
      - the CI run's CPU time, the README's table
      - See the README's run-time section.
 

@@ -169,10 +169,10 @@ def node_sets(folder):
     return [".nodeset " + values[0]] + ["+ " + value for value in values[1:]]
 
 
-def forced_deck(header, netlist, vdd, cref, qref, part, full=True, sets=()):
-    """Every mode, cap code and measured Q code; or, not full, normal mode at the reference codes alone.
-    The part "ac" holds the operating points and .ac runs, which start from the node sets, and the part
-    "dc" the DC sweeps, each point of which starts from the last."""
+def forced_deck(header, netlist, vdd, cref, qref, part, sets=()):
+    """Every mode, cap code and measured Q code. The part "ac" holds the operating points and .ac runs,
+    which start from the node sets, and the part "dc" the DC sweeps, each point of which starts from
+    the last."""
     lines = deck_head(f"warpnotch model blocks with the tank nodes held, {part}", header, netlist)
     lines += forced_circuit() + (list(sets) if part == "ac" else []) + control_head()
     ac = f"ac lin 3 {2 * FREQ - INTERFERER} {INTERFERER}"
@@ -183,7 +183,7 @@ def forced_deck(header, netlist, vdd, cref, qref, part, full=True, sets=()):
     def measured(label, **values):
         return drive(vdd, **values) + [ac] + admittance(label, 1) if part == "ac" else []
 
-    for mode in (MODES if full else ("normal",)):
+    for mode in MODES:
         test, boost = {"normal": (0, 0), "test0": (1, 0), "test1": (1, 1)}[mode]
         lines += [f"alter vtpin dc = {vdd * test}", f"alter vbpin dc = {vdd * boost}"] + pins(cref, qref, vdd)
         states = (1, 0) if mode == "normal" else (1,)
@@ -212,7 +212,7 @@ def forced_deck(header, netlist, vdd, cref, qref, part, full=True, sets=()):
         # Input curve, and the bank at every cap code, each node driven in turn
         if mode == "normal":
             lines += swept(("vsd", "normal_sweep_in.dat"))
-            for cap in (range(CODES) if full else (cref,)) if part == "ac" else ():
+            for cap in range(CODES) if part == "ac" else ():
                 lines += pins(cap, qref, vdd)
                 lines += measured(f"{mode}_cap{cap}_ya", a=1) + measured(f"{mode}_cap{cap}_yb", b=1)
             lines += pins(cref, qref, vdd) + drive(vdd)
@@ -227,7 +227,7 @@ def forced_deck(header, netlist, vdd, cref, qref, part, full=True, sets=()):
             lines += ["alter vsb dc = 0"]
 
         # Every measured Q code: curves and admittances with each node driven in turn
-        for q in (Q_MEASURED[mode] if full else (qref,)):
+        for q in Q_MEASURED[mode]:
             lines += pins(cref, q, vdd) + drive(vdd)
             lines += swept(("vsa", f"{mode}_q{q}_sweep_a.dat"), ("vsb", f"{mode}_q{q}_sweep_b.dat"))
             lines += measured(f"{mode}_q{q}_ya", a=1) + measured(f"{mode}_q{q}_yb", b=1)
@@ -293,8 +293,8 @@ def bench_environment():
         raise CharError(f"signoff environment incomplete: {error}") from None
 
 
-def run(folder, name, text, may_fail=()):
-    """Run a deck in the folder; any ngspice error fails it, except a failed measure named in may_fail."""
+def run(folder, name, text):
+    """Run a deck in the folder; any ngspice error fails it."""
     path = os.path.join(folder, name)
     with open(path, "w") as handle:
         handle.write(text)
@@ -303,10 +303,7 @@ def run(folder, name, text, may_fail=()):
     log = done.stdout + done.stderr
     with open(path + ".log", "w") as handle:
         handle.write(log)
-    allowed = re.compile(rf"^Error: measure\s+({'|'.join(map(re.escape, may_fail))})\s") if may_fail else None
-    errors = [line for line in log.splitlines() if re.match(r"(Error|.*fatal error)", line, re.I)
-              and not (allowed and allowed.match(line))]
-    if done.returncode != 0 or errors:
+    if done.returncode != 0 or re.search(r"(?m)^(Error|.*fatal error)", log, re.I):
         raise CharError(f"ngspice failed on {name}, see {path}.log")
     return log
 
@@ -455,15 +452,14 @@ def template(folder, vdd, bins=TEMPLATE_BINS):
     return result
 
 
-def characterise(header, netlist, root, folder, vdd, cref=16, qref=16, full=True):
-    """Parameters of every mode and code; or, not full, of normal operation at cref and qref alone,
-    where the tables of the other codes repeat those of the reference codes."""
+def characterise(header, netlist, root, folder, vdd, cref=16, qref=16):
+    """Parameters of every mode, cap code and Q code at one corner."""
     ops = scalars(run(folder, "ops.sp", ops_deck(header, netlist, root, cref, qref)))
     common, held = common_modes(ops, vdd)
     run(folder, "point.sp", point_deck(header, netlist, vdd, cref, qref))
     sets = node_sets(folder)
-    values = scalars(run(folder, "forced_ac.sp", forced_deck(header, netlist, vdd, cref, qref, "ac", full, sets)))
-    run(folder, "forced_dc.sp", forced_deck(header, netlist, vdd, cref, qref, "dc", full))
+    values = scalars(run(folder, "forced_ac.sp", forced_deck(header, netlist, vdd, cref, qref, "ac", sets)))
+    run(folder, "forced_dc.sp", forced_deck(header, netlist, vdd, cref, qref, "dc"))
     cma, cmb = common
     run(folder, "dac.sp", dac_deck(header, netlist, cma, cmb, cref, qref))
     timing = template(folder, vdd)
@@ -477,15 +473,12 @@ def characterise(header, netlist, root, folder, vdd, cref=16, qref=16, full=True
     # Curves and admittances of each mode
     bank = {}
     for cap in range(CODES):
-        if not full:
-            bank[cap] = {key: 0j for key in ("aa", "ba", "ab", "bb")}
-            continue
         shift = {}
         for key, drive_name, node in (("aa", "ya", "a"), ("ba", "ya", "b"), ("ab", "yb", "a"), ("bb", "yb", "b")):
             shift[key] = (complex_value(values, f"normal_cap{cap}_{drive_name}", node)
                           - complex_value(values, f"normal_cap{cref}_{drive_name}", node))
         bank[cap] = shift
-    for mode in (("normal", "test0") if full else ("normal",)):
+    for mode in ("normal", "test0"):
         states = (1, 0) if mode == "normal" else (1,)
         reference = reference_matrix(values, mode, states)
         offset = {"a": dac1 if mode == "normal" else 0.0, "b": dac2 if mode == "normal" else 0.0}
@@ -494,7 +487,7 @@ def characterise(header, netlist, root, folder, vdd, cref=16, qref=16, full=True
         # Curves and admittances at the measured Q codes: currents into each node, less the DAC's
         measured = {name: [] for name in ("faa", "fba", "fab", "fbb", "gaa", "gba", "gab", "gbb",
                                           "dcaa", "dcba", "dcab", "dcbb")}
-        measured_codes = Q_MEASURED[mode] if full else (qref,)
+        measured_codes = Q_MEASURED[mode]
         for q in measured_codes:
             volts, ia_a, ib_a = read_sweep(folder, f"{mode}_q{q}_sweep_a.dat")
             volts_b, ia_b, ib_b = read_sweep(folder, f"{mode}_q{q}_sweep_b.dat")
@@ -550,17 +543,16 @@ def characterise(header, netlist, root, folder, vdd, cref=16, qref=16, full=True
             params[mode]["cin"] = -reference["ain"].imag / OMEGA
 
     # Limiter: node B's curve with boost high less the same with boost low, and its lag
-    if full:
-        volts_b, _, ib_on = read_sweep(folder, "test1_sweep_b.dat")
-        _, _, ib_off = read_sweep(folder, f"test0_q{qref}_sweep_b.dat")
-        limiter = ib_on - ib_off
-        change = complex_value(values, "test1_s1_yb", "b") - complex_value(values, "test0_s1_yb", "b")
-        slope = slope_at_zero(volts_b, limiter)
-        if change.real == 0 or slope == 0:
-            raise CharError("the limiter shows no conductance with boost high")
-        params["limiter"] = {"flim": limiter, "slope": slope, "change": change,
-                             "tau": max(0.0, -change.imag / (OMEGA * change.real))}
-        params["kick"] = need(values, "test0_kick_ia") - need(values, "test0_s1_ia")
+    volts_b, _, ib_on = read_sweep(folder, "test1_sweep_b.dat")
+    _, _, ib_off = read_sweep(folder, f"test0_q{qref}_sweep_b.dat")
+    limiter = ib_on - ib_off
+    change = complex_value(values, "test1_s1_yb", "b") - complex_value(values, "test0_s1_yb", "b")
+    slope = slope_at_zero(volts_b, limiter)
+    if change.real == 0 or slope == 0:
+        raise CharError("the limiter shows no conductance with boost high")
+    params["limiter"] = {"flim": limiter, "slope": slope, "change": change,
+                         "tau": max(0.0, -change.imag / (OMEGA * change.real))}
+    params["kick"] = need(values, "test0_kick_ia") - need(values, "test0_s1_ia")
 
     # Input-referred noise of the held state
     params["noise_density"] = need(ops, "s1_inoise")
@@ -587,8 +579,6 @@ def write_params(params, path):
     for index, point in enumerate(BIAS_POINTS):
         put("bias_point", point, index)
     for index, mode in enumerate(("normal", "test0")):
-        if mode not in params:
-            continue
         block = params[mode]
         for key in ("aa", "ab", "ba", "bb"):
             for q in range(CODES):
@@ -615,11 +605,10 @@ def write_params(params, path):
         put("fin", value, 0, point)
     put("gin", params["normal"]["gin"])
     put("cin", params["normal"]["cin"])
-    if "limiter" in params:
-        for point, value in enumerate(params["limiter"]["flim"]):
-            put("flim", value, 0, point)
-        put("tau_limiter", params["limiter"]["tau"])
-        put("kick", params["kick"])
+    for point, value in enumerate(params["limiter"]["flim"]):
+        put("flim", value, 0, point)
+    put("tau_limiter", params["limiter"]["tau"])
+    put("kick", params["kick"])
     timing = params["timing"]
     for dac in (1, 2):
         for previous in (0, 1):
@@ -635,24 +624,20 @@ def write_params(params, path):
 def summary(params):
     """Figures worth reading in a log."""
     normal, timing = params["normal"], params["timing"]
-    figures = {
+    return {
         "dac1_ua": params["dac1_state1"] * 1e6, "dac2_ua": params["dac2_state1"] * 1e6,
+        "kick_ua": params["kick"] * 1e6,
         "gm_res_us": (slope_at_zero(np.arange(-SWEEP_V, SWEEP_V + SWEEP_STEP / 2, SWEEP_STEP),
                                     normal["fba"][params["qref"]])) * 1e6,
         "node_a_ff_code0": normal["caa"][0] * 1e15, "node_a_ff_code31": normal["caa"][31] * 1e15,
-        "input_gm_us": abs(normal["yin_a"]) * 1e6,
+        "input_gm_us": abs(normal["yin_a"]) * 1e6, "test_input_us": abs(params["test0"]["yin_a_int"]) * 1e6,
+        "limiter_us": params["limiter"]["slope"] * 1e6, "limiter_lag_ps": params["limiter"]["tau"] * 1e12,
         "clock_delay_ps": timing["clock_delay"] * 1e12, "preamp_delay_ps": timing["preamp_delay"] * 1e12,
         "dac_class_spread": timing["class_spread"],
         "noise_nv_rthz": params["noise_density"] * 1e9,
+        "negres_kept_300mv": negres_kept(normal),
         "held_a_mv": params["held_differential"][0] * 1e3, "held_b_mv": params["held_differential"][1] * 1e3,
     }
-    if "test0" in params:
-        figures.update({
-            "kick_ua": params["kick"] * 1e6, "test_input_us": abs(params["test0"]["yin_a_int"]) * 1e6,
-            "limiter_us": params["limiter"]["slope"] * 1e6, "limiter_lag_ps": params["limiter"]["tau"] * 1e12,
-            "negres_kept_300mv": negres_kept(normal),
-        })
-    return figures
 
 
 def negres_kept(block):

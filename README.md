@@ -47,7 +47,7 @@ C(v) dv/dt = f(v) + (G + dG(v)) (v - v_slow) + i_input + i_dac + i_noise
 
 f(v) holds each block's large-signal current into each node against each node's differential, from DC sweeps. C(v) is the 2 by 2 capacitance of the tank at 100 MHz, by cap code, by Q code and against each node's DC differential, from .ac runs. G and dG(v) carry what the admittance at 100 MHz holds beyond the slope of f, and act on the node voltages less their slow part (a 5 MHz high-pass), so they leave the DC point to the curves. The DACs deliver the charge that they deliver in a clocked run of the DAC, latch and clock buffer, by the last two decisions, so their delay, their rise and fall and their memory of the previous bit are those of the circuit. The comparator samples node B with its offset at the delay of the clock buffer less the preamplifier's. In test mode the curves, capacitances and input coupling of test mode are used, the limiter is its measured curve behind its measured lag, and the kick is the DAC's held current. The noise is the held state's input-referred noise at 100 MHz from .noise, injected at node A as a seeded white current. ngspice devices are silent in a transient, so the model's noise is an estimate from .noise.
 
-model/characterise.py makes the parameters at each corner from the extracted core and the schematic of the other blocks. Each node's differential is held by a floating source, so its common mode is left to its own loop as in operation. The bottom plates of off bank units then sit at their DC level of 0 V, which the .ac benches' transient operating point does not give (doc/failures.md). The model bench (benches/model.py) runs the characterisation, both trim procedures for a die with the comparator offset at its mean less and plus 3 sigma (the offset row's figures, -1.0 and 20.9 mV) with the interferer, the same for the nominal die with no input, and 65536 cycles at -6 dBFS at 100.098 MHz at each set of codes. It prints the in-band SNDR in 1 MHz and the notch fitted to the noise (measure/notch.py). It then holds the model to the extracted core at the nominal die's codes. The held-state centre is compared with an .ac of the transistors from a Newton operating point with the DAC's inputs held, and the test-mode frequency with a transistor transient of 305 ns, test and boost high, the clock held low and one kick pulse, counted from 155 to 305 ns. Holding the clock changed that frequency by 0.02 % at tt (scratch runs). The agreement bench (benches/agreement.py) searches its codes as the modulator bench does, runs one transistor transient with the modulator bench's stimulus for 64 + 128 cycles, then characterises normal operation at those codes alone and runs the same on the model. It prints the model's tone less the transistors'. At tt, 128 kept bits read the tone of a 320-cycle transistor record within 0.03 dB and the model's within 0.16 dB (scratch runs).
+model/characterise.py makes the parameters at each corner from the extracted core and the schematic of the other blocks. Each node's differential is held by a floating source, so its common mode is left to its own loop as in operation. The bottom plates of off bank units then sit at their DC level of 0 V, which the .ac benches' transient operating point does not give (doc/failures.md). The model bench (benches/model.py) runs the characterisation, both trim procedures for a die with the comparator offset at its mean less and plus 3 sigma (the offset row's figures, -1.0 and 20.9 mV) with the interferer, the same for the nominal die with no input, and 65536 cycles at -6 dBFS at 100.098 MHz at each set of codes. It prints the in-band SNDR in 1 MHz and the notch fitted to the noise (measure/notch.py). It then holds the model to the extracted core at the nominal die's codes. The held-state centre is compared with an .ac of the transistors from a Newton operating point with the DAC's inputs held, and the test-mode frequency with a transistor transient of 305 ns, test and boost high, the clock held low and one kick pulse, counted from 155 to 305 ns. Holding the clock changed that frequency by 0.02 % at tt (scratch runs). The agreement bench (benches/agreement.py) runs the same characterisation and trims the nominal die with no input, then runs one transistor transient with the modulator bench's stimulus at those codes for 64 + 128 cycles, and the same on the model. It prints the model's tone less the transistors'. At tt, 128 kept bits read the tone of a 320-cycle transistor record within 0.03 dB and the model's within 0.16 dB (scratch runs).
 
 Halving the model's step to 64 steps a clock moved the 320-cycle tone at tt by 0.001 dB (-0.106 against -0.107 dB). The 65536-cycle SNDR of one seed moves by up to 1 dB from seed to seed, so it was compared in the mean of 16 seeds at each step, 51.19 dB at 32 steps and 51.09 dB at 64, 0.10 dB apart (scratch runs at tt, cap code 11, Q code 8, `make build/model/model64`).
 
@@ -160,7 +160,7 @@ make crossed
 | modulator | 4 corners | 37 |
 | model: characterisation, trims, 65536-cycle runs, held .ac and test transient on the transistors | 4 corners | 31 |
 | startup | 4 corners | 23 |
-| agreement: code search, 64 + 128 transistor cycles, characterisation of normal operation | 4 corners | about 22 (45 in the local run, before the shorter record and characterisation) |
+| agreement: characterisation, trims, 64 + 128 transistor cycles | 4 corners | about 35 (45 in the local run, with 320 cycles) |
 | trim | 4 corners | 16 |
 | model fault (the model bench again) | 4 corners | 16 |
 | offset | 10 samples | 6 |
@@ -168,7 +168,7 @@ make crossed
 | pytest, build, signoff/core.toml | | 3 |
 | testctl bench, reset test and flow, not built yet | | about 5, estimated |
 
-That is about 273 CPU-minutes, 93 over the budget, and the benches that were there before the model take about 195 of them. The psr, trim and testmode benches each search their codes with .ac runs from a held state, and the psr bench does so for each of its 14 runs, so those searches are the cut to make. No bench whose figures are locked was cut here. The characterisation starts each .ac run from node sets at an operating point it has found once, because the circuit's own operating point fails its first Newton pass and falls back to gmin stepping, which took about ten times as long a run.
+That is about 286 CPU-minutes, 106 over the budget, and the benches that were there before the model take about 195 of them. The psr, trim and testmode benches each search their codes with .ac runs from a held state, and the psr bench does so for each of its 14 runs, so those searches are the cut to make. No bench whose figures are locked was cut here. The characterisation starts each .ac run from node sets at an operating point it has found once, because the circuit's own operating point fails its first Newton pass and falls back to gmin stepping, which took about ten times as long a run.
 
 ## Ports
 

@@ -172,3 +172,26 @@ The first characterisation held each tank node with grounded sources at its comm
 
 ## Model's held tank read as growing
 The first ring-down of the model's held state read 42.8 MHz and did not decay. The model was not unstable: its thermal noise, 81 nV/rtHz referred to the input and injected at node A as 11 pA/rtHz, kept the tank ringing at about 2 mV rms, and the crossings of that noise about the last sample gave no frequency. The ring-down and the test-mode comparison now run with the noise off, as the transistors' .ac and transient are noiseless.
+
+## Noise floor at the running loop's notch
+Long transistor transients of the running loop read 44 to 49 dB in 1 MHz, and near the notch the noise lay flat instead of falling with the shaping. At ss_hot, cap code 3 and Q code 24, with the -6 dBFS tone on bin 1025 of 4096 (100.098 MHz), the loop read 45.4 dB, its notch lay at 98.87 MHz and its floor at -54.2 dBFS per MHz, where the slope of the shaping alone falls under -62 dBFS per MHz within 0.7 MHz of the notch.
+
+The tank's centre falls with the node amplitude, and the shaped noise on the nodes is large and uneven, so the notch sits low and moves from cycle to cycle. At the same codes a kicked tank, with the DAC currents held balanced and the loop open, rang at 101.4 MHz when small, 1.0 % lower at 50 mV per side and 6.6 % lower at 131 mV per side. In the loop, node A carries the tone with 27 mV per side and another 27 mV rms per side of shaped noise, with peaks of 89 mV. With ideal DACs and an ideal sampler the floor fell by 4.8 dB and the notch rose by 1.5 MHz. Halving the node swing of that loop lowered the floor by a further 10.4 dB and brought the notch within 0.25 MHz of the small-signal centre, a quarter of the shift at full swing, as a term in the square of the amplitude gives. A tone at -20 dBFS lowered the floor by only 2.9 dB, so the floor comes from the shaped noise and not from the tone.
+
+| Run, 4096 kept bits | SNDR in 1 MHz (dB) | Notch (MHz) | Floor (dBFS per MHz) | Peak swing of node A per side (mV) |
+|---|---|---|---|---|
+| transistors, -6 dBFS | 45.4 | 98.87 | -54.2 | 89 |
+| transistors, -20 dBFS | 36.6 | 100.05 | -57.1 | 69 |
+| ideal DACs and sampler, -6 dBFS | 50.0 | 100.39 | -59.0 | 90 |
+| ideal DACs and sampler, half the DAC swing and input | 47.4 | 101.14 | -69.4 | 46 |
+
+The half-swing run reads less SNDR than the full one only because its notch then lies 1.0 MHz above the tone.
+
+The Q-trim pair and the bank set little of the shift. The kicked tank at Q code 0 fell by 1.1 % at 50 mV per side, with every bank bit on (code 31) by 0.88 % and with every bit off (code 0) by 1.15 %. The DC transfer of the gm_res pairs accounts for about 0.4 % (describing functions of 0.993 for the pair driven by node A and 0.999 for the pair driven by node B at 50 mV per side), and the rest was not split between the other devices on the tank. At tt, code 12 and Q code 8 the kicked tank fell by 0.67 % at 50 mV per side. The real DACs and comparator add the other 4.8 dB of floor, and runs of 1024 kept bits with only one of them ideal were too short to tell which. The Q code cannot remove the floor, as the review found.
+
+All of these were scratch runs of decks made from the modulator bench, on the extracted core of commit f3c3dd5 (the netlists are the same at bb54af4), with the codes fixed, from the plain operating point and with 64 bits discarded. The records were read with measure/notch.py.
+
+The floor would fall with less node swing for the same full scale, by scaling both DAC currents and gm_in down together, or with a more linear tank. The trim must then pick the code for the centre at the running loop's amplitude, because the notch moved by 0.75 MHz between the full and the half swing. The model must carry the tank's centre against the node amplitude (1.0 % at 50 mV per side at ss_hot and 0.67 % at tt) to read this floor and the notch's offset.
+
+## Agreement bench's code search without an input excitation
+A version of the agreement bench that searched its codes as the modulator bench does, by .ac from the plain operating point, took cap code 0 and Q code 31 at every corner in a clean-clone CI run of its working tree, and read the model's tone 16.5 dB under the transistors' at ff_cold. The deck's input sources had no AC magnitude, so every .ac measure of the search failed, and the search, whose measures may fail on a single code, walked to the ends of both ranges. The bench went back to the codes of the model's own trim of the nominal die, which agreed within 0.4 dB at every corner in a local run, and the comparison at the modulator bench's codes was not made.
