@@ -222,7 +222,7 @@ The plan went through a design review before design work began, and a second set
      - blocker
      - Not fixed in the circuit. The model bench runs the procedures with the interferer, as the SNDR row requires, and prints the thresholds of the procedure without it beside them. The row sndr_quiet judges a die trimmed with no input.
      - model bench (sndr and sndr_quiet rows, q_threshold and q_threshold_quiet figures)
-     - Confirmed on the model at every corner: the trims with the interferer leave the SNDR row at 12 to 40 dB (listed as warpnotch:spec:sndr and interferer).
+     - Confirmed on the model at every corner: the trims with the interferer leave the SNDR row at 12 to 41 dB in the CI run of commit 709cf20 (listed as warpnotch:spec:sndr and interferer).
    * - R11
      - ``make sim`` stopped on a clean machine for want of matplotlib, and wrote its plot over a committed file.
      - major
@@ -236,3 +236,9 @@ The plan went through a design review before design work began, and a second set
      - the CI run's CPU time, the README's table
      - See the README's run-time section.
 
+   * - R13
+     - The noise near the running loop's notch lies flat, and the Q trim does not move it, so a model without its cause reads the SNDR row high.
+     - blocker for margin
+     - Diagnosed in part. Scratch transistor runs at ss_hot show the DAC's switching and, less, the comparator filling the floor and pulling the notch (doc/failures.md). The model carries the DACs' charge by their last two decisions.
+     - make notch against the model at the same codes
+     - make notch has not been run (listed as notch and notch-floor).

@@ -69,7 +69,7 @@ Five port lists differ from the first plan. Both DACs share one cell and one fil
 
 ## Results
 
-The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from its layout, and the rest of the circuit (bias, DAC, preamplifier, latch, clock buffer) as schematic with estimated wire loads. Every figure below comes from the CI run of commit 5850960 (`.ci/run` on a clean clone) unless its row says otherwise; the CI runs of commits 5f6dd71 (before the benches found their operating points at a relaxed tolerance) and a6e5176 gave the same figures to the digits shown. signoff's own table marks these rows "on the schematic"; the core's netlist in them is the extracted one that layout/merge.py writes, which each run's cells.spice names as "core, extracted by the project". The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners. The trim, psr, stability and testmode benches measure in both valid held DAC states and report the worse, and the core-alone row holds one state through the DAC's inputs.
+The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from its layout, and the rest of the circuit (bias, DAC, preamplifier, latch, clock buffer) as schematic with estimated wire loads. The rows of the model and the agreement come from the clean-clone `.ci/run` of commit 709cf20 on the model of the extracted core. Every other figure below comes from the CI run of commit 5850960 (`.ci/run` on a clean clone) unless its row says otherwise; the CI runs of commits 5f6dd71 (before the benches found their operating points at a relaxed tolerance) and a6e5176 gave the same figures to the digits shown. signoff's own table marks these rows "on the schematic"; the core's netlist in them is the extracted one that layout/merge.py writes, which each run's cells.spice names as "core, extracted by the project". The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners. The trim, psr, stability and testmode benches measure in both valid held DAC states and report the worse, and the core-alone row holds one state through the DAC's inputs.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -82,8 +82,8 @@ The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from i
 | Power (mW) | 13 or less | 2.72 | 2.29 | 2.25 | 3.14 | met at tt, the only corner the row names |
 | Worst common-mode loop phase margin (degrees) | 45 or more | 67.9 | 79.2 | 75.0 | 58.2 | met |
 | Start-up, settled after the 200 ns ramp (ns) | 500 or less | 326 | 318 | 332 | 300 | met |
-| SNDR on the model in 1 MHz, trims with the interferer, worse of the 3-sigma offsets (dB) | 45 or more | 21.4 | 40.3 | 12.4 | no tone 10 dB above the noise | missed, pending |
-| Model tone less transistor tone (dB) | -1 to 1 | 0.02 | -0.06 | -0.38 | 0.03 | met |
+| SNDR on the model in 1 MHz, trims with the interferer, worse of the 3-sigma offsets (dB) | 45 or more | 21.6 | 40.7 | 11.7 | not measured (no tone 10 dB above the noise) | missed, pending |
+| Model tone less transistor tone (dB) | -1 to 1 | 0.02 | -0.06 | -0.27 | 0.10 | met |
 
 The project's own rows guard the trim, hold the model to the extracted core, and judge the model with a tester's trim; signoff/core.toml holds one row on the core alone.
 
@@ -95,13 +95,13 @@ The project's own rows guard the trim, hold the model to the extracted core, and
 | Loaded Q, 10 mismatch samples at tt | 30 to 150 | 47.8 to 86.0 | | | | met |
 | Comparator offset (schematic), 10 mismatch samples at tt, mean and 3 sigma (mV) | -30 to 30 | -1.0 ± 20.9 | | | | met |
 | Core alone, centre at cap code 15 and Q code 0 (MHz) | 70 to 135 | 96.1 | 76.3 | 90.6 | 121.2 | met, with DRC and LVS clean |
-| SNDR on the model in 1 MHz, nominal die trimmed with no input (dB) | 45 or more | 51.9 | 47.4 | 48.7 | 45.2 | met |
-| Model less extracted core, held-state centre at the model's codes (%) | -0.3 to 0.3 | -0.16 | -0.10 | -0.06 | -0.27 | met |
+| SNDR on the model in 1 MHz, nominal die trimmed with no input (dB) | 45 or more | 51.6 | 47.7 | 49.0 | 45.1 | met |
+| Model less extracted core, held-state centre at the model's codes (%) | -0.3 to 0.3 | -0.15 | -0.10 | -0.06 | -0.27 | met |
 | Model less extracted core, test-mode frequency at the model's codes (%) | -0.3 to 0.3 | -0.19 | -0.24 | -0.16 | -0.25 | met |
 
 The centre and loaded Q of the mismatch samples come from the psr bench's runs, which find the codes and measure the tank as the trim bench does (benches/tank.inc). At ss_hot and ss_cold the limited test-mode oscillation settles at about 17 mV per side, and the 101 MHz interferer, which reaches node B through gm_in's parked pair with about 7 mV, beats with it, so the end-of-window peak that the test amplitude row reads falls to 8.4 and 11.4 mV there (runs without the input tone, doc/failures.md). At ss_hot the step from code 3 to code 4, where the three low bits turn off and bit 2 turns on, is 4.2 %, far above the 1.7 % of the step below it, and it sets most of the residual bound there.
 
-On the model the SNDR row fails at every corner because of the interferer. With it on the input, the Q procedure of a die stops at a low code once the cap code tunes the tank near 101 MHz, even with the comparator offset of 3 sigma, and the cap count at that low Q code follows the interferer (doc/failures.md). A die trimmed with no input on its pins, as a tester trims it, reads 45.2 to 51.9 dB, with 0.2 dB to spare at ff_cold. At ss_hot and ss_cold a die with an offset of 3 sigma finds no Q code that toggles with no input, and takes the top code. The model's notch, fitted to the noise of its 65536 bits, lies -1.5 to +0.5 % from 100 MHz after the quiet trim, and its test-mode count lies -0.8 to +0.7 % from its notch, so the designed offset of +0.1 % leaves up to 0.8 % of residual.
+On the model the SNDR row fails at every corner because of the interferer. With it on the input, the Q procedure of a die stops at a low code once the cap code tunes the tank near 101 MHz, even with the comparator offset of 3 sigma, and the cap count at that low Q code follows the interferer (doc/failures.md). A die trimmed with no input on its pins, as a tester trims it, reads 45.1 to 51.6 dB, with 0.1 dB to spare at ff_cold. At ss_hot and ss_cold a die with an offset of 3 sigma finds no Q code that toggles with no input, and takes the top code. The model's notch, fitted to the noise of its 65536 bits, lies -1.3 to +0.4 % from 100 MHz after the quiet trim, and its test-mode count lies -0.6 to +0.8 % from its notch, so the designed offset of +0.1 % leaves up to 0.7 % of residual. The model's residual bound, with the designed offset taken off, reads 0.76, 2.81, 1.41 and 1.20 % against the transistor row's 1.1 %.
 
 The benches also print figures that no row judges:
 
@@ -151,7 +151,7 @@ make crossed
 
 ## Run time
 
-`make test` must stay within 180 CPU-minutes, so that CI finishes within 120 minutes on a 2-core machine, and near 30 minutes on 8 cores. It does not yet, and this stands in signoff/pending as ci-budget. A local `make test` on the working tree before the CI run of this landing took 287 CPU-minutes (the user and system time of every process) and 79 minutes on 8 cores, with other simulations sharing the machine. The table gives each bench's CPU-minutes from that run, estimated from each run's wall time, which the load of about two processes a core doubled; the estimates add up to the measured total.
+`make test` must stay within 180 CPU-minutes, so that CI finishes within 120 minutes on a 2-core machine, and near 30 minutes on 8 cores. It does not yet, and this stands in signoff/pending as ci-budget. A local `make test` on the working tree before the CI run of this landing, with the benches as they landed, took 287 CPU-minutes (the user and system time of every process) and 79 minutes on 8 cores, with other simulations sharing the machine. The table gives each bench's CPU-minutes from that run, estimated from each run's wall time, which the load of about two processes a core doubled; the estimates add up to the measured total.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
@@ -160,7 +160,7 @@ make crossed
 | modulator | 4 corners | 37 |
 | model: characterisation, trims, 65536-cycle runs, held .ac and test transient on the transistors | 4 corners | 31 |
 | startup | 4 corners | 23 |
-| agreement: characterisation, trims, 64 + 128 transistor cycles | 4 corners | about 35 (45 in the local run, with 320 cycles) |
+| agreement: characterisation, trims, 64 + 128 transistor cycles | 4 corners | 45 |
 | trim | 4 corners | 16 |
 | model fault (the model bench again) | 4 corners | 16 |
 | offset | 10 samples | 6 |
@@ -168,7 +168,7 @@ make crossed
 | pytest, build, signoff/core.toml | | 3 |
 | testctl bench, reset test and flow, not built yet | | about 5, estimated |
 
-That is about 286 CPU-minutes, 106 over the budget, and the benches that were there before the model take about 195 of them. The psr, trim and testmode benches each search their codes with .ac runs from a held state, and the psr bench does so for each of its 14 runs, so those searches are the cut to make. No bench whose figures are locked was cut here. The characterisation starts each .ac run from node sets at an operating point it has found once, because the circuit's own operating point fails its first Newton pass and falls back to gmin stepping, which took about ten times as long a run.
+That is about 292 CPU-minutes with the testctl bench and flow, 112 over the budget, and the benches that were there before the model take about 195 of them. The psr, trim and testmode benches each search their codes with .ac runs from a held state, and the psr bench does so for each of its 14 runs, so those searches are the cut to make. No bench whose figures are locked was cut here. The characterisation starts each .ac run from node sets at an operating point it has found once, because the circuit's own operating point fails its first Newton pass and falls back to gmin stepping, which took about ten times as long a run.
 
 ## Ports
 

@@ -195,3 +195,6 @@ The floor would fall with less node swing for the same full scale, by scaling bo
 
 ## Agreement bench's code search without an input excitation
 A version of the agreement bench that searched its codes as the modulator bench does, by .ac from the plain operating point, took cap code 0 and Q code 31 at every corner in a clean-clone CI run of its working tree, and read the model's tone 16.5 dB under the transistors' at ff_cold. The deck's input sources had no AC magnitude, so every .ac measure of the search failed, and the search, whose measures may fail on a single code, walked to the ends of both ranges. The bench went back to the codes of the model's own trim of the nominal die, which agreed within 0.4 dB at every corner in a local run, and the comparison at the modulator bench's codes was not made.
+
+## Noise floor near the running loop's notch
+Scratch transistor runs on the extracted core at ss_hot, cap code 3 and Q code 24, with -6 dBFS at 100.098 MHz, replaced one suspect at a time in copies of the notch deck (netlists of commit f3c3dd5, measure/notch.py on the records). In 4096 kept bits the circuit as drawn read 45.4 dB in 1 MHz, with its notch fitted at 98.87 MHz and the floor at -54.2 dBFS per MHz. With the DAC switch path and the comparator both replaced by ideal elements timed as the circuit's, the same run read 50.0 dB, with the notch at 100.39 MHz and the floor at -59.0 dBFS per MHz. In 1024 kept bits an ideal DAC switch path alone moved the fitted SNDR from 37.8 to 47.6 dB and the notch from 97.1 to 98.2 MHz, and an ideal comparator alone to 41.3 dB and 97.95 MHz. So the DAC's switching and, less, the comparator fill the floor and pull the notch in the running loop; which property of the switching (the rise and fall that differ, or the memory of the previous bit) was not separated. The model carries the DACs' charge by their last two decisions, and its DAC1 transitions differ by 1.2 fC between rising and falling at tt. Whether the model's floor is the circuit's is what make notch is to show, and it has not been run, so this stays open as notch-floor.
