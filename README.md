@@ -151,7 +151,7 @@ make crossed
 
 ## Run time
 
-`make test` must stay within 180 CPU-minutes, so that CI finishes within 120 minutes on a 2-core machine, and near 30 minutes on 8 cores. It does not yet, and this stands in signoff/pending as ci-budget. A local `make test` on the working tree before the CI run of this landing, with the benches as they landed, took 287 CPU-minutes (the user and system time of every process) and 79 minutes on 8 cores, with other simulations sharing the machine. The table gives each bench's CPU-minutes from that run, estimated from each run's wall time, which the load of about two processes a core doubled; the estimates add up to the measured total.
+`make test` must stay within 180 CPU-minutes, so that CI finishes within 120 minutes on a 2-core machine, and near 30 minutes on 8 cores. It does not yet, and this stands in signoff/pending as ci-budget. The clean-clone `.ci/run` of commit 709cf20 took 4548 s (75.8 minutes) in `make test` on 8 cores and 298 CPU-minutes (the user and system time of every process), with four scratch simulations at the lowest priority also on the machine. It ended in SIGNOFF PASS for the core and SIGNOFF OPEN for warpnotch, with the model's fault caught. A local `make test` of the same benches took 287 CPU-minutes and 79 minutes, with other simulations sharing the machine. The table gives each bench's CPU-minutes from that run, estimated from each run's wall time, which the load of about two processes a core doubled; the estimates add up to the measured total.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
