@@ -239,6 +239,6 @@ The plan went through a design review before design work began, and a second set
    * - R13
      - The noise near the running loop's notch lies flat, and the Q trim does not move it, so a model without its cause reads the SNDR row high.
      - blocker for margin
-     - Diagnosed in part. Scratch transistor runs at ss_hot show the DAC's switching and, less, the comparator filling the floor and pulling the notch (doc/failures.md). The model carries the DACs' charge by their last two decisions.
+     - Diagnosed in part. Scratch transistor runs at ss_hot found two causes (doc/failures.md): the tank's centre falls with the node amplitude, so the shaped noise pulls and moves the notch, and the real DACs add a floor that stays when the swing is halved. The model carries the tank's large-signal curves and the DACs' charge by their last two decisions. Neither cause is fixed in the circuit.
      - make notch against the model at the same codes
      - make notch has not been run (listed as notch and notch-floor).

@@ -174,27 +174,27 @@ The first characterisation held each tank node with grounded sources at its comm
 The first ring-down of the model's held state read 42.8 MHz and did not decay. The model was not unstable: its thermal noise, 81 nV/rtHz referred to the input and injected at node A as 11 pA/rtHz, kept the tank ringing at about 2 mV rms, and the crossings of that noise about the last sample gave no frequency. The ring-down and the test-mode comparison now run with the noise off, as the transistors' .ac and transient are noiseless.
 
 ## Noise floor at the running loop's notch
-Long transistor transients of the running loop read 44 to 49 dB in 1 MHz, and near the notch the noise lay flat instead of falling with the shaping. At ss_hot, cap code 3 and Q code 24, with the -6 dBFS tone on bin 1025 of 4096 (100.098 MHz), the loop read 45.4 dB, its notch lay at 98.87 MHz and its floor at -54.2 dBFS per MHz, where the slope of the shaping alone falls under -62 dBFS per MHz within 0.7 MHz of the notch.
+Long transistor transients of the running loop read 44 to 49 dB in 1 MHz, and near the notch the noise lay flat instead of falling with the shaping. At ss_hot, cap code 3 and Q code 24, with the -6 dBFS tone on bin 1025 of 4096 (100.098 MHz), the loop read 45.4 dB, its notch lay at 98.87 MHz and its floor at -54.2 dBFS per MHz, where the slope of the shaping alone falls under -62 dBFS per MHz within 0.7 MHz of the notch. The same run with the tone's phase turned by 90 degrees read 43.4 dB, 98.38 MHz and -52.2 dBFS per MHz, which shows the scatter between runs.
 
-The tank's centre falls with the node amplitude, and the shaped noise on the nodes is large and uneven, so the notch sits low and moves from cycle to cycle. At the same codes a kicked tank, with the DAC currents held balanced and the loop open, rang at 101.4 MHz when small, 1.0 % lower at 50 mV per side and 6.6 % lower at 131 mV per side. In the loop, node A carries the tone with 27 mV per side and another 27 mV rms per side of shaped noise, with peaks of 89 mV. With ideal DACs and an ideal sampler the floor fell by 4.8 dB and the notch rose by 1.5 MHz. Halving the node swing of that loop lowered the floor by a further 10.4 dB and brought the notch within 0.25 MHz of the small-signal centre, a quarter of the shift at full swing, as a term in the square of the amplitude gives. A tone at -20 dBFS lowered the floor by only 2.9 dB, so the floor comes from the shaped noise and not from the tone.
+Two things fill the notch. The tank's centre falls with the node amplitude, and the shaped noise on the nodes is large and uneven, so the notch sits low and moves from cycle to cycle. At the same codes a kicked tank, with the DAC currents held balanced and the loop open, rang at 101.4 MHz when small, 1.0 % lower at 50 mV per side and 6.6 % lower at 131 mV per side. In the loop, node A carries the tone with 27 mV per side and another 27 mV rms per side of shaped noise, with peaks of 89 mV. The real DACs add a second floor of about -56 dBFS per MHz, which does not fall with the node swing.
 
 | Run, 4096 kept bits | SNDR in 1 MHz (dB) | Notch (MHz) | Floor (dBFS per MHz) | Peak swing of node A per side (mV) |
 |---|---|---|---|---|
 | transistors, -6 dBFS | 45.4 | 98.87 | -54.2 | 89 |
+| transistors, -6 dBFS, tone phase 90 degrees | 43.4 | 98.38 | -52.2 | 86 |
 | transistors, -20 dBFS | 36.6 | 100.05 | -57.1 | 69 |
+| transistors, half the DAC swing and input | 45.7 | 101.10 | -56.2 | 42 |
+| ideal sampler, real DACs, -6 dBFS | 41.4 | 98.47 | -52.1 | 89 |
 | ideal DACs and sampler, -6 dBFS | 50.0 | 100.39 | -59.0 | 90 |
 | ideal DACs and sampler, half the DAC swing and input | 47.4 | 101.14 | -69.4 | 46 |
 
-The half-swing run reads less SNDR than the full one only because its notch then lies 1.0 MHz above the tone.
+With ideal DACs and an ideal sampler the floor fell to -59.0 dBFS per MHz and the notch rose to 100.39 MHz. Halving the node swing of that loop lowered the floor by a further 10.4 dB and brought the notch within 0.25 MHz of the small-signal centre, a quarter of the shift at full swing, as a term in the square of the amplitude gives. With the real DACs and comparator, halving the swing moved the notch the same way but lowered the floor only to -56.2 dBFS per MHz. A tone at -20 dBFS lowered the floor by 2.9 dB, so the floor is not a skirt of the tone. Both half-swing runs read less SNDR than their floors allow, because their notch lies 1.0 MHz above the tone. With an ideal sampler and the real DACs the loop read like the transistors (41.4 dB, 98.47 MHz, -52.1 dBFS per MHz), so the comparator adds neither the floor nor the shift, and the DACs' switching does. The run with ideal DACs and the real comparator did not finish in time, so that part stands on the difference of the two runs.
 
-The Q-trim pair and the bank set little of the shift. The kicked tank at Q code 0 fell by 1.1 % at 50 mV per side, with every bank bit on (code 31) by 0.88 % and with every bit off (code 0) by 1.15 %. The DC transfer of the gm_res pairs accounts for about 0.4 % (describing functions of 0.993 for the pair driven by node A and 0.999 for the pair driven by node B at 50 mV per side), and the rest was not split between the other devices on the tank. At tt, code 12 and Q code 8 the kicked tank fell by 0.67 % at 50 mV per side. The real DACs and comparator add the other 4.8 dB of floor, and runs of 1024 kept bits with only one of them ideal were too short to tell which. The Q code cannot remove the floor, as the review found.
+The Q-trim pair and the bank set little of the centre's shift. The kicked tank at Q code 0 fell by 1.1 % at 50 mV per side, with every bank bit on (code 31) by 0.88 % and with every bit off (code 0) by 1.15 %. The DC transfer of the gm_res pairs accounts for about 0.4 % (describing functions of 0.993 for the pair driven by node A and 0.999 for the pair driven by node B at 50 mV per side), and the rest was not split between the other devices on the tank. At tt, code 12 and Q code 8 the kicked tank fell by 0.67 % at 50 mV per side. The Q code cannot remove either floor, as the review found.
 
-All of these were scratch runs of decks made from the modulator bench, on the extracted core of commit f3c3dd5 (the netlists are the same at bb54af4), with the codes fixed, from the plain operating point and with 64 bits discarded. The records were read with measure/notch.py.
+All of these were scratch runs of decks made from the modulator bench, on the extracted core of commit f3c3dd5 (the netlists are the same at bb54af4), with the codes fixed, from the plain operating point and with 64 bits discarded. The half-swing runs drew the DAC current taken out of the switching evenly from both sides as DC, so the operating point stayed. The records were read with measure/notch.py.
 
-The floor would fall with less node swing for the same full scale, by scaling both DAC currents and gm_in down together, or with a more linear tank. The trim must then pick the code for the centre at the running loop's amplitude, because the notch moved by 0.75 MHz between the full and the half swing. The model must carry the tank's centre against the node amplitude (1.0 % at 50 mV per side at ss_hot and 0.67 % at tt) to read this floor and the notch's offset.
+Both parts need a fix. The second floor must be traced in the DAC cell first, because it stays when the swing is halved. The path was not isolated. Likely ones are the switches' common source nodes, which move by 140 mV with the data (0.19 to 0.33 V on DAC1), the filtered driver rail, which moves by 30 mV, and DAC1's rising and falling switch crossings, which lie 17 ps apart (a probe run of 80 cycles on the same deck). Each makes the charge of a transition depend on the bits before it. Less node swing for the same full scale, by scaling both DAC currents and gm_in down together, or a more linear tank would then lower the first. The trim must pick the code for the centre at the running loop's amplitude, because the notch moved by 0.75 MHz between the full and the half swing. The model must carry the tank's centre against the node amplitude (1.0 % at 50 mV per side at ss_hot and 0.67 % at tt) to read the floor and the notch's offset.
 
 ## Agreement bench's code search without an input excitation
 A version of the agreement bench that searched its codes as the modulator bench does, by .ac from the plain operating point, took cap code 0 and Q code 31 at every corner in a clean-clone CI run of its working tree, and read the model's tone 16.5 dB under the transistors' at ff_cold. The deck's input sources had no AC magnitude, so every .ac measure of the search failed, and the search, whose measures may fail on a single code, walked to the ends of both ranges. The bench went back to the codes of the model's own trim of the nominal die, which agreed within 0.4 dB at every corner in a local run, and the comparison at the modulator bench's codes was not made.
-
-## Noise floor near the running loop's notch
-Scratch transistor runs on the extracted core at ss_hot, cap code 3 and Q code 24, with -6 dBFS at 100.098 MHz, replaced one suspect at a time in copies of the notch deck (netlists of commit f3c3dd5, measure/notch.py on the records). In 4096 kept bits the circuit as drawn read 45.4 dB in 1 MHz, with its notch fitted at 98.87 MHz and the floor at -54.2 dBFS per MHz. With the DAC switch path and the comparator both replaced by ideal elements timed as the circuit's, the same run read 50.0 dB, with the notch at 100.39 MHz and the floor at -59.0 dBFS per MHz. In 1024 kept bits an ideal DAC switch path alone moved the fitted SNDR from 37.8 to 47.6 dB and the notch from 97.1 to 98.2 MHz, and an ideal comparator alone to 41.3 dB and 97.95 MHz. So the DAC's switching and, less, the comparator fill the floor and pull the notch in the running loop; which property of the switching (the rise and fall that differ, or the memory of the previous bit) was not separated. The model carries the DACs' charge by their last two decisions, and its DAC1 transitions differ by 1.2 fC between rising and falling at tt. Whether the model's floor is the circuit's is what make notch is to show, and it has not been run, so this stays open as notch-floor.
