@@ -64,6 +64,9 @@ def held_deck(header, netlist, cap, q, state, vdd):
               "xdac ap an bp bn d db test kick vbn vcas vdd 0 dac",
               "cwq out 0 15f", "cwqb qb 0 15f", "cwclk clki 0 10f", "cout out 0 20f",
               ".options method=gear reltol=1e-4", ".control", "set num_threads=1", "set numdgt=10",
+              "op",
+              'echo "held state: d $&v(d) db $&v(db) dac1 gates $&v(xdac.g1p) $&v(xdac.g1n) '
+              'dac2 gates $&v(xdac.g2p) $&v(xdac.g2n)"',
               "ac lin 4001 90e6 110e6", "let mag = abs(v(bp) - v(bn))", "meas ac fpeak max_at mag",
               'echo "fpeak = $&fpeak"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
