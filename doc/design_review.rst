@@ -106,7 +106,7 @@ The plan went through a design review before design work began, and a second set
    * - R1
      - Every .ac bench measured in a DAC state that never occurs: the retiming outputs settled alike, so DAC2 was off or on at both nodes.
      - blocker
-     - Initial conditions on every latch node and an operating point found by a transient from them (benches/state.inc). Each .ac bench measures both valid states (out high, out low), prints their DAC gate levels and withholds its figure in an invalid state.
+     - Initial conditions on every latch node and an operating point found by a transient from them (benches/state.inc), once for each state; later .ac runs start a Newton operating point from those node voltages (benches/heldac.py). Each .ac bench measures both valid states (out high, out low), prints their DAC gate levels and withholds its figure in an invalid state.
      - trim, psr, stability and testmode benches; their logs show the gate levels
      - Both held states were valid at the four locked corners in the local run of commit be88b3a, and the benches read the same figure in both to 0.01 dB or 0.01 %. The held state leaves 40 to 50 mV of DC differential on the tank, which moves the .ac centre at ss_hot and turns supply ripple differential (doc/failures.md), so the modulator bench searches its codes from the plain operating point again (listed as held-state).
    * - R2
@@ -202,7 +202,7 @@ The plan went through a design review before design work began, and a second set
    * - M1
      - Matching moves the trim (bank and gm_res mismatch) and the comparator offset, but only supply rejection had a mismatch row.
      - major
-     - The project's own rows run the centre and loaded Q (measured by the psr bench with the trim bench's measurement, benches/tank.inc) and the comparator offset on the 10 fixed-seed samples. A bit's bank units are m copies and share one mismatch draw, while the bits and the two nodes' banks draw independently, as capbank.sch says.
+     - The project's own rows run the centre and loaded Q (measured by the psr bench with the trim bench's measurement, benches/heldac.py) and the comparator offset on the 10 fixed-seed samples. A bit's bank units are m copies and share one mismatch draw, while the bits and the two nodes' banks draw independently, as capbank.sch says.
      - centre_mismatch, q_loaded_mismatch and offset_mismatch rows
      - See the README's results table.
    * - X1

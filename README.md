@@ -47,7 +47,7 @@ C(v) dv/dt = f(v) + (G + dG(v)) (v - v_slow) + i_input + i_dac + i_noise
 
 f(v) holds each block's large-signal current into each node against each node's differential, from DC sweeps. C(v) is the 2 by 2 capacitance of the tank at 100 MHz, by cap code, by Q code and against each node's DC differential, from .ac runs. G and dG(v) carry what the admittance at 100 MHz holds beyond the slope of f, and act on the node voltages less their slow part (a 5 MHz high-pass), so they leave the DC point to the curves. The DACs deliver the charge that they deliver in a clocked run of the DAC, latch and clock buffer, by the last two decisions, so their delay, their rise and fall and their memory of the previous bit are those of the circuit. The comparator samples node B with its offset at the delay of the clock buffer less the preamplifier's. In test mode the curves, capacitances and input coupling of test mode are used, the limiter is its measured curve behind its measured lag, and the kick is the DAC's held current. The noise is the held state's input-referred noise at 100 MHz from .noise, injected at node A as a seeded white current. ngspice devices are silent in a transient, so the model's noise is an estimate from .noise.
 
-model/characterise.py makes the parameters at each corner from the extracted core and the schematic of the other blocks. Each node's differential is held by a floating source, so its common mode is left to its own loop as in operation. The bottom plates of off bank units then sit at their DC level of 0 V, which the .ac benches' transient operating point does not give (doc/failures.md). The model bench (benches/model.py) runs the characterisation, both trim procedures for a die with the comparator offset at its mean less and plus 3 sigma (the offset row's figures, -1.0 and 20.9 mV) with the interferer, the same for the nominal die with no input, and 65536 cycles at -6 dBFS at 100.098 MHz at each set of codes. It prints the in-band SNDR in 1 MHz and the notch fitted to the noise (measure/notch.py). It then holds the model to the extracted core at the nominal die's codes. The held-state centre is compared with an .ac of the transistors from a Newton operating point with the DAC's inputs held, and the test-mode frequency with a transistor transient of 305 ns, test and boost high, the clock held low and one kick pulse, counted from 155 to 305 ns. Holding the clock changed that frequency by 0.02 % at tt (scratch runs). The agreement bench (benches/agreement.py) runs the same characterisation and trims the nominal die with no input, then runs one transistor transient with the modulator bench's stimulus at those codes for 64 + 128 cycles, and the same on the model. It prints the model's tone less the transistors'. At tt, 128 kept bits read the tone of a 320-cycle transistor record within 0.03 dB and the model's within 0.16 dB (scratch runs).
+model/characterise.py makes the parameters at each corner from the extracted core and the schematic of the other blocks. Each node's differential is held by a floating source, so its common mode is left to its own loop as in operation. The bottom plates of off bank units then sit at their DC level of 0 V, as in the .ac benches, which start each operating point from node sets (doc/failures.md). The model bench (benches/model.py) runs the characterisation, both trim procedures for a die with the comparator offset at its mean less and plus 3 sigma (the offset row's figures, -1.0 and 20.9 mV) with the interferer, the same for the nominal die with no input, and 65536 cycles at -6 dBFS at 100.098 MHz at each set of codes. It prints the in-band SNDR in 1 MHz and the notch fitted to the noise (measure/notch.py). It then holds the model to the extracted core at the nominal die's codes. The held-state centre is compared with an .ac of the transistors from a Newton operating point with the DAC's inputs held, and the test-mode frequency with a transistor transient of 305 ns, test and boost high, the clock held low and one kick pulse, counted from 155 to 305 ns. Holding the clock changed that frequency by 0.02 % at tt (scratch runs). The agreement bench (benches/agreement.py) runs the same characterisation and trims the nominal die with no input, then runs one transistor transient with the modulator bench's stimulus at those codes for 64 + 128 cycles, and the same on the model. It prints the model's tone less the transistors'. At tt, 128 kept bits read the tone of a 320-cycle transistor record within 0.03 dB and the model's within 0.16 dB (scratch runs).
 
 Halving the model's step to 64 steps a clock moved the 320-cycle tone at tt by 0.001 dB (-0.106 against -0.107 dB). The 65536-cycle SNDR of one seed moves by up to 1 dB from seed to seed, so it was compared in the mean of 16 seeds at each step, 51.19 dB at 32 steps and 51.09 dB at 64, 0.10 dB apart (scratch runs at tt, cap code 11, Q code 8, `make build/model/model64`).
 
@@ -69,7 +69,7 @@ Five port lists differ from the first plan. Both DACs share one cell and one fil
 
 ## Results
 
-The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from its layout, and the rest of the circuit (bias, DAC, preamplifier, latch, clock buffer) as schematic with estimated wire loads. The rows of the model and the agreement come from the clean-clone `.ci/run` of commit 709cf20 on the model of the extracted core. Every other figure below comes from the CI run of commit 5850960 (`.ci/run` on a clean clone) unless its row says otherwise; the CI runs of commits 5f6dd71 (before the benches found their operating points at a relaxed tolerance) and a6e5176 gave the same figures to the digits shown. signoff's own table marks these rows "on the schematic"; the core's netlist in them is the extracted one that layout/merge.py writes, which each run's cells.spice names as "core, extracted by the project". The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners. The trim, psr, stability and testmode benches measure in both valid held DAC states and report the worse, and the core-alone row holds one state through the DAC's inputs.
+The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from its layout, and the rest of the circuit (bias, DAC, preamplifier, latch, clock buffer) as schematic with estimated wire loads. The rows of the model and the agreement come from the clean-clone `.ci/run` of commit 709cf20 on the model of the extracted core. Every other figure below comes from the CI run of commit 5850960 (`.ci/run` on a clean clone) unless its row says otherwise; the CI runs of commits 5f6dd71 (before the benches found their operating points at a relaxed tolerance) and a6e5176 gave the same figures to the digits shown. signoff's own table marks these rows "on the schematic"; the core's netlist in them is the extracted one that layout/merge.py writes, which each run's cells.spice names as "core, extracted by the project". The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners. The trim, psr, stability and testmode benches measure in both valid held DAC states and report the worse, and the core-alone row holds one state through the DAC's inputs. The trim, psr and testmode benches find each held state once by a 1 µs transient from initial conditions on every latch node, and start every later .ac run's operating point from the node voltages of the nearest code pair solved so far (benches/heldac.py), so that the off bank units' bottom plates sit at their DC level of 0 V.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -99,7 +99,7 @@ The project's own rows guard the trim, hold the model to the extracted core, and
 | Model less extracted core, held-state centre at the model's codes (%) | -0.3 to 0.3 | -0.15 | -0.10 | -0.06 | -0.27 | met |
 | Model less extracted core, test-mode frequency at the model's codes (%) | -0.3 to 0.3 | -0.19 | -0.24 | -0.16 | -0.25 | met |
 
-The centre and loaded Q of the mismatch samples come from the psr bench's runs, which find the codes and measure the tank as the trim bench does (benches/tank.inc). At ss_hot and ss_cold the limited test-mode oscillation settles at about 17 mV per side, and the 101 MHz interferer, which reaches node B through gm_in's parked pair with about 7 mV, beats with it, so the end-of-window peak that the test amplitude row reads falls to 8.4 and 11.4 mV there (runs without the input tone, doc/failures.md). At ss_hot the step from code 3 to code 4, where the three low bits turn off and bit 2 turns on, is 4.2 %, far above the 1.7 % of the step below it, and it sets most of the residual bound there.
+The centre and loaded Q of the mismatch samples come from the psr bench's runs, which find the codes and measure the tank as the trim bench does (benches/heldac.py). At ss_hot and ss_cold the limited test-mode oscillation settles at about 17 mV per side, and the 101 MHz interferer, which reaches node B through gm_in's parked pair with about 7 mV, beats with it, so the end-of-window peak that the test amplitude row reads falls to 8.4 and 11.4 mV there (runs without the input tone, doc/failures.md). At ss_hot the step from code 3 to code 4, where the three low bits turn off and bit 2 turns on, is 4.2 %, far above the 1.7 % of the step below it, and it sets most of the residual bound there.
 
 On the model the SNDR row fails at every corner because of the interferer. With it on the input, the Q procedure of a die stops at a low code once the cap code tunes the tank near 101 MHz, even with the comparator offset of 3 sigma, and the cap count at that low Q code follows the interferer (doc/failures.md). A die trimmed with no input on its pins, as a tester trims it, reads 45.1 to 51.6 dB, with 0.1 dB to spare at ff_cold. At ss_hot and ss_cold a die with an offset of 3 sigma finds no Q code that toggles with no input, and takes the top code. The model's notch, fitted to the noise of its 65536 bits, lies -1.3 to +0.4 % from 100 MHz after the quiet trim, and its test-mode count lies -0.6 to +0.8 % from its notch, so the designed offset of +0.1 % leaves up to 0.7 % of residual. The model's residual bound, with the designed offset taken off, reads 0.76, 2.81, 1.41 and 1.20 % against the transistor row's 1.1 %.
 

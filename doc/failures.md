@@ -162,7 +162,10 @@ To shorten CI, the 1 µs operating-point transients of the held-state .ac benche
 The first layout script kept its own table of device sizes beside the schematic. It drew each negres pair device as two 2 µm fingers, where the schematic had one 4 µm finger, and LVS passed because it merges parallel fingers before it compares widths. The script now reads every size from build/core.spice, and the negres pair devices are two fingers in the schematic too. The extracted netlist came out identical to the one of the CI run of commit 5f6dd71.
 
 ## Bank bottom plates left charged by the transient operating point
-The first model of the tank, built from the extracted core with both tank nodes driven by sources, read its held-state centre 0.28 % under the trim bench's .ac at tt (99.52 against 99.80 MHz at codes 12 and 8). Bisecting the difference between the two circuits found no device or connection that differed. It was the operating point. The .ac benches find theirs by a 1 µs transient from initial conditions (benches/state.inc), and in that transient the bottom plate of every unit whose switch is off is charged by its cap_cmim as the tank nodes rise, and stays there: 0.38 to 0.54 V at tt. Such a node has DC paths only to ground, through the off switch's channel and junction, so its DC level is 0 V, which a Newton operating point finds. The off switches' junction capacitance differs between the two levels, and the centre at codes 12 and 8 moved from 99.80 to 99.52 MHz. The same circuit with the DAC's inputs held by sources read 99.795 MHz from the transient operating point and 99.52 MHz from a Newton one (scratch runs at tt on the extracted core of commit f3c3dd5). On a die the plates leak to 0 V within microseconds to milliseconds of power-up, so the Newton level is the one that the running loop and a trimmed die see. The test-mode and modulator transients start from a Newton point too, so part of the offset that the testmode and residual_bound rows charge against the held-state centre comes from the bench's own operating point. The model and its comparison with the transistors use the Newton level. The .ac benches still use the transient one, which stands as floating-plates in signoff/pending.
+The first model of the tank, built from the extracted core with both tank nodes driven by sources, read its held-state centre 0.28 % under the trim bench's .ac at tt (99.52 against 99.80 MHz at codes 12 and 8). Bisecting the difference between the two circuits found no device or connection that differed. It was the operating point. The .ac benches find theirs by a 1 µs transient from initial conditions (benches/state.inc), and in that transient the bottom plate of every unit whose switch is off is charged by its cap_cmim as the tank nodes rise, and stays there: 0.38 to 0.54 V at tt. Such a node has DC paths only to ground, through the off switch's channel and junction, so its DC level is 0 V, which a Newton operating point finds. The off switches' junction capacitance differs between the two levels, and the centre at codes 12 and 8 moved from 99.80 to 99.52 MHz. The same circuit with the DAC's inputs held by sources read 99.795 MHz from the transient operating point and 99.52 MHz from a Newton one (scratch runs at tt on the extracted core of commit f3c3dd5). On a die the plates leak to 0 V within microseconds to milliseconds of power-up, so the Newton level is the one that the running loop and a trimmed die see. The test-mode and modulator transients start from a Newton point too, so part of the offset that the testmode and residual_bound rows charge against the held-state centre comes from the bench's own operating point. The model and its comparison with the transistors use the Newton level, and so, since the next entry, do the held-state .ac benches.
+
+## Held-state .ac benches on the transient operating point
+The trim, psr and testmode benches found the operating point of every .ac run by a 1 µs transient from the held state's initial conditions, which left the off bank units' bottom plates charged (the entry above) and took about 3.5 s of each run's 4 to 5 s, three or four times a run. Their .ac runs now share benches/heldac.py. It finds each held state once by that transient and writes every node's voltage out (`wrnodev`); later runs start a Newton operating point from those voltages as node sets on every node, which keeps the latch state where node sets on the latch nodes alone did not (the entry "Latch state not held in .ac"), and finds the plates at 0 V. Each run keeps its own node voltages for the next, which starts from the nearest code pair solved so far whose tank decays. Where Newton from another code pair's voltages loses the state, as it did at tt from Q code 0 to Q code 16, whose tank grows, and from there to Q code 8, the bench finds the state at those codes by the transient and runs again; a state lost then is an error. A growing tank shows as a phase that rises through +90 degrees across the peak, now at a Newton point, so the 40 ns ring check of the entry above is gone. At tt the trim took the same codes as before (12 and 8) and read the centre of state 1 at 99.524 MHz (-0.476 %) where the transient operating point read 99.80 MHz, and the psr bench read 30.9 dB in state 1 and 26.4 dB in state 0, as before (scratch runs of the working tree at tt on the extracted core). A trim run took 2.6 minutes of CPU, with six other simulations on the machine.
 
 ## Interferer taken for an oscillation by the model's Q procedure
 On the model at tt, with the comparator offset at its mean (-1 mV) and the 101 MHz interferer at -6 dBFS on the input, every Q code counted 128 to 130 in each of the four windows after the kick, so the Q procedure stopped at code 0 and the long run at those codes read 34.7 dB (scratch runs of the model on parameters from a scratch characterisation at tt). Without the interferer the counts at codes 0 to 8 came from the tank's thermal noise (44 to 124, changing from window to window), and the first code that toggled in all four windows was 10. The interferer reaches node B through gm_in's parked pair (2.7 µS from the input to node A in test mode, against 136 µS in normal mode). This is the failing case of the review's W2 on the model. The model bench prints both thresholds and judges the SNDR row at the codes of the procedure with the interferer, as the row requires. The cure is in the circuit, by taking the input off the tank in test mode.
