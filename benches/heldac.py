@@ -15,8 +15,11 @@ a Q over the search's limit is rejected as well.
 
 import os
 import re
-import subprocess
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+
+import characterise  # noqa: E402
 
 TARGET = 100e6
 Q_LIMIT = 90
@@ -27,18 +30,11 @@ class BenchError(Exception):
 
 
 def run(folder, name, text, tag):
-    """Write a deck into the run folder and run it in one ngspice thread."""
-    path = os.path.join(folder, name)
-    with open(path, "w") as handle:
-        handle.write(text)
-    print(f"{tag}: running {name}", file=sys.stderr)
-    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    with open(path + ".log", "w") as handle:
-        handle.write(log)
-    if done.returncode != 0 or re.search(r"(?m)^Error|fatal error|simulation\(s\) aborted", log):
-        raise BenchError(f"ngspice failed on {name}, see {path}.log")
-    return log
+    """Write a deck into the run folder and run it in one ngspice thread; any error fails it."""
+    try:
+        return characterise.run(folder, name, text, tag)
+    except characterise.CharError as error:
+        raise BenchError(str(error)) from None
 
 
 def value(log, name):
@@ -172,7 +168,8 @@ class HeldAC:
             "meas ac fcoarse max_at mag",
             "let flow = fcoarse * 0.88",
             "let fhigh = fcoarse * 1.12",
-            "ac lin 2401 $&flow $&fhigh",
+            # 0.02 % between points; the peak's place moved by up to 0.01 % from 2401 points
+            "ac lin 1201 $&flow $&fhigh",
             "let hb = v(xdut.bp) - v(xdut.bn)",
             "let mag = abs(hb)",
             "let phs = cph(hb) - cph(hb)[0]",
@@ -289,7 +286,7 @@ def trimmed_codes(tank):
     return refine(tank, capcode, qcode), qcode
 
 
-def environment(tag):
+def environment():
     try:
         return os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
@@ -313,3 +310,14 @@ def tank_figures(tank, capcode, qcode):
         if worst_margin is None or margin < worst_margin:
             worst_q, worst_margin = qval, margin
     return worst_error, worst_q
+
+
+def trim_bench(tag):
+    """The trim bench's part, shared with the psr bench: codes, then the worse state's figures."""
+    folder, header, netlist = environment()
+    tank = HeldAC(folder, header, netlist, tag)
+    capcode, qcode = trimmed_codes(tank)
+    print(f"cap_code = {capcode}")
+    print(f"q_code = {qcode}")
+    error, qload = tank_figures(tank, capcode, qcode)
+    return tank, capcode, qcode, error, qload

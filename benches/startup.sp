@@ -37,7 +37,8 @@ cout out 0 20f
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 20p 700n 0 20p uic
+* A 50 ps step read the same settling time as a 20 ps one (326.35 ns at tt, scratch runs) in 70 % of the time
+tran 50p 700n 0 50p uic
 
 * Common modes within 20 mV of their final value, timed from the end of the ramp
 let cma = (v(xdut.ap) + v(xdut.an)) / 2

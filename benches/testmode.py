@@ -43,7 +43,9 @@ def tran_deck(header, netlist, capcode, qcode, root):
         f"+ vhigh={{vdd}} vvp=\"{root}/build/testctl.vvp\"",
         ".options method=gear reltol=1e-4",
         ".control", "set num_threads=1",
-        f"tran 20p {stop:.4e} 0 20p",
+        # A 50 ps step moved the window's crossing frequency by -0.015 % from a 20 ps one
+        # and left the count alike (scratch runs at tt), in about half the time
+        f"tran 50p {stop:.4e} 0 50p",
         "meas tran tkick when v(kick)=0.5*mean(v(vdd)) rise=1",
         "meas tran tdone when v(done)=0.5*mean(v(vdd)) rise=1",
     ]
@@ -106,7 +108,7 @@ def main():
 
 
 def bench():
-    folder, header, netlist = heldac.environment("testmode")
+    folder, header, netlist = heldac.environment()
     root = os.getcwd()
     if not os.path.exists(os.path.join(root, "build/testctl.vvp")):
         raise BenchError("build/testctl.vvp is missing; run make rtl")

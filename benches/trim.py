@@ -11,12 +11,7 @@ import heldac  # noqa: E402
 
 def main():
     try:
-        folder, header, netlist = heldac.environment("trim")
-        tank = heldac.HeldAC(folder, header, netlist, "trim")
-        capcode, qcode = heldac.trimmed_codes(tank)
-        print(f"cap_code = {capcode}")
-        print(f"q_code = {qcode}")
-        error, qload = heldac.tank_figures(tank, capcode, qcode)
+        _, _, _, error, qload = heldac.trim_bench("trim")
     except heldac.BenchError as error:
         print(f"trim: error: {error}", file=sys.stderr)
         return 1

@@ -293,17 +293,17 @@ def bench_environment():
         raise CharError(f"signoff environment incomplete: {error}") from None
 
 
-def run(folder, name, text):
+def run(folder, name, text, tag="characterise"):
     """Run a deck in the folder; any ngspice error fails it."""
     path = os.path.join(folder, name)
     with open(path, "w") as handle:
         handle.write(text)
-    print(f"characterise: running {name}", file=sys.stderr)
+    print(f"{tag}: running {name}", file=sys.stderr)
     done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     with open(path + ".log", "w") as handle:
         handle.write(log)
-    if done.returncode != 0 or re.search(r"(?m)^(Error|.*fatal error)", log, re.I):
+    if done.returncode != 0 or re.search(r"(?m)^(Error|.*fatal error|.*simulation\(s\) aborted)", log, re.I):
         raise CharError(f"ngspice failed on {name}, see {path}.log")
     return log
 
