@@ -24,8 +24,8 @@ CYCLES = SKIP_BITS + KEEP
 
 # The model's nominal die, trimmed with no input as the model bench does for its comparisons
 OFFSET_MEAN = -1.0e-3
-BACKOFF = 2
-DESIGNED_OFFSET_PCT = 0.1
+BACKOFF = procedures.BACKOFF
+DESIGNED_OFFSET_PCT = procedures.DESIGNED_OFFSET_PCT
 
 
 def transient_deck(header, netlist, root, cap, q, vdd):

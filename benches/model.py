@@ -28,8 +28,8 @@ OFFSET_MEAN = -1.0e-3
 OFFSET_3SIGMA = 20.9e-3
 
 # Trim procedure constants, as the README gives them
-BACKOFF = 2
-DESIGNED_OFFSET_PCT = 0.1
+BACKOFF = procedures.BACKOFF
+DESIGNED_OFFSET_PCT = procedures.DESIGNED_OFFSET_PCT
 
 # Test-mode comparison: kick pulse and counting span, as in the transistor deck below
 KICK_FROM_NS, KICK_UPTO_NS = 5.045, 7.545

@@ -14,6 +14,15 @@ TARGET_COUNT = 128
 SUM_WINDOWS = 16
 Q_WINDOWS = 4
 TOGGLE_COUNT = 112
+# The Q code is the threshold less the back-off, and the cap count's target is 2048 corrected by
+# the designed test-mode offset; the README's trim procedure gives the reasons for both
+BACKOFF = 1
+DESIGNED_OFFSET_PCT = 0.1
+# An oscillation of the tank toggles three cap codes either side as well, at counts that fall as
+# the code rises (one code moves the centre by 1 % or more, 1.3 counts or more); a tone from outside
+# that the tank passes near one code does neither
+FOLLOW_CODES = 3
+FOLLOW_COUNTS_PER_CODE = 1.0
 FULL_SCALE = 0.2
 SIGNAL_HZ = 100.09765625e6
 INTERFERER_HZ = 101e6
@@ -94,13 +103,29 @@ def toggles(counts):
     return all(count >= TOGGLE_COUNT for count in counts)
 
 
+def follows_code(model, cap, q, interferer=0.5, log=None):
+    """Whether the toggling at this Q code is the tank's: it toggles FOLLOW_CODES codes either side
+    too (both on one side near an end of the range), and the count falls as the code rises."""
+    low = max(min(cap - FOLLOW_CODES, CODES - 1 - 2 * FOLLOW_CODES), 0)
+    high = low + 2 * FOLLOW_CODES
+    means = {}
+    for code in (low, high):
+        counts = model.counts(code, q, boost=False, windows=Q_WINDOWS, interferer=interferer)
+        if log:
+            log(f"q_check cap {code} q {q} counts {' '.join(map(str, counts))}")
+        if not toggles(counts):
+            return False
+        means[code] = np.mean(counts)
+    return means[low] - means[high] >= FOLLOW_COUNTS_PER_CODE * (high - low)
+
+
 def q_threshold(model, cap, interferer=0.5, log=None):
-    """First Q code whose count keeps toggling over four windows after one start."""
+    """First Q code whose count keeps toggling over four windows after one start, as the tank's."""
     for q in range(CODES):
         counts = model.counts(cap, q, boost=False, windows=Q_WINDOWS, interferer=interferer)
         if log:
             log(f"q_step cap {cap} q {q} counts {' '.join(map(str, counts))}")
-        if toggles(counts):
+        if toggles(counts) and follows_code(model, cap, q, interferer, log):
             return q
     return None
 

@@ -82,16 +82,21 @@ def test_model_stops_on_a_missing_parameter(tmp_path):
 
 
 class FakeModel:
-    """Counts from a table: a die whose tank oscillates from Q code 9 at every cap code."""
+    """Counts from a table: a die whose tank oscillates from Q code 9 at every cap code, at a count
+    that falls as the code rises. An interferer that toggles counts 129 at every code, or only
+    within one code of interferer_cap."""
 
-    def __init__(self, threshold=9, interferer_toggles=False):
-        self.threshold, self.interferer_toggles = threshold, interferer_toggles
+    def __init__(self, threshold=9, interferer_toggles=False, interferer_cap=None):
+        self.threshold, self.interferer_toggles, self.interferer_cap = threshold, interferer_toggles, interferer_cap
 
     def counts(self, cap, q, boost, windows, interferer=0.5):
         if boost:
             return [int(round((140 - cap) * 0.95))] * windows
-        if q >= self.threshold or (interferer > 0 and self.interferer_toggles):
-            return [128] * windows
+        if q >= self.threshold:
+            return [150 - cap] * windows
+        near = self.interferer_cap is None or abs(cap - self.interferer_cap) <= 1
+        if interferer > 0 and self.interferer_toggles and near:
+            return [129] * windows
         return [100, 40, 5, 0][:windows]
 
 
@@ -105,10 +110,17 @@ def test_q_procedure_takes_the_top_code_when_nothing_toggles():
     assert procedures.q_procedure(FakeModel(threshold=99), 16, backoff=2) == (32, 31)
 
 
-def test_q_procedure_is_fooled_by_a_toggling_interferer():
-    print("test_model: an interferer that toggles the comparator at every code")
-    assert procedures.q_procedure(FakeModel(interferer_toggles=True), 16, backoff=2) == (0, 0)
-    assert procedures.q_procedure(FakeModel(interferer_toggles=True), 16, backoff=2, interferer=0.0) == (9, 7)
+def test_q_procedure_rejects_a_toggling_interferer():
+    print("test_model: an interferer that toggles the comparator at every code, or near one code")
+    for model in (FakeModel(interferer_toggles=True), FakeModel(interferer_toggles=True, interferer_cap=16)):
+        assert procedures.q_procedure(model, 16, backoff=2) == (9, 7)
+        assert procedures.q_procedure(model, 16, backoff=2, interferer=0.0) == (9, 7)
+
+
+@pytest.mark.parametrize("cap", [0, 1, 16, 30, 31])
+def test_q_procedure_checks_codes_inside_the_range(cap):
+    print(f"test_model: the code check at cap code {cap}")
+    assert procedures.q_procedure(FakeModel(), cap, backoff=1) == (9, 8)
 
 
 def test_cap_procedure_finds_the_code_nearest_the_target_in_either_direction():

@@ -29,15 +29,15 @@ The resonator core (gm_in, both gm_res, both capbank, both negres and both cmfb,
 
 The tester picks both codes of each die in test mode, and the receiver's controller runs the same steps again at power-up and after a temperature change. One count of a 256-clock window is fs/512, about 0.78 MHz.
 
-1. Set the cap code to the last one chosen, or 16 on a new die. Set test high and boost low, and step qtrim up from 0. At each Q code, raise start once and read the contiguous windows that follow without a new kick. The first code at which the count keeps toggling over four successive windows is the oscillation threshold, and the Q code is that threshold less the back-off of 2 codes.
+1. Set the cap code to the last one chosen, or 16 on a new die. Set test high and boost low, and step qtrim up from 0. At each Q code, raise start once and read the contiguous windows that follow without a new kick. Where the count keeps toggling over four successive windows, check that the tank makes it: set the cap code 3 below and then 3 above (near an end of the range, the two codes 6 apart nearest it), raise start once at each, and require the count to keep toggling over four windows at both, with a mean at the lower code at least 6 above the mean at the higher. The first Q code that passes is the oscillation threshold, and the Q code is that threshold less the back-off of 1 code.
 2. Set test and boost high with qtrim at the Q code of step 1. Bisect the cap code (the frequency falls as the code rises), and at each code raise start once and sum 16 contiguous windows. Keep the code whose sum lies nearest 2050, which is 2048 (16 times 128) corrected by the designed test-mode offset of +0.1 %, comparing the ends of the last interval and their outer neighbours.
 3. Repeat step 1 at the chosen cap code, and step 2 once more if the Q code moved.
 
 The cap code is counted at the trimmed Q code, and not at qtrim 0, because the Q code moves the centre by up to 2 % at the slow corners (ss_hot: 99.9 MHz at Q code 0 and 102.1 MHz at Q code 23, code 3, schematic). The limiter bounds the amplitude there.
 
-A window toggles when it counts 112 or more. Where no Q code toggles, set the top code, 31. The back-off is 2 codes. On the model at tt, back-offs of 0, 1 and 2 read 50.7, 51.5 and 51.7 dB in the mean of three seeds, and 3 and 4 read 48.7 and 47.1 dB (scratch runs on parameters from a scratch characterisation at tt). The larger of the good back-offs leaves room for the tank's loss to drift after the trim. The designed offset is +0.1 %, so the target sum is 2050. It is the mean of the model's test-mode count less its running loop's notch, fitted to the noise, at tt, ss_cold and ff_cold (+0.15, -0.64 and +0.81 %, model bench run of the working tree before the CI run; the notch at ss_hot was not fitted). The spread between corners is larger than the offset itself.
+A window toggles when it counts 112 or more. Where no Q code toggles, set the top code, 31. The check at the neighbouring codes tells the tank's oscillation from a tone that reaches node B from outside: the oscillation's count falls by 1.3 counts or more a code, and it toggles at codes 3 either side, while a 101 MHz interferer that the tank passes near one code toggles the comparator only near that code, or at every code at one count. On the model at tt, a die with the comparator offset at 3 sigma on either side took threshold 7 with the interferer at -6 dBFS and threshold 12 without it; with the check it takes threshold 12 in both (scratch runs on the model bench's parameters of the working tree). The back-off is 1 code. On the model at tt, back-offs of 0, 1 and 2 read 50.7, 51.5 and 51.7 dB in the mean of three seeds, and 3 and 4 read 48.7 and 47.1 dB (scratch runs on parameters from a scratch characterisation at tt). At ff_cold, where one Q code moves the loaded Q from 57 to 122 (trim bench, extracted core), a back-off of 2 left the nominal die trimmed with no input at 45.1 dB and a back-off of 1 at 48.5 dB, while at tt it moved that die from 51.6 to 51.0 dB and at ss_hot and ss_cold, which take the top code, nothing (scratch runs of the model on the model bench's parameters of the working tree at each corner). The designed offset is +0.1 %, so the target sum is 2050. It is the mean of the model's test-mode count less its running loop's notch, fitted to the noise, at tt, ss_cold and ff_cold (+0.15, -0.64 and +0.81 %, model bench run of the working tree before the CI run; the notch at ss_hot was not fitted). The spread between corners is larger than the offset itself.
 
-Both procedures fail today when a 101 MHz interferer at -6 dBFS stands on the input, as it can at a rerun in the field. The interferer reaches node B through gm_in's parked pair, and once the cap code tunes the tank near 101 MHz it toggles the comparator at every Q code with boost low, even with a comparator offset of 3 sigma. The model shows it at every corner (doc/failures.md). A tester trims with no input on the pins, and the project's row sndr_quiet judges the model there.
+The cap procedure still fails at the slow corners when a 101 MHz interferer at -6 dBFS stands on the input, as it can at a rerun in the field. The interferer reaches node B through gm_in's parked pair with about 7 mV per side. At ss_hot and ss_cold no Q code toggles with boost low for a die with the comparator offset at 3 sigma, so the top code is taken, and with boost high the limited oscillation there, about 17 mV per side, beats with the interferer; windows lose counts, the sums read low and the bisection walks to cap code 2. On the model with the interferer the two 3-sigma dies read 48.3 and 50.7 dB at tt and 48.1 and 50.0 dB at ff_cold, but 40.7 and 43.1 dB at ss_hot and 11.7 and 13.1 dB at ss_cold (scratch runs of the model on the model bench's parameters of the working tree, doc/failures.md). The cure is in the circuit: taking the input off the tank in test mode. A tester trims with no input on the pins, and the project's row sndr_quiet judges the model there.
 
 ### Model
 

@@ -170,6 +170,17 @@ The trim, psr and testmode benches found the operating point of every .ac run by
 ## Interferer taken for an oscillation by the model's Q procedure
 On the model at tt, with the comparator offset at its mean (-1 mV) and the 101 MHz interferer at -6 dBFS on the input, every Q code counted 128 to 130 in each of the four windows after the kick, so the Q procedure stopped at code 0 and the long run at those codes read 34.7 dB (scratch runs of the model on parameters from a scratch characterisation at tt). Without the interferer the counts at codes 0 to 8 came from the tank's thermal noise (44 to 124, changing from window to window), and the first code that toggled in all four windows was 10. The interferer reaches node B through gm_in's parked pair (2.7 µS from the input to node A in test mode, against 136 µS in normal mode). This is the failing case of the review's W2 on the model. The model bench prints both thresholds and judges the SNDR row at the codes of the procedure with the interferer, as the row requires. The cure is in the circuit, by taking the input off the tank in test mode.
 
+## SNDR row with the interferer on the input
+The SNDR row trims each die with the 101 MHz interferer at -6 dBFS on the input, and on the model it failed at every corner (the entry above; clean-clone CI run of commit 709cf20: 21.6 dB at tt, 40.7 dB at ss_hot, 11.7 dB at ss_cold, nothing measurable at ff_cold). Two attempts went into the trim procedure; each was judged on the model bench's parameters of the working tree at the four corners (scratch runs of the model, both 3-sigma comparator offsets, 65536 cycles; the first row is the model bench itself on the same parameters).
+
+| Attempt | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| procedure as it was (threshold, back-off 2) | 39.8, 21.6 | 43.4, 40.7 | 11.7, 13.1 | 8.1, no tone 10 dB above the noise |
+| 1. the tank must also toggle 3 codes either side, its count falling with the code | 49.9, 48.5 | 43.1, 40.7 | 11.7, 13.1 | 44.4, 44.2 |
+| 2. as 1, with a back-off of 1 code | 50.7, 48.3 | 43.1, 40.7 | 11.7, 13.1 | 50.0, 48.1 |
+
+Attempt 1 stops the interferer from passing for an oscillation in the Q procedure. At tt the interferer toggled the comparator from Q code 7 at cap code 11, near 101 MHz, but not at code 8, so the check rejected codes 7 to 11 and took 12, the threshold without the interferer. With the comparator offset at its mean (-1 mV) the interferer toggles the comparator at every code with boost low, at 129 counts, and the check held that die at threshold 10 where it would have taken 8 (47.6 dB instead of 44.8 dB). Attempt 2 is for ff_cold, where one Q code moves the loaded Q from 57 to 122 (trim bench), so the back-off of 2 left too little Q. Neither reaches the slow corners. There no Q code toggles with boost low at a 3-sigma offset, so the top code is taken whatever the procedure, and the cap count with boost high, where the limited oscillation has about 17 mV per side, beats with the interferer's 7 mV: windows lose counts, the sums read low, and the bisection walked to cap code 2 at both slow corners. The third attempt belongs in the circuit, taking the input off the tank in test mode, and has not been made.
+
 ## Model tank composed from the wrong measurements
 The first characterisation held each tank node with grounded sources at its common mode, drove both nodes together to measure each cap code and each Q code, and took the cross terms from the reference codes alone. At tt, codes 12 and 8, its linearised tank read 99.07 MHz and Q 66 in the held state, against 99.80 MHz and Q 76 on the transistors (scratch runs on the extracted core of commit f3c3dd5). Three causes were found by measuring the admittance matrix directly at those codes. The grounded sources also held each node's common mode at 100 MHz, which in the held state, with its DC differential, couples back into the differential. The cross capacitance between the nodes moves with the cap code (-10.9 fF at code 16, -6.1 fF at code 12), because the bottom-plate nets of the two nodes' banks couple across the shared array. And the cross conductance moves with the Q code (by 0.5 µS from code 16 to code 8) through the common-mode shift of the trim pair's tail current, which the summed drive charged to the node itself. Q is that sensitive because the net loss of each node is only a few microsiemens. The characterisation now holds each node's differential with a floating source and leaves its common mode to its own loop, drives one node at a time at every cap code and every measured Q code, and measures the change of the admittance with each node's DC differential. The model's held-state centre then read within 0.16 % and its test-mode frequency within 0.15 % of the transistors at tt.
 
