@@ -69,39 +69,39 @@ Five port lists differ from the first plan. Both DACs share one cell and one fil
 
 ## Results
 
-The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from its layout, and the rest of the circuit (bias, DAC, preamplifier, latch, clock buffer) as schematic with estimated wire loads. The rows of the model and the agreement come from the clean-clone `.ci/run` of commit 709cf20 on the model of the extracted core. Every other figure below comes from the CI run of commit 5850960 (`.ci/run` on a clean clone) unless its row says otherwise; the CI runs of commits 5f6dd71 (before the benches found their operating points at a relaxed tolerance) and a6e5176 gave the same figures to the digits shown. signoff's own table marks these rows "on the schematic"; the core's netlist in them is the extracted one that layout/merge.py writes, which each run's cells.spice names as "core, extracted by the project". The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners. The trim, psr, stability and testmode benches measure in both valid held DAC states and report the worse, and the core-alone row holds one state through the DAC's inputs. The trim, psr and testmode benches find each held state once by a 1 µs transient from initial conditions on every latch node, and start every later .ac run's operating point from the node voltages of the nearest code pair solved so far (benches/heldac.py), so that the off bank units' bottom plates sit at their DC level of 0 V.
+The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from its layout, and the rest of the circuit (bias, DAC, preamplifier, latch, clock buffer) as schematic with estimated wire loads. Every figure below comes from the clean-clone `.ci/run` of commit 608eca4 unless its row says otherwise; the rows of the model and the agreement come from its model of the extracted core. signoff's own table marks these rows "on the schematic"; the core's netlist in them is the extracted one that layout/merge.py writes, which each run's cells.spice names as "core, extracted by the project". The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners. The trim, psr, stability and testmode benches measure in both valid held DAC states and report the worse, and the core-alone row holds one state through the DAC's inputs. The trim, psr and testmode benches find each held state once by a 1 µs transient from initial conditions on every latch node, and start every later .ac run's operating point from the node voltages of the nearest code pair solved so far (benches/heldac.py), so that the off bank units' bottom plates sit at their DC level of 0 V.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | 100 MHz tone less input, -6 dBFS (dB) | -2.5 to 2.5 | -0.18 | -0.93 | 1.14 | 1.31 | met |
-| Resonator centre at the chosen cap code (%) | -2 to 2 | -0.20 | 1.00 | -0.39 | 0.19 | met on the extracted core |
-| Loaded Q at the chosen Q code | 30 to 150 | 75.9 | 74.5 | 68.6 | 56.9 | met on the extracted core |
-| Input-referred supply rejection at 100 MHz (dB) | 35 or more | 26.4 | 21.2 | 27.6 | 29.6 | missed, pending |
+| Resonator centre at the chosen cap code (%) | -2 to 2 | -0.48 | 0.39 | -0.68 | 0.16 | met on the extracted core |
+| Loaded Q at the chosen Q code | 30 to 150 | 75.3 | 72.4 | 68.7 | 56.9 | met on the extracted core |
+| Input-referred supply rejection at 100 MHz (dB) | 35 or more | 26.4 | 21.3 | 27.7 | 29.6 | missed, pending |
 | Supply rejection, 10 mismatch samples at tt (dB) | 35 or more | 25.8 to 27.0 | | | | missed, pending |
-| Test-mode count less .ac centre (%) | -2 to 2 | -0.62 | -1.76 | -1.20 | 0.61 | met on the extracted core |
+| Test-mode count less .ac centre (%) | -2 to 2 | -0.35 | -1.17 | -0.91 | 0.62 | met on the extracted core |
 | Power (mW) | 13 or less | 2.72 | 2.29 | 2.25 | 3.14 | met at tt, the only corner the row names |
 | Worst common-mode loop phase margin (degrees) | 45 or more | 67.9 | 79.2 | 75.0 | 58.2 | met |
-| Start-up, settled after the 200 ns ramp (ns) | 500 or less | 326 | 318 | 332 | 300 | met |
-| SNDR on the model in 1 MHz, trims with the interferer, worse of the 3-sigma offsets (dB) | 45 or more | 21.6 | 40.7 | 11.7 | not measured (no tone 10 dB above the noise) | missed, pending |
-| Model tone less transistor tone (dB) | -1 to 1 | 0.02 | -0.06 | -0.27 | 0.10 | met |
+| Start-up, settled after the 200 ns ramp (ns) | 500 or less | 326 | 318 | 332 | 305 | met |
+| SNDR on the model in 1 MHz, trims with the interferer, worse of the 3-sigma offsets (dB) | 45 or more | 48.3 | 40.7 | 11.7 | 48.1 | missed at ss_hot and ss_cold, pending |
+| Model tone less transistor tone (dB) | -1 to 1 | -0.21 | -0.05 | -0.27 | -0.42 | met |
 
 The project's own rows guard the trim, hold the model to the extracted core, and judge the model with a tester's trim; signoff/core.toml holds one row on the core alone.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Residual bound: test-mode offset at the picked code, half the larger step, 0.05 (%) | 1.1 or less | 1.02 | 3.43 | 1.92 | 1.05 | missed at ss_hot and ss_cold, pending |
-| Test-mode amplitude per side at the end of the window (mV) | 22 or more | 49.9 | 8.4 | 11.4 | 29.5 | missed at ss_hot and ss_cold, pending |
-| Centre, 10 mismatch samples at tt (%) | -2 to 2 | -0.53 to 0.68 | | | | met |
-| Loaded Q, 10 mismatch samples at tt | 30 to 150 | 47.8 to 86.0 | | | | met |
+| Residual bound: test-mode offset at the picked code, half the larger step, 0.05 (%) | 1.1 or less | 0.85 | 2.75 | 1.63 | 1.01 | missed at ss_hot and ss_cold, pending |
+| Test-mode amplitude per side at the end of the window (mV) | 22 or more | 49.6 | 8.0 | 11.8 | 29.2 | missed at ss_hot and ss_cold, pending |
+| Centre, 10 mismatch samples at tt (%) | -2 to 2 | -0.24 to 0.41 | | | | met |
+| Loaded Q, 10 mismatch samples at tt | 30 to 150 | 47.6 to 85.3 | | | | met |
 | Comparator offset (schematic), 10 mismatch samples at tt, mean and 3 sigma (mV) | -30 to 30 | -1.0 ± 20.9 | | | | met |
 | Core alone, centre at cap code 15 and Q code 0 (MHz) | 70 to 135 | 96.1 | 76.3 | 90.6 | 121.2 | met, with DRC and LVS clean |
-| SNDR on the model in 1 MHz, nominal die trimmed with no input (dB) | 45 or more | 51.6 | 47.7 | 49.0 | 45.1 | met |
-| Model less extracted core, held-state centre at the model's codes (%) | -0.3 to 0.3 | -0.15 | -0.10 | -0.06 | -0.27 | met |
-| Model less extracted core, test-mode frequency at the model's codes (%) | -0.3 to 0.3 | -0.19 | -0.24 | -0.16 | -0.25 | met |
+| SNDR on the model in 1 MHz, nominal die trimmed with no input (dB) | 45 or more | 51.1 | 47.2 | 49.0 | 48.5 | met |
+| Model less extracted core, held-state centre at the model's codes (%) | -0.3 to 0.3 | -0.10 | -0.65 | -0.06 | -0.26 | missed at ss_hot, pending |
+| Model less extracted core, test-mode frequency at the model's codes (%) | -0.3 to 0.3 | -0.15 | -0.23 | -0.16 | -0.28 | met |
 
-The centre and loaded Q of the mismatch samples come from the psr bench's runs, which find the codes and measure the tank as the trim bench does (benches/heldac.py). At ss_hot and ss_cold the limited test-mode oscillation settles at about 17 mV per side, and the 101 MHz interferer, which reaches node B through gm_in's parked pair with about 7 mV, beats with it, so the end-of-window peak that the test amplitude row reads falls to 8.4 and 11.4 mV there (runs without the input tone, doc/failures.md). At ss_hot the step from code 3 to code 4, where the three low bits turn off and bit 2 turns on, is 4.2 %, far above the 1.7 % of the step below it, and it sets most of the residual bound there.
+The centre and loaded Q of the mismatch samples come from the psr bench's runs, which find the codes and measure the tank as the trim bench does (benches/heldac.py). At ss_hot and ss_cold the limited test-mode oscillation settles at about 17 mV per side, and the 101 MHz interferer, which reaches node B through gm_in's parked pair with about 7 mV, beats with it, so the end-of-window peak that the test amplitude row reads falls to 8.0 and 11.8 mV there (runs without the input tone, doc/failures.md). At ss_hot the step from code 3 to code 4, where the three low bits turn off and bit 2 turns on, is 4.1 %, far above the 1.6 % of the step below it, and it sets most of the residual bound there. The held-state centres now sit at the bottom plates' DC level, which moved the test-mode count's error from the centre at tt from -0.62 % (CI run of commit 5850960) to -0.35 %, and the test-mode offset that the residual bound charges there to +0.07 %.
 
-On the model the SNDR row fails at every corner because of the interferer. With it on the input, the Q procedure of a die stops at a low code once the cap code tunes the tank near 101 MHz, even with the comparator offset of 3 sigma, and the cap count at that low Q code follows the interferer (doc/failures.md). A die trimmed with no input on its pins, as a tester trims it, reads 45.1 to 51.6 dB, with 0.1 dB to spare at ff_cold. At ss_hot and ss_cold a die with an offset of 3 sigma finds no Q code that toggles with no input, and takes the top code. The model's notch, fitted to the noise of its 65536 bits, lies -1.3 to +0.4 % from 100 MHz after the quiet trim, and its test-mode count lies -0.6 to +0.8 % from its notch, so the designed offset of +0.1 % leaves up to 0.7 % of residual. The model's residual bound, with the designed offset taken off, reads 0.76, 2.81, 1.41 and 1.20 % against the transistor row's 1.1 %.
+On the model the SNDR row is met at tt and ff_cold and fails at ss_hot and ss_cold. The Q procedure's check at the neighbouring codes keeps the 101 MHz interferer from passing for an oscillation, and a die with either 3-sigma comparator offset takes the same Q threshold with the interferer as without it at tt (12) and within one code at ff_cold (6 against 5). At the slow corners no Q code toggles with boost low at a 3-sigma offset, the top code is taken, and the cap count, whose limited oscillation beats with the interferer, walks to cap code 2 (doc/failures.md). A die trimmed with no input on its pins, as a tester trims it, reads 47.2 to 51.1 dB. At ss_hot the check finds no threshold for that die either and leaves it at Q code 31, where the model's held tank grows, so its held-state centre reads 0.65 % under the transistors' small-signal .ac; at Q code 29, which it took before the check, the two agreed within 0.1 % (listed as centre_delta in signoff/pending). The model's notch, fitted to the noise of its 65536 bits after the quiet trim, lies +0.49, +0.73, -1.32 and -0.21 % from 100 MHz (tt, ss_hot, ss_cold, ff_cold), and its test-mode count lies -0.19, -1.25, +0.25 and +0.30 % from its notch. The model's residual bound, with the designed offset of +0.1 % taken off, reads 0.95, 3.42, 1.41 and 0.74 % against the transistor row's 1.1 %.
 
 The benches also print figures that no row judges:
 
@@ -111,7 +111,7 @@ The benches also print figures that no row judges:
 | Cap code and Q code chosen by the trim bench | 12, 8 | 3, 24 | 10, 31 | 28, 3 |
 | Peak node swing per side in the modulator transient (mV) | 82 | 76 | 77 | 89 |
 | Test-mode count (window of 256 clocks) | 127 | 127 | 126 | 129 |
-| Bank step to the neighbouring codes at the count's code (%) | 1.19, 1.49 | 1.66, 4.21 | 2.44, 1.35 | 1.06, 0.87 |
+| Bank step to the neighbouring codes at the count's code (%) | 1.17, 1.47 | 1.62, 4.10 | 2.42, 1.33 | 1.05, 0.87 |
 
 The spectrum of the typical run's 256 kept bits is in `doc/spectrum_tt.png`, from a `signoff sim` run of the modulator bench on the extracted core of commit f48265b, whose netlists are those of this landing. With 256 bits the 1 MHz channel is narrower than one bin, so the bench's in-band SNDR figure is only an estimate, and the SNDR rows are judged on the model's 65536 bits.
 
@@ -135,11 +135,21 @@ make test
 
 The supply rejection of the running loop (2048 kept bits, 100 mV of ripple at 99.41 MHz, a -12 dBFS tone at 100.98 MHz, codes from the plain operating point) runs outside CI with `make psr-tran`. On the schematic of commit 0fd8723 it read 39.7 dB at ss_hot, where the held-state psr bench reads 20.8 dB. At tt and ff_cold the ripple tone did not clear the neighbouring noise by 10 dB, so those runs bound it at 47.9 dB or more and 44.9 dB or more. ss_cold was not run. Each corner takes 40 to 50 CPU minutes.
 
-The running loop's notch on the extracted core, 4096 kept bits at -6 dBFS and 100.098 MHz, at a cap code and both its neighbours at ss_hot and tt (make variables NOTCH_CAP_ss_hot, NOTCH_Q_ss_hot and so on), with the model at the same codes and stimulus, runs outside CI with `make notch`. It prints the in-band SNDR and the notch fitted to the noise of each run, from benches/notch_post.py and benches/notch_model.py. Each transistor run takes about 100 CPU minutes, and the full set has not been run yet:
+The running loop's notch on the extracted core, 4096 kept bits at -6 dBFS and 100.098 MHz, at a cap code and both its neighbours at ss_hot and tt (make variables NOTCH_CAP_ss_hot, NOTCH_Q_ss_hot and so on), with the model at the same codes and stimulus, runs outside CI with `make notch`. It prints the in-band SNDR and the notch fitted to the noise of each run, from benches/notch_post.py and benches/notch_model.py. Each transistor run took about 140 to 160 CPU minutes on the machine of this landing:
 
 ```
 make notch
 ```
+
+One run of `make notch` on commit 46acc35 (the netlists and the model of commit 608eca4; transistors on the extracted core, the model on its own characterisation of the same corner, both at the comparator offset's mean and Q code 24 at ss_hot, 8 at tt):
+
+| Corner, cap code | Transistors: SNDR in 1 MHz (dB), notch (MHz) | Model: SNDR in 1 MHz (dB), notch (MHz) | Model less transistors (dB) |
+|---|---|---|---|
+| ss_hot, 2 | 45.8, 99.58 | 50.1, 101.37 | +4.3 |
+| ss_hot, 3 (the count's code) | 45.4, 98.80 | 46.9, 98.94 | +1.5 |
+| ss_hot, 4 | 33.8, 95.30 | 37.6, 94.91, outside the ±4 MHz about 100 MHz in which benches/notch_model.py fits, so that run ends in an error; benches/notch_post.py fits about the density's coarse minimum | +3.8 |
+TT_ROWS
+At ss_hot the model ranks the three codes as the transistors do, and reads the count's code within 2 dB, but it is 4.3 and 3.8 dB optimistic at the neighbours, and at code 2 it places the notch 1.8 % above the transistors'. The model's tank falls in centre with amplitude only through gm_res's DC curves and its capacitance against DC differential, about 0.4 % of the 1.0 % that a kicked transistor tank falls at 50 mV per side (doc/failures.md, Noise floor at the running loop's notch), so the running loop's notch lies lower on the transistors and the model misses the floor that the moving notch and the DACs' switching make. The model's records are the bench's own seeded 4096 bits; the transistors' scatter between runs of one code was 2 dB at ss_hot (two tone phases, doc/failures.md).
 
 The crossed corners of doc/crossed_corners.md run outside CI, a few at a time, with their figures in `build/crossed_*.log`:
 
@@ -151,24 +161,26 @@ make crossed
 
 ## Run time
 
-`make test` must stay within 180 CPU-minutes, so that CI finishes within 120 minutes on a 2-core machine, and near 30 minutes on 8 cores. It does not yet, and this stands in signoff/pending as ci-budget. The clean-clone `.ci/run` of commit 709cf20 took 4548 s (75.8 minutes) in `make test` on 8 cores and 298 CPU-minutes (the user and system time of every process), with four scratch simulations at the lowest priority also on the machine. It ended in SIGNOFF PASS for the core and SIGNOFF OPEN for warpnotch, with the model's fault caught. A local `make test` of the same benches took 287 CPU-minutes and 79 minutes, with other simulations sharing the machine. The table gives each bench's CPU-minutes from that run, estimated from each run's wall time, which the load of about two processes a core doubled; the estimates add up to the measured total.
+`make test` must stay within 180 CPU-minutes, so that CI finishes within 120 minutes on a 2-core machine, and near 30 minutes on 8 cores. It does not yet, and this stands in signoff/pending as ci-budget.
 
-| Bench | Runs | CPU-minutes |
-|---|---|---|
-| psr: code search, centre and Q, supply rejection | 4 corners, 10 samples | 59 |
-| testmode: code searches by .ac, then the 810 ns transient with the counter | 4 corners | 53 |
-| modulator | 4 corners | 37 |
-| model: characterisation, trims, 65536-cycle runs, held .ac and test transient on the transistors | 4 corners | 31 |
-| startup | 4 corners | 23 |
-| agreement: characterisation, trims, 64 + 128 transistor cycles | 4 corners | 45 |
-| trim | 4 corners | 16 |
-| model fault (the model bench again) | 4 corners | 16 |
-| offset | 10 samples | 6 |
-| stability | 4 corners | 2 |
-| pytest, build, signoff/core.toml | | 3 |
-| testctl bench, reset test and flow, not built yet | | about 5, estimated |
+The trim, psr and testmode benches now start each held-state .ac run from node sets (benches/heldac.py) instead of a 1 µs transient, and the test-mode and start-up transients run at a 50 ps step. The machine of this landing is slower than the one that ran commit 709cf20: the start-up bench's deck as it was took 792 CPU-seconds at tt here against 273 there, 2.9 times as long, both beside six other simulations. The table gives each bench's CPU-minutes on this machine, from one run at tt of each (scratch runs of the working tree beside eight to ten other simulations) times its number of runs.
 
-That is about 292 CPU-minutes with the testctl bench and flow, 112 over the budget, and the benches that were there before the model take about 195 of them. The psr, trim and testmode benches each search their codes with .ac runs from a held state, and the psr bench does so for each of its 14 runs, so those searches are the cut to make. No bench whose figures are locked was cut here. The characterisation starts each .ac run from node sets at an operating point it has found once, because the circuit's own operating point fails its first Newton pass and falls back to gmin stepping, which took about ten times as long a run.
+| Bench | Runs | CPU-seconds a run at tt | CPU-minutes |
+|---|---|---|---|
+| testmode: code search by .ac, then the 810 ns transient with the counter | 4 corners | 1130 | 75 |
+| agreement: characterisation, trims, 64 + 128 transistor cycles | 4 corners | 1035 | 69 |
+| model: characterisation, trims, 65536-cycle runs, held .ac and test transient on the transistors | 4 corners | 835 | 56 |
+| model fault (the model bench again, row sndr_quiet) | 4 corners | 835 | 56 |
+| modulator | 4 corners | 835 | 56 |
+| startup | 4 corners | 551 | 37 |
+| psr: code search, centre and Q, supply rejection | 4 corners, 10 samples | 121 | 28 |
+| trim | 4 corners | 73 to 159 | 8 |
+| stability | 4 corners | 72 | 5 |
+| offset | 10 samples | not timed here | about 16, the 709cf20 estimate times 2.9 |
+| pytest, build, signoff/core.toml | | | about 5 |
+| testctl bench, reset test and flow, not built yet | | | about 15, the 709cf20 estimate times 2.9 |
+
+That is about 426 CPU-minutes on this machine, about 147 on the scale of the machine that ran commit 709cf20, and the measured total lies near it: the clean-clone `.ci/run` of commit 608eca4 took 3792 s (63 minutes) in `make test` on 8 cores and 381 CPU-minutes in all (22642 s user, 206 s system), with six `make notch` transistor runs at a low priority on the same machine. On this machine a 2-core CI would take over three hours, so the budget is not met here, and ci-budget stays in signoff/pending. The next cut is in the characterisation, which the model bench, its fault run and the agreement bench each make at every corner: in its .ac deck 56 of 149 operating points start from the node sets of the reference codes, fail their first Newton pass at other Q codes and in test mode, and fall back to gmin stepping (a scratch run at tt), and that deck takes 6 of the 9 minutes of a characterisation here. No bench whose figures are locked was cut.
 
 ## Ports
 
