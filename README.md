@@ -148,8 +148,11 @@ One run of `make notch` on commit 46acc35 (the netlists and the model of commit 
 | ss_hot, 2 | 45.8, 99.58 | 50.1, 101.37 | +4.3 |
 | ss_hot, 3 (the count's code) | 45.4, 98.80 | 46.9, 98.94 | +1.5 |
 | ss_hot, 4 | 33.8, 95.30 | 37.6, 94.91, outside the ±4 MHz about 100 MHz in which benches/notch_model.py fits, so that run ends in an error; benches/notch_post.py fits about the density's coarse minimum | +3.8 |
-TT_ROWS
-At ss_hot the model ranks the three codes as the transistors do, and reads the count's code within 2 dB, but it is 4.3 and 3.8 dB optimistic at the neighbours, and at code 2 it places the notch 1.8 % above the transistors'. The model's tank falls in centre with amplitude only through gm_res's DC curves and its capacitance against DC differential, about 0.4 % of the 1.0 % that a kicked transistor tank falls at 50 mV per side (doc/failures.md, Noise floor at the running loop's notch), so the running loop's notch lies lower on the transistors and the model misses the floor that the moving notch and the DACs' switching make. The model's records are the bench's own seeded 4096 bits; the transistors' scatter between runs of one code was 2 dB at ss_hot (two tone phases, doc/failures.md).
+| tt, 11 | 51.1, 100.29 | 51.2, 100.15 | +0.1 |
+| tt, 12 (the count's code) | 45.3, 97.99 | 44.0, 98.78 | -1.4 |
+| tt, 13 | 46.6, 97.43 | 45.2, 97.60 | -1.4 |
+
+At tt the model ranks the three codes as the transistors do (11, then 13, then 12) and reads each within 2 dB. At ss_hot it ranks them alike too, and reads the count's code within 2 dB, but it is 4.3 and 3.8 dB optimistic at the neighbours, and at code 2 it places the notch 1.8 % above the transistors'. The model's tank falls in centre with amplitude only through gm_res's DC curves and its capacitance against DC differential, about 0.4 % of the 1.0 % that a kicked transistor tank falls at 50 mV per side (doc/failures.md, Noise floor at the running loop's notch), so the running loop's notch lies lower on the transistors and the model misses the floor that the moving notch and the DACs' switching make. The model's records are the bench's own seeded 4096 bits; the transistors' scatter between runs of one code was 2 dB at ss_hot (two tone phases, doc/failures.md).
 
 The crossed corners of doc/crossed_corners.md run outside CI, a few at a time, with their figures in `build/crossed_*.log`:
 
