@@ -4,10 +4,12 @@ The clock is held low and the quantiser holds one decision through the real latc
 and DAC drivers (benches/state.inc). The set-reset latch and the retiming slaves are
 bistable, so a plain operating point leaves them metastable. One transient from the
 state's initial conditions (optran) finds that state once; its node voltages become
-node sets, from which every later operating point of the run is a Newton solution,
-whatever the codes. That is the circuit's DC level: the off bank units' bottom plates
-sit at 0 V, where a 1 us transient leaves them near 0.4 V (doc/failures.md,
-floating plates). A state that the Newton solution loses is an error, never a figure.
+node sets, from which later operating points of the run are Newton solutions, each
+started from the nearest code pair solved so far whose tank decays. That is the
+circuit's DC level: the off bank units' bottom plates sit at 0 V, where a 1 us
+transient leaves them near 0.4 V (doc/failures.md). Every run checks the DAC gates
+and out; where Newton from another code pair loses the state, the transient finds
+it again at those codes, and a state lost then is an error, never a figure.
 
 A tank that grows shows as a phase that rises through +90 degrees across the peak;
 a Q over the search's limit is rejected as well.

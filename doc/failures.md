@@ -179,7 +179,13 @@ The SNDR row trims each die with the 101 MHz interferer at -6 dBFS on the input,
 | 1. the tank must also toggle 3 codes either side, its count falling with the code | 49.9, 48.5 | 43.1, 40.7 | 11.7, 13.1 | 44.4, 44.2 |
 | 2. as 1, with a back-off of 1 code | 50.7, 48.3 | 43.1, 40.7 | 11.7, 13.1 | 50.0, 48.1 |
 
-Attempt 1 stops the interferer from passing for an oscillation in the Q procedure. At tt the interferer toggled the comparator from Q code 7 at cap code 11, near 101 MHz, but not at code 8, so the check rejected codes 7 to 11 and took 12, the threshold without the interferer. With the comparator offset at its mean (-1 mV) the interferer toggles the comparator at every code with boost low, at 129 counts, and the check held that die at threshold 10 where it would have taken 8 (47.6 dB instead of 44.8 dB). Attempt 2 is for ff_cold, where one Q code moves the loaded Q from 57 to 122 (trim bench), so the back-off of 2 left too little Q. Neither reaches the slow corners. There no Q code toggles with boost low at a 3-sigma offset, so the top code is taken whatever the procedure, and the cap count with boost high, where the limited oscillation has about 17 mV per side, beats with the interferer's 7 mV: windows lose counts, the sums read low, and the bisection walked to cap code 2 at both slow corners. The third attempt belongs in the circuit, taking the input off the tank in test mode, and has not been made.
+Attempt 1 stops the interferer from passing for an oscillation in the Q procedure. At tt the interferer toggled the comparator from Q code 7 at cap code 11, near 101 MHz, but not at code 8, so the check rejected codes 7 to 11 and took 12, the threshold without the interferer. With the comparator offset at its mean (-1 mV) the interferer toggles the comparator at every code with boost low, at 129 counts. The check's first form asked the count to fall by half a count a code, and at Q code 8 the counts three codes either side (130.3 and 126.5 in the mean of four windows) passed it, so that die took 8 and read 44.8 dB; asking one count a code held it at threshold 10 (47.6 dB), while a real oscillation at tt fell by 1.9 counts a code (scratch runs at tt). Attempt 2 is for ff_cold, where one Q code moves the loaded Q from 57 to 122 (trim bench), so the back-off of 2 left too little Q. Neither reaches the slow corners. There no Q code toggles with boost low at a 3-sigma offset, so the top code is taken whatever the procedure, and the cap count with boost high, where the limited oscillation has about 17 mV per side, beats with the interferer's 7 mV: windows lose counts, the sums read low, and the bisection walked to cap code 2 at both slow corners. The third attempt belongs in the circuit, taking the input off the tank in test mode, and has not been made.
+
+## Model's held-state centre at a growing tank
+The first clean-clone CI run with the Q procedure's check (commit 8800c8f, stopped after its model bench) read centre_delta at -0.650 % at ss_hot, against -0.095 % before. The check found no threshold for the nominal die trimmed with no input there and took the top Q code, 31, where the procedure had taken 29. At code 31 the model's held tank grows: its ring-down ended at 19 and 143 mV in the two held states, so it reads the centre in compression, while the transistors' .ac reads the small-signal centre. The row stands in signoff/pending; reading the model's centre at small amplitude is the fix to try.
+
+## Modulator transient at a longer step
+A 50 ps step for the modulator bench's transient, as the test-mode and start-up transients now take, moved its tone from -0.18 to -0.26 dB at tt and saved only 10 % of the run, most of which is the code search (scratch runs at tt). The modulator and agreement transients keep 20 ps.
 
 ## Model tank composed from the wrong measurements
 The first characterisation held each tank node with grounded sources at its common mode, drove both nodes together to measure each cap code and each Q code, and took the cross terms from the reference codes alone. At tt, codes 12 and 8, its linearised tank read 99.07 MHz and Q 66 in the held state, against 99.80 MHz and Q 76 on the transistors (scratch runs on the extracted core of commit f3c3dd5). Three causes were found by measuring the admittance matrix directly at those codes. The grounded sources also held each node's common mode at 100 MHz, which in the held state, with its DC differential, couples back into the differential. The cross capacitance between the nodes moves with the cap code (-10.9 fF at code 16, -6.1 fF at code 12), because the bottom-plate nets of the two nodes' banks couple across the shared array. And the cross conductance moves with the Q code (by 0.5 µS from code 16 to code 8) through the common-mode shift of the trim pair's tail current, which the summed drive charged to the node itself. Q is that sensitive because the net loss of each node is only a few microsiemens. The characterisation now holds each node's differential with a floating source and leaves its common mode to its own loop, drives one node at a time at every cap code and every measured Q code, and measures the change of the admittance with each node's DC differential. The model's held-state centre then read within 0.16 % and its test-mode frequency within 0.15 % of the transistors at tt.
