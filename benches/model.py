@@ -2,8 +2,6 @@
 """Model bench: block simulations, both trims and the long run on the real-number model"""
 
 import os
-import re
-import subprocess
 import sys
 
 import numpy as np
@@ -31,92 +29,8 @@ OFFSET_3SIGMA = 20.9e-3
 BACKOFF = procedures.BACKOFF
 DESIGNED_OFFSET_PCT = procedures.DESIGNED_OFFSET_PCT
 
-# Test-mode comparison: kick pulse and counting span, as in the transistor deck below
-KICK_FROM_NS, KICK_UPTO_NS = 5.045, 7.545
-SPAN_FROM_NS, SPAN_UPTO_NS = 155.0, 305.0
-
-
 class BenchError(Exception):
     pass
-
-
-# Transistor decks at the codes the model picked
-
-def code_lines(cap, q, vdd):
-    lines = [f"vk{bit} k{bit} 0 {vdd * ((cap >> bit) & 1)}" for bit in range(5)]
-    return lines + [f"vq{bit} t{bit} 0 {vdd * ((q >> bit) & 1)}" for bit in range(5)]
-
-
-def held_deck(header, netlist, cap, q, state, vdd):
-    """Held DAC state set at the DAC's inputs, operating point by Newton, .ac from the input to node B."""
-    lines = ["* warpnotch held-state centre", f".include {header}", f".include {netlist}",
-             "vdd vdd 0 {vdd}", "iib vdd ibias 50u",
-             "vclk clksrc 0 dc 0", "rclk clksrc clk 50",
-             f"vsp sinp 0 dc {characterise.VIN_CM} ac 0.5", f"vsn sinn 0 dc {characterise.VIN_CM} ac -0.5",
-             "rsp sinp inp 50", "rsn sinn inn 50"]
-    lines += code_lines(cap, q, vdd)
-    lines += ["vtest test 0 0", "vboost boost 0 0", "vkick kick 0 0",
-              f"vd d 0 {vdd * state}", f"vdb db 0 {vdd * (1 - state)}",
-              "xbias ibias vbn vbp vcm vcas vdd 0 bias",
-              "xcore inp inn ap an bp bn ap an bp bn k0 k1 k2 k3 k4 t0 t1 t2 t3 t4 test vcm vbn vbp vcas vdd 0 core",
-              "xclk clk clki clkb vdd 0 clkbuf", "xpre bp bn prep pren boost vbn vdd 0 preamp",
-              "xlat prep pren clki clkb out qb vdd 0 latch",
-              "xdac ap an bp bn d db test kick vbn vcas vdd 0 dac",
-              "cwq out 0 15f", "cwqb qb 0 15f", "cwclk clki 0 10f", "cout out 0 20f",
-              ".options method=gear reltol=1e-4", ".control", "set num_threads=1", "set numdgt=10",
-              "op",
-              'echo "held state: d $&v(d) db $&v(db) dac1 gates $&v(xdac.g1p) $&v(xdac.g1n) '
-              'dac2 gates $&v(xdac.g2p) $&v(xdac.g2n)"',
-              "ac lin 4001 90e6 110e6", "let mag = abs(v(bp) - v(bn))", "meas ac fpeak max_at mag",
-              'echo "fpeak = $&fpeak"', ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def test_deck(header, root, netlist, cap, q, vdd):
-    """Test mode with boost high and the clock held low, one kick pulse, node B written out."""
-    stop = SPAN_UPTO_NS
-    lines = ["* warpnotch test-mode oscillation", f".include {header}", f".include {netlist}",
-             f".include {root}/spice/warpnotch.spice",
-             "vdd vdd 0 {vdd}", "iib vdd ibias 50u", "vclk clksrc 0 dc 0", "rclk clksrc clk 50",
-             f"vsp sinp 0 dc {characterise.VIN_CM}", f"vsn sinn 0 dc {characterise.VIN_CM}",
-             "rsp sinp inp 50", "rsn sinn inn 50"]
-    lines += code_lines(cap, q, vdd)
-    lines += ["vtest test 0 {vdd}", "vboost boost 0 {vdd}",
-              f"vkick kick 0 pwl(0 0 {KICK_FROM_NS - 0.025}n 0 {KICK_FROM_NS + 0.025}n {{vdd}} "
-              f"{KICK_UPTO_NS - 0.025}n {{vdd}} {KICK_UPTO_NS + 0.025}n 0)",
-              "xdut inp inn clk ibias k0 k1 k2 k3 k4 t0 t1 t2 t3 t4 test boost kick out vdd 0 warpnotch",
-              "cout out 0 20f", f".include {root}/benches/state.inc",
-              ".options method=gear reltol=1e-4", ".control", "set num_threads=1",
-              f"tran 20p {stop}n 0 20p", "let vb = v(xdut.bp) - v(xdut.bn)", "linearize vb",
-              "set wr_singlescale", "wrdata test_tran.dat vb", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def crossing_frequency(path, start, stop):
-    try:
-        data = np.loadtxt(path)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != 2:
-        raise BenchError(f"{path} is not a record of node B")
-    time, value = data[:, 0], data[:, 1]
-    span = (time >= start) & (time <= stop)
-    time, value = time[span], value[span]
-    rising = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
-    if len(rising) < 10:
-        raise BenchError(f"only {len(rising)} rising crossings of node B in the span")
-    crossings = time[rising] - value[rising] * (time[rising + 1] - time[rising]) / (value[rising + 1] - value[rising])
-    return (len(crossings) - 1) / (crossings[-1] - crossings[0]), float(np.max(np.abs(value)))
-
-
-def transistor_centre(folder, header, netlist, cap, q, state, vdd):
-    log = characterise.run(folder, f"held_c{cap}_q{q}_s{state}.sp", held_deck(header, netlist, cap, q, state, vdd))
-    return characterise.need(characterise.scalars(log), "fpeak")
-
-
-def transistor_test_frequency(folder, header, root, netlist, cap, q, vdd):
-    characterise.run(folder, "test_tran.sp", test_deck(header, root, netlist, cap, q, vdd))
-    return crossing_frequency(os.path.join(folder, "test_tran.dat"), SPAN_FROM_NS * 1e-9, SPAN_UPTO_NS * 1e-9)
 
 
 # Model runs
@@ -208,7 +122,7 @@ def bench(folder, header, netlist, vdd, root, binary):
     print(f"q_code_nominal = {codes['q']}")
     print_sndr("sndr_db_nominal", sndr)
 
-    # The nominal die trimmed with no input, and the model held to the transistors at its codes
+    # The nominal die trimmed with no input (the agreement bench holds the model to the transistors there)
     model = procedures.Model(binary, path, folder, offset=OFFSET_MEAN)
     codes = procedures.trim(model, BACKOFF, DESIGNED_OFFSET_PCT, interferer=0.0, log=log)
     cap, q = codes["cap"], codes["q"]
@@ -227,22 +141,6 @@ def bench(folder, header, netlist, vdd, root, binary):
         steps = [abs(sums[code] / sums[cap] - 1) * 100 for code in (cap - 1, cap + 1) if code in sums]
         if steps:
             print(f"residual_bound_pct = {abs(offset - DESIGNED_OFFSET_PCT) + max(steps) / 2 + 0.05:.3f}")
-    worst = None
-    for state in (1, 0):
-        model_hz, crossings = model.ring(cap, q, state)
-        if crossings < 20:
-            raise BenchError(f"held state {state} rang through only {crossings:.0f} crossings")
-        transistor_hz = transistor_centre(folder, header, netlist, cap, q, state, vdd)
-        delta = (model_hz / transistor_hz - 1) * 100
-        print(f"centre_state{state}_mhz = {model_hz / 1e6:.4f} model, {transistor_hz / 1e6:.4f} transistors")
-        if worst is None or abs(delta) > abs(worst):
-            worst = delta
-    print(f"centre_delta_pct = {worst:.3f}")
-    model_hz, model_swing = model.test_frequency(cap, q, KICK_FROM_NS, KICK_UPTO_NS, SPAN_FROM_NS, SPAN_UPTO_NS)
-    transistor_hz, transistor_swing = transistor_test_frequency(folder, header, root, netlist, cap, q, vdd)
-    print(f"test_mhz = {model_hz / 1e6:.4f} model, {transistor_hz / 1e6:.4f} transistors")
-    print(f"test_swing_mv = {model_swing * 1e3:.1f} model, {transistor_swing * 1e3:.1f} transistors")
-    print(f"testmode_delta_pct = {(model_hz / transistor_hz - 1) * 100:.3f}")
     return 0
 
 

@@ -134,31 +134,59 @@ def drive(vdd, a=0, b=0, source=0, state=1, kick=0):
 
 
 def sweep(source, name):
-    return [f"dc {source} {-SWEEP_V} {SWEEP_V} {SWEEP_STEP}",
-            "let ia = i(vma)", "let ib = i(vmb)", f"wrdata {name} ia ib"]
+    """A DC sweep of a source from 0 to each end, written in two halves (read_sweep joins them). The
+    first point starts from the node sets; a sweep of node B from -0.3 V failed Newton there."""
+    lines = []
+    for half, sign in (("low", -1), ("high", 1)):
+        lines += [f"dc {source} 0 {sign * SWEEP_V} {sign * SWEEP_STEP}",
+                  "let ia = i(vma)", "let ib = i(vmb)", f"wrdata {half_name(name, half)} ia ib"]
+    return lines
+
+
+def half_name(name, half):
+    return f"{name[:-4]}_{half}.dat" if name.endswith(".dat") else f"{name}_{half}"
+
+
+# The forced deck runs in three groups, each from node sets of its own reference operating
+# point: Newton from one group's point fails in another (a flipped DAC state, test mode), and
+# each .ac then fell back to gmin stepping, most of the characterisation's time
+GROUPS = {"normal": ("normal", (1,)), "state0": ("normal", (0,)), "test": ("test0", (1,))}
+DC_GROUPS = ("normal", "test")
+
+
+def group_config(vdd, cref, qref, group):
+    mode, (state,) = GROUPS[group]
+    test = 0 if mode == "normal" else 1
+    return ([f"alter vtpin dc = {vdd * test}", "alter vbpin dc = 0"] + pins(cref, qref, vdd)
+            + drive(vdd, state=state))
 
 
 def point_deck(header, netlist, vdd, cref, qref):
-    """One operating point of the held circuit, printed for the node sets of the forced deck."""
-    lines = deck_head("warpnotch model blocks, operating point", header, netlist)
+    """The reference operating point of each group, printed for its node sets."""
+    lines = deck_head("warpnotch model blocks, operating points", header, netlist)
     lines += forced_circuit() + control_head()
-    lines += ["alter vtpin dc = 0", "alter vbpin dc = 0"] + pins(cref, qref, vdd) + drive(vdd)
-    lines += ["op", "print all > point.txt", ".endc", ".end"]
+    for group in GROUPS:
+        lines += group_config(vdd, cref, qref, group) + ["op", f"print all > point_{group}.txt"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def node_sets(folder):
-    """Each node's voltage as a .nodeset, so that every later operating point starts from it. The
-    circuit's own operating point fails its first Newton pass and falls back to gmin stepping,
-    which took ten times as long."""
-    path = os.path.join(folder, "point.txt")
+# Nodes left out of the node sets: the extracted core's device-internal nodes, the bank
+# switches and the Q-trim pair. They follow the cap and Q codes, and a set from another code
+# stopped Newton (every Q code but the reference fell back to gmin stepping)
+UNSET = re.compile(r"^xcore\.(x\d+\.|xcap|xneg)")
+
+
+def node_sets(folder, group):
+    """Each node's voltage at the group's reference point as a .nodeset, but those of UNSET."""
+    path = os.path.join(folder, f"point_{group}.txt")
     try:
         text = open(path).read()
     except OSError as error:
         raise CharError(f"cannot read {path}: {error}") from None
     values = []
     for name, value in re.findall(r"(?m)^(\S+) = (\S+)$", text):
-        if name.startswith(("i(", "@")) or "#" in name:
+        if name.startswith(("i(", "@")) or "#" in name or UNSET.match(name):
             continue
         try:
             values.append(f"v({name})={float(value):.9e}")
@@ -169,12 +197,15 @@ def node_sets(folder):
     return [".nodeset " + values[0]] + ["+ " + value for value in values[1:]]
 
 
-def forced_deck(header, netlist, vdd, cref, qref, part, sets=()):
-    """Every mode, cap code and measured Q code. The part "ac" holds the operating points and .ac runs,
-    which start from the node sets, and the part "dc" the DC sweeps, each point of which starts from
-    the last."""
-    lines = deck_head(f"warpnotch model blocks with the tank nodes held, {part}", header, netlist)
-    lines += forced_circuit() + (list(sets) if part == "ac" else []) + control_head()
+def forced_deck(header, netlist, vdd, cref, qref, part, sets, group):
+    """The modes, cap codes and measured Q codes of one group, from its node sets. The part "ac" holds
+    the operating points and .ac runs, and the part "dc" the DC sweeps (DC_GROUPS), each point of which
+    starts from the last."""
+    if group not in (GROUPS if part == "ac" else DC_GROUPS):
+        raise CharError(f"forced deck: part {part!r} with group {group!r}")
+    lines = deck_head(f"warpnotch model blocks with the tank nodes held, {part}, {group}", header, netlist)
+    lines += forced_circuit() + list(sets) + control_head()
+    modes = {"normal": ("normal",), "state0": ("normal",), "test": ("test0", "test1")}[group]
     ac = f"ac lin 3 {2 * FREQ - INTERFERER} {INTERFERER}"
 
     def swept(*sweeps):
@@ -183,10 +214,10 @@ def forced_deck(header, netlist, vdd, cref, qref, part, sets=()):
     def measured(label, **values):
         return drive(vdd, **values) + [ac] + admittance(label, 1) if part == "ac" else []
 
-    for mode in MODES:
+    for mode in modes:
         test, boost = {"normal": (0, 0), "test0": (1, 0), "test1": (1, 1)}[mode]
         lines += [f"alter vtpin dc = {vdd * test}", f"alter vbpin dc = {vdd * boost}"] + pins(cref, qref, vdd)
-        states = (1, 0) if mode == "normal" else (1,)
+        states = (0,) if group == "state0" else (1,)
 
         # Held currents and the full admittance matrix at the reference codes
         for state in states if part == "ac" else ():
@@ -198,6 +229,8 @@ def forced_deck(header, netlist, vdd, cref, qref, part, sets=()):
                 if name == "yin":
                     lines += admittance(f"{mode}_s{state}_{name}_int", 2)
         lines += drive(vdd)
+        if group == "state0":
+            continue  # the flipped state at the reference codes, and nothing else
         if mode == "test0" and part == "ac":
             lines += drive(vdd, kick=1) + ["op"]
             lines += echo("test0_kick_ia", "i(vma)")
@@ -329,13 +362,20 @@ def complex_value(values, label, node):
 
 
 def read_sweep(folder, name):
-    path = os.path.join(folder, name)
-    try:
-        data = np.loadtxt(path, skiprows=1)
-    except (OSError, ValueError) as error:
-        raise CharError(f"cannot read {path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] < 3 or not np.all(np.isfinite(data)):
-        raise CharError(f"{path} is not a sweep with two currents")
+    """Both halves of a sweep (sweep) as one, from -SWEEP_V to SWEEP_V."""
+    halves = []
+    for half in ("low", "high"):
+        path = os.path.join(folder, half_name(name, half))
+        try:
+            data = np.loadtxt(path, skiprows=1, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise CharError(f"cannot read {path}: {error}") from None
+        if data.shape[1] < 3 or len(data) < 2 or not np.all(np.isfinite(data)):
+            raise CharError(f"{path} is not a sweep with two currents")
+        if abs(data[0, 0]) > 1e-9 or data[-1, 0] * (1 if half == "high" else -1) <= 0:
+            raise CharError(f"{path} does not run from 0 to its end")
+        halves.append(data)
+    data = np.vstack([halves[0][::-1], halves[1][1:]])
     return data[:, 0], data[:, 1], data[:, 2]
 
 
@@ -457,9 +497,13 @@ def characterise(header, netlist, root, folder, vdd, cref=16, qref=16):
     ops = scalars(run(folder, "ops.sp", ops_deck(header, netlist, root, cref, qref)))
     common, held = common_modes(ops, vdd)
     run(folder, "point.sp", point_deck(header, netlist, vdd, cref, qref))
-    sets = node_sets(folder)
-    values = scalars(run(folder, "forced_ac.sp", forced_deck(header, netlist, vdd, cref, qref, "ac", sets)))
-    run(folder, "forced_dc.sp", forced_deck(header, netlist, vdd, cref, qref, "dc"))
+    values = {}
+    for group in GROUPS:
+        deck = forced_deck(header, netlist, vdd, cref, qref, "ac", node_sets(folder, group), group)
+        values.update(scalars(run(folder, f"forced_ac_{group}.sp", deck)))
+    for group in DC_GROUPS:
+        deck = forced_deck(header, netlist, vdd, cref, qref, "dc", node_sets(folder, group), group)
+        run(folder, f"forced_dc_{group}.sp", deck)
     cma, cmb = common
     run(folder, "dac.sp", dac_deck(header, netlist, cma, cmb, cref, qref))
     timing = template(folder, vdd)

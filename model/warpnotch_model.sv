@@ -13,6 +13,7 @@ module warpnotch_model #(
     input  logic       clock_on,
     input  logic [4:0] cap,
     input  logic [4:0] qtrim,
+    input  real        inject,  // a bench's current into node A, no part of the circuit
     output logic       clk,
     output logic       out,
     output real        va,
@@ -332,6 +333,7 @@ module warpnotch_model #(
       idac1 = dac1_step[previous][launched][step_index];
       idac2 = dac2_step[previous][launched][step_index];
     end
+    idac1 += inject;
     inoise = noise_sigma * gaussian();
 
     advance();

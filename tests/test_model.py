@@ -60,7 +60,7 @@ def test_ideal_tank_rings_at_its_design_frequency(tmp_path):
     params = ideal_tank(str(tmp_path / "ideal.txt"))
     model = procedures.Model(BINARY, params, str(tmp_path))
     frequency, crossings = model.ring(0, 0, 1)
-    assert crossings > 50
+    assert crossings >= 45  # 500 ns of ringing
     assert frequency == pytest.approx(100e6, rel=5e-4)
 
 
@@ -133,7 +133,7 @@ def test_cap_procedure_finds_the_code_nearest_the_target_in_either_direction():
 
 
 def test_crossing_frequency_reads_a_known_sine(tmp_path):
-    import model as bench
+    import agreement as bench
     print("test_model: crossing frequency of a 99.3 MHz sine")
     time = np.arange(0, 400e-9, 10e-12)
     path = tmp_path / "sine.dat"
@@ -144,24 +144,37 @@ def test_crossing_frequency_reads_a_known_sine(tmp_path):
 
 
 def test_crossing_frequency_fails_on_garbled_or_flat_records(tmp_path):
-    import model as bench
+    import agreement as bench
     garbled = tmp_path / "garbled.dat"
     garbled.write_text("0 0.1\n1e-9 x\n")
-    with pytest.raises(bench.BenchError):
+    with pytest.raises(characterise.CharError):
         bench.crossing_frequency(str(garbled), 0, 1)
     flat = tmp_path / "flat.dat"
     np.savetxt(flat, np.column_stack([np.arange(0, 1e-7, 1e-11), np.zeros(10000)]))
-    with pytest.raises(bench.BenchError):
+    with pytest.raises(characterise.CharError):
         bench.crossing_frequency(str(flat), 0, 1e-7)
 
 
 def test_sweep_reader_fails_on_a_missing_or_garbled_file(tmp_path):
     with pytest.raises(characterise.CharError):
         characterise.read_sweep(str(tmp_path), "missing.dat")
-    bad = tmp_path / "bad.dat"
-    bad.write_text("v ia ib\n0 1 nan\n")
+    (tmp_path / "bad_low.dat").write_text("v ia ib\n0 1 2\n-0.01 1 nan\n")
+    (tmp_path / "bad_high.dat").write_text("v ia ib\n0 1 2\n0.01 1 2\n")
     with pytest.raises(characterise.CharError):
         characterise.read_sweep(str(tmp_path), "bad.dat")
+    (tmp_path / "late_low.dat").write_text("v ia ib\n-0.01 1 2\n-0.02 1 2\n")
+    (tmp_path / "late_high.dat").write_text("v ia ib\n0 1 2\n0.01 1 2\n")
+    with pytest.raises(characterise.CharError):
+        characterise.read_sweep(str(tmp_path), "late.dat")
+
+
+def test_sweep_reader_joins_the_halves_from_zero(tmp_path):
+    (tmp_path / "s_low.dat").write_text("v ia ib\n0 0 5\n-0.01 -1 6\n-0.02 -2 7\n")
+    (tmp_path / "s_high.dat").write_text("v ia ib\n0 0 5\n0.01 1 4\n0.02 2 3\n")
+    volts, ia, ib = characterise.read_sweep(str(tmp_path), "s.dat")
+    assert list(volts) == [-0.02, -0.01, 0, 0.01, 0.02]
+    assert list(ia) == [-2, -1, 0, 1, 2]
+    assert list(ib) == [7, 6, 5, 4, 3]
 
 
 def test_scalars_reject_a_garbled_value():
