@@ -214,8 +214,8 @@ The plan went through a design review before design work began, and a second set
    * - R8, W3
      - Nothing held the model's centres, test-mode frequency or notch to the transistors, and model_agreement compares only the tone, which a detuned notch hardly moves.
      - blocker
-     - The model carries the extracted core's capacitance at every cap code and Q code and against each node's DC differential, and its blocks' large-signal curves. The model bench compares its held-state centre and its test-mode frequency with the extracted core at the codes its count picks, as rows of the project's own within 0.3 %.
-     - centre_delta and testmode_delta rows of the model bench
+     - The model carries the extracted core's capacitance at every cap code and Q code and against each node's DC differential, and its blocks' large-signal curves. The agreement bench compares the model's held-state centre and test-mode frequency with the extracted core at the codes of the nominal die's trims, as rows of the project's own within 0.3 %.
+     - centre_delta and testmode_delta rows of the agreement bench
      - See the README's results table. make notch, which compares the notch of the running loop, has not been run at 4096 bits.
    * - W2
      - With boost low, a 101 MHz interferer on the input toggles the comparator and passes for an oscillation in the Q procedure.

@@ -47,7 +47,7 @@ C(v) dv/dt = f(v) + (G + dG(v)) (v - v_slow) + i_input + i_dac + i_noise
 
 f(v) holds each block's large-signal current into each node against each node's differential, from DC sweeps. C(v) is the 2 by 2 capacitance of the tank at 100 MHz, by cap code, by Q code and against each node's DC differential, from .ac runs. G and dG(v) carry what the admittance at 100 MHz holds beyond the slope of f, and act on the node voltages less their slow part (a 5 MHz high-pass), so they leave the DC point to the curves. The DACs deliver the charge that they deliver in a clocked run of the DAC, latch and clock buffer, by the last two decisions, so their delay, their rise and fall and their memory of the previous bit are those of the circuit. The comparator samples node B with its offset at the delay of the clock buffer less the preamplifier's. In test mode the curves, capacitances and input coupling of test mode are used, the limiter is its measured curve behind its measured lag, and the kick is the DAC's held current. The noise is the held state's input-referred noise at 100 MHz from .noise, injected at node A as a seeded white current. ngspice devices are silent in a transient, so the model's noise is an estimate from .noise.
 
-model/characterise.py makes the parameters at each corner from the extracted core and the schematic of the other blocks. Each node's differential is held by a floating source, so its common mode is left to its own loop as in operation. The bottom plates of off bank units then sit at their DC level of 0 V, as in the .ac benches, which start each operating point from node sets (doc/failures.md). The model bench (benches/model.py) runs the characterisation, both trim procedures for a die with the comparator offset at its mean less and plus 3 sigma (the offset row's figures, -1.0 and 20.9 mV) with the interferer, the same for the nominal die with no input, and 65536 cycles at -6 dBFS at 100.098 MHz at each set of codes. It prints the in-band SNDR in 1 MHz and the notch fitted to the noise (measure/notch.py). It then holds the model to the extracted core at the nominal die's codes. The held-state centre is compared with an .ac of the transistors from a Newton operating point with the DAC's inputs held, and the test-mode frequency with a transistor transient of 305 ns, test and boost high, the clock held low and one kick pulse, counted from 155 to 305 ns. Holding the clock changed that frequency by 0.02 % at tt (scratch runs). The agreement bench (benches/agreement.py) runs the same characterisation and trims the nominal die with no input, then runs one transistor transient with the modulator bench's stimulus at those codes for 64 + 128 cycles, and the same on the model. It prints the model's tone less the transistors'. At tt, 128 kept bits read the tone of a 320-cycle transistor record within 0.03 dB and the model's within 0.16 dB (scratch runs).
+model/characterise.py makes the parameters at each corner from the extracted core and the schematic of the other blocks. Each node's differential is held by a floating source, so its common mode is left to its own loop as in operation. The bottom plates of off bank units then sit at their DC level of 0 V, as in the .ac benches, which start each operating point from node sets (doc/failures.md). Its operating points and .ac runs go in three groups (normal, the other held state, test mode), each from node sets of its own reference operating point, and its DC sweeps run from 0 to each end. The model bench (benches/model.py) runs the characterisation, both trim procedures for a die with the comparator offset at its mean less and plus 3 sigma (the offset row's figures, -1.0 and 20.9 mV) with the interferer, the same for the nominal die with no input, and 65536 cycles at -6 dBFS at 100.098 MHz at each set of codes. It prints the in-band SNDR in 1 MHz and the notch fitted to the noise (measure/notch.py), and runs no transistor simulation beyond the characterisation. The agreement bench (benches/agreement.py) runs the same characterisation and trims the nominal die with no input, as the model bench's quiet trim does, then runs one transistor transient with the modulator bench's stimulus at those codes for 64 + 128 cycles, and the same on the model. It prints the model's tone less the transistors'. At tt, 128 kept bits read the tone of a 320-cycle transistor record within 0.03 dB and the model's within 0.16 dB (scratch runs). It then holds the model to the extracted core at those codes. The held-state centre is compared with an .ac of the transistors from a Newton operating point with the DAC's inputs held. The model reads it from a ring of a few mV: the held state settles at Q code 0, then takes the die's Q code with a kick of one step into node A, and the rising and falling crossings from 100 to 600 ns give the frequency, so that a tank that grows at that code is read at small signal as the .ac reads it. The test-mode frequency is compared with a transistor transient of 305 ns, test and boost high, the clock held low and one kick pulse, counted from 155 to 305 ns. Holding the clock changed that frequency by 0.02 % at tt (scratch runs).
 
 Halving the model's step to 64 steps a clock moved the 320-cycle tone at tt by 0.001 dB (-0.106 against -0.107 dB). The 65536-cycle SNDR of one seed moves by up to 1 dB from seed to seed, so it was compared in the mean of 16 seeds at each step, 51.19 dB at 32 steps and 51.09 dB at 64, 0.10 dB apart (scratch runs at tt, cap code 11, Q code 8, `make build/model/model64`).
 
@@ -69,7 +69,7 @@ Five port lists differ from the first plan. Both DACs share one cell and one fil
 
 ## Results
 
-The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from its layout, and the rest of the circuit (bias, DAC, preamplifier, latch, clock buffer) as schematic with estimated wire loads. Every figure below comes from the clean-clone `.ci/run` of commit 608eca4 unless its row says otherwise; the rows of the model and the agreement come from its model of the extracted core. signoff's own table marks these rows "on the schematic"; the core's netlist in them is the extracted one that layout/merge.py writes, which each run's cells.spice names as "core, extracted by the project". The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners. The trim, psr, stability and testmode benches measure in both valid held DAC states and report the worse, and the core-alone row holds one state through the DAC's inputs. The trim, psr and testmode benches find each held state once by a 1 µs transient from initial conditions on every latch node, and start every later .ac run's operating point from the node voltages of the nearest code pair solved so far (benches/heldac.py), so that the off bank units' bottom plates sit at their DC level of 0 V.
+The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from its layout, and the rest of the circuit (bias, DAC, preamplifier, latch, clock buffer) as schematic with estimated wire loads. Every figure below comes from the clean-clone `.ci/run` of commit 8c9fb76 unless its row says otherwise (the transistor figures are those of commit 608eca4, whose netlists and benches it keeps); the rows of the model and the agreement come from its model of the extracted core. signoff's own table marks these rows "on the schematic"; the core's netlist in them is the extracted one that layout/merge.py writes, which each run's cells.spice names as "core, extracted by the project". The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners. The trim, psr, stability and testmode benches measure in both valid held DAC states and report the worse, and the core-alone row holds one state through the DAC's inputs. The trim, psr and testmode benches find each held state once by a 1 µs transient from initial conditions on every latch node, and start every later .ac run's operating point from the node voltages of the nearest code pair solved so far (benches/heldac.py), so that the off bank units' bottom plates sit at their DC level of 0 V.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -82,7 +82,7 @@ The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from i
 | Power (mW) | 13 or less | 2.72 | 2.29 | 2.25 | 3.14 | met at tt, the only corner the row names |
 | Worst common-mode loop phase margin (degrees) | 45 or more | 67.9 | 79.2 | 75.0 | 58.2 | met |
 | Start-up, settled after the 200 ns ramp (ns) | 500 or less | 326 | 318 | 332 | 305 | met |
-| SNDR on the model in 1 MHz, trims with the interferer, worse of the 3-sigma offsets (dB) | 45 or more | 48.3 | 40.7 | 11.7 | 48.1 | missed at ss_hot and ss_cold, pending |
+| SNDR on the model in 1 MHz, trims with the interferer, worse of the 3-sigma offsets (dB) | 45 or more | 48.3 | 40.9 | 11.7 | 48.3 | missed at ss_hot and ss_cold, pending |
 | Model tone less transistor tone (dB) | -1 to 1 | -0.21 | -0.05 | -0.27 | -0.42 | met |
 
 The project's own rows guard the trim, hold the model to the extracted core, and judge the model with a tester's trim; signoff/core.toml holds one row on the core alone.
@@ -95,13 +95,13 @@ The project's own rows guard the trim, hold the model to the extracted core, and
 | Loaded Q, 10 mismatch samples at tt | 30 to 150 | 47.6 to 85.3 | | | | met |
 | Comparator offset (schematic), 10 mismatch samples at tt, mean and 3 sigma (mV) | -30 to 30 | -1.0 ± 20.9 | | | | met |
 | Core alone, centre at cap code 15 and Q code 0 (MHz) | 70 to 135 | 96.1 | 76.3 | 90.6 | 121.2 | met, with DRC and LVS clean |
-| SNDR on the model in 1 MHz, nominal die trimmed with no input (dB) | 45 or more | 51.1 | 47.2 | 49.0 | 48.5 | met |
-| Model less extracted core, held-state centre at the model's codes (%) | -0.3 to 0.3 | -0.10 | -0.65 | -0.06 | -0.26 | missed at ss_hot, pending |
+| SNDR on the model in 1 MHz, nominal die trimmed with no input (dB) | 45 or more | 51.1 | 47.6 | 49.9 | 48.8 | met |
+| Model less extracted core, held-state centre at the model's codes (%) | -0.3 to 0.3 | -0.12 | -0.03 | -0.06 | -0.26 | met |
 | Model less extracted core, test-mode frequency at the model's codes (%) | -0.3 to 0.3 | -0.15 | -0.23 | -0.16 | -0.28 | met |
 
 The centre and loaded Q of the mismatch samples come from the psr bench's runs, which find the codes and measure the tank as the trim bench does (benches/heldac.py). At ss_hot and ss_cold the limited test-mode oscillation settles at about 17 mV per side, and the 101 MHz interferer, which reaches node B through gm_in's parked pair with about 7 mV, beats with it, so the end-of-window peak that the test amplitude row reads falls to 8.0 and 11.8 mV there (runs without the input tone, doc/failures.md). At ss_hot the step from code 3 to code 4, where the three low bits turn off and bit 2 turns on, is 4.1 %, far above the 1.6 % of the step below it, and it sets most of the residual bound there. The held-state centres now sit at the bottom plates' DC level, which moved the test-mode count's error from the centre at tt from -0.62 % (CI run of commit 5850960) to -0.35 %, and the test-mode offset that the residual bound charges there to +0.07 %.
 
-On the model the SNDR row is met at tt and ff_cold and fails at ss_hot and ss_cold. The Q procedure's check at the neighbouring codes keeps the 101 MHz interferer from passing for an oscillation, and a die with either 3-sigma comparator offset takes the same Q threshold with the interferer as without it at tt (12) and within one code at ff_cold (6 against 5). At the slow corners no Q code toggles with boost low at a 3-sigma offset, the top code is taken, and the cap count, whose limited oscillation beats with the interferer, walks to cap code 2 (doc/failures.md). A die trimmed with no input on its pins, as a tester trims it, reads 47.2 to 51.1 dB. At ss_hot the check finds no threshold for that die either and leaves it at Q code 31, where the model's held tank grows, so its held-state centre reads 0.65 % under the transistors' small-signal .ac; at Q code 29, which it took before the check, the two agreed within 0.1 % (listed as centre_delta in signoff/pending). The model's notch, fitted to the noise of its 65536 bits after the quiet trim, lies +0.49, +0.73, -1.32 and -0.21 % from 100 MHz (tt, ss_hot, ss_cold, ff_cold), and its test-mode count lies -0.19, -1.25, +0.25 and +0.30 % from its notch. The model's residual bound, with the designed offset of +0.1 % taken off, reads 0.95, 3.42, 1.41 and 0.74 % against the transistor row's 1.1 %.
+On the model the SNDR row is met at tt and ff_cold and fails at ss_hot and ss_cold. The Q procedure's check at the neighbouring codes keeps the 101 MHz interferer from passing for an oscillation, and a die with either 3-sigma comparator offset takes the same Q threshold with the interferer as without it at tt (12) and within one code at ff_cold (6 against 5). At the slow corners no Q code toggles with boost low at a 3-sigma offset, the top code is taken, and the cap count, whose limited oscillation beats with the interferer, walks to cap code 2 (doc/failures.md). A die trimmed with no input on its pins, as a tester trims it, reads 47.6 to 51.1 dB. At ss_hot and ss_cold the check finds no threshold for that die either and leaves it at Q code 31. At ss_hot the model's held tank grows there, and the model reads its held-state centre from a ring of a few mV as the transistors' .ac reads the small-signal centre; the two agree within 0.03 % (they were 0.65 % apart in the CI run of commit 608eca4, when the model read a ring that had grown into compression). The model's notch, fitted to the noise of its 65536 bits after the quiet trim, lies +0.44, +0.51, -0.92 and -0.47 % from 100 MHz (tt, ss_hot, ss_cold, ff_cold), and its test-mode count lies -0.14, -1.04, -0.16 and +0.57 % from its notch. The model's residual bound, with the designed offset of +0.1 % taken off, reads 0.90, 3.20, 1.52 and 1.01 % against the transistor row's 1.1 %.
 
 The benches also print figures that no row judges:
 
@@ -152,7 +152,7 @@ One run of `make notch` on commit 46acc35 (the netlists and the model of commit 
 | tt, 12 (the count's code) | 45.3, 97.99 | 44.0, 98.78 | -1.4 |
 | tt, 13 | 46.6, 97.43 | 45.2, 97.60 | -1.4 |
 
-At tt the model ranks the three codes as the transistors do (11, then 13, then 12) and reads each within 2 dB. At ss_hot it ranks them alike too, and reads the count's code within 2 dB, but it is 4.3 and 3.8 dB optimistic at the neighbours, and at code 2 it places the notch 1.8 % above the transistors'. The model's tank falls in centre with amplitude only through gm_res's DC curves and its capacitance against DC differential, about 0.4 % of the 1.0 % that a kicked transistor tank falls at 50 mV per side (doc/failures.md, Noise floor at the running loop's notch), so the running loop's notch lies lower on the transistors and the model misses the floor that the moving notch and the DACs' switching make. The model's records are the bench's own seeded 4096 bits; the transistors' scatter between runs of one code was 2 dB at ss_hot (two tone phases, doc/failures.md).
+At tt the model ranks the three codes as the transistors do (11, then 13, then 12) and reads each within 2 dB. At ss_hot it ranks them alike too, and reads the count's code within 2 dB, but it is 4.3 and 3.8 dB optimistic at the neighbours, and at code 2 it places the notch 1.8 % above the transistors'. The cause is not established. The model's own tank, kicked in held state 1 with the noise off, falls in centre by 0.88 % at 49 mV per side at ss_hot (codes 3 and 24) and by 0.61 % at 51 mV per side at tt (codes 12 and 8), against the 1.0 and 0.67 % of the kicked transistor tank (doc/failures.md), so it carries most of that fall, and an earlier reading of about 0.4 %, an estimate from gm_res's DC curves alone, is withdrawn. The second floor that the DACs' switching adds on the transistors, which the model's DAC, with its memory of one previous bit, may not carry, was not isolated. The model's records are the bench's own seeded 4096 bits; the transistors' scatter between runs of one code was 2 dB at ss_hot (two tone phases, doc/failures.md).
 
 The crossed corners of doc/crossed_corners.md run outside CI, a few at a time, with their figures in `build/crossed_*.log`:
 
@@ -166,24 +166,23 @@ make crossed
 
 `make test` must stay within 180 CPU-minutes, so that CI finishes within 120 minutes on a 2-core machine, and near 30 minutes on 8 cores. It does not yet, and this stands in signoff/pending as ci-budget.
 
-The trim, psr and testmode benches now start each held-state .ac run from node sets (benches/heldac.py) instead of a 1 µs transient, and the test-mode and start-up transients run at a 50 ps step. The machine of this landing is slower than the one that ran commit 709cf20: the start-up bench's deck as it was took 792 CPU-seconds at tt here against 273 there, 2.9 times as long, both beside six other simulations. The table gives each bench's CPU-minutes on this machine, from one run at tt of each (scratch runs of the working tree beside eight to ten other simulations) times its number of runs.
+The clean-clone `.ci/run` of commit 8c9fb76 took 2876 s (48 minutes) in `make test` on 8 cores, and 308 CPU-minutes in all (18249 s user, 203 s system, /usr/bin/time), with nothing else running. The table gives each bench's CPU-minutes in that run, from the time span of each run folder (every run is one ngspice or model process at a time, and signoff ran eight at once).
 
-| Bench | Runs | CPU-seconds a run at tt | CPU-minutes |
+| Bench | Runs | CPU-seconds of the run at tt | CPU-minutes, all runs |
 |---|---|---|---|
-| testmode: code search by .ac, then the 810 ns transient with the counter | 4 corners | 1130 | 75 |
-| agreement: characterisation, trims, 64 + 128 transistor cycles | 4 corners | 1035 | 69 |
-| model: characterisation, trims, 65536-cycle runs, held .ac and test transient on the transistors | 4 corners | 835 | 56 |
-| model fault (the model bench again, row sndr_quiet) | 4 corners | 835 | 56 |
-| modulator | 4 corners | 835 | 56 |
-| startup | 4 corners | 551 | 37 |
-| psr: code search, centre and Q, supply rejection | 4 corners, 10 samples | 121 | 28 |
-| trim | 4 corners | 73 to 159 | 8 |
-| stability | 4 corners | 72 | 5 |
-| offset | 10 samples | not timed here | about 16, the 709cf20 estimate times 2.9 |
-| pytest, build, signoff/core.toml | | | about 5 |
-| testctl bench, reset test and flow, not built yet | | | about 15, the 709cf20 estimate times 2.9 |
+| testmode: code search by .ac, then the 810 ns transient with the counter | 4 corners | 1083 | 75 |
+| modulator: code search by .ac (37 s of the run at tt), then the 805 ns transient | 4 corners | 822 | 55 |
+| agreement: characterisation, trims, 64 + 128 transistor cycles, held .ac and the 305 ns test-mode transient | 4 corners | 797 | 54 |
+| startup: 700 ns from the supply ramp | 4 corners | 489 | 33 |
+| psr: code search, centre and Q, supply rejection | 4 corners, 10 samples | 100 | 27 |
+| model: characterisation, trims, 65536-cycle runs | 4 corners | 300 | 22 |
+| model fault (the model bench again, row sndr_quiet) | 4 corners | 237 | 18 |
+| offset | 10 samples | | 10 |
+| trim | 4 corners | 94 | 7 |
+| stability | 4 corners | 60 | 4 |
+| testctl bench, reset test and flow, not built yet | | | estimated at 5 to 15 |
 
-That is about 426 CPU-minutes on this machine, about 147 on the scale of the machine that ran commit 709cf20, and the measured total lies near it: the clean-clone `.ci/run` of commit 608eca4 took 3792 s (63 minutes) in `make test` on 8 cores and 381 CPU-minutes in all (22642 s user, 206 s system), with six `make notch` transistor runs at a low priority on the same machine. On this machine a 2-core CI would take over three hours, so the budget is not met here, and ci-budget stays in signoff/pending. The next cut is in the characterisation, which the model bench, its fault run and the agreement bench each make at every corner: in its .ac deck 56 of 149 operating points start from the node sets of the reference codes, fail their first Newton pass at other Q codes and in test mode, and fall back to gmin stepping (a scratch run at tt), and that deck takes 6 of the 9 minutes of a characterisation here. No bench whose figures are locked was cut.
+The runs add up to 306 CPU-minutes; pytest, the builds and signoff/core.toml ran beside them. Run alone on the same machine, a run takes about 0.8 of its CPU time in that CI (model 240 against 300 s, agreement 638 against 797 s at tt, scratch runs), so a 2-core CI would need about 250 CPU-minutes, over two hours. In this landing the characterisation, which the model bench, its fault run and the agreement bench each make at every corner, runs its operating points in three groups from node sets of their own reference points and its DC sweeps from 0 (183 against about 370 CPU-seconds at tt, run alone), and the transistor comparisons moved from the model bench to the agreement bench, so that the fault's rerun runs none: the model bench's run at tt took 300 s against 743 s in the CI run of commit 608eca4, and the whole 308 CPU-minutes against 381 there (with six `make notch` runs beside it). What is left is mostly the transistor transients of the testmode, modulator, agreement and startup benches (217 of the 306), whose figures are locked; none of them was cut.
 
 ## Ports
 

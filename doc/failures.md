@@ -182,7 +182,7 @@ The SNDR row trims each die with the 101 MHz interferer at -6 dBFS on the input,
 Attempt 1 stops the interferer from passing for an oscillation in the Q procedure. At tt the interferer toggled the comparator from Q code 7 at cap code 11, near 101 MHz, but not at code 8, so the check rejected codes 7 to 11 and took 12, the threshold without the interferer. With the comparator offset at its mean (-1 mV) the interferer toggles the comparator at every code with boost low, at 129 counts. The check's first form asked the count to fall by half a count a code, and at Q code 8 the counts three codes either side (130.3 and 126.5 in the mean of four windows) passed it, so that die took 8 and read 44.8 dB; asking one count a code held it at threshold 10 (47.6 dB), while a real oscillation at tt fell by 1.9 counts a code (scratch runs at tt). Attempt 2 is for ff_cold, where one Q code moves the loaded Q from 57 to 122 (trim bench), so the back-off of 2 left too little Q. Neither reaches the slow corners. There no Q code toggles with boost low at a 3-sigma offset, so the top code is taken whatever the procedure, and the cap count with boost high, where the limited oscillation has about 17 mV per side, beats with the interferer's 7 mV: windows lose counts, the sums read low, and the bisection walked to cap code 2 at both slow corners. The third attempt belongs in the circuit, taking the input off the tank in test mode, and has not been made.
 
 ## Model's held-state centre at a growing tank
-The first clean-clone CI run with the Q procedure's check (commit 8800c8f, stopped after its model bench) read centre_delta at -0.650 % at ss_hot, against -0.095 % before. The check found no threshold for the nominal die trimmed with no input there and took the top Q code, 31, where the procedure had taken 29. At code 31 the model's held tank grows: its ring-down ended at 19 and 143 mV in the two held states, so it reads the centre in compression, while the transistors' .ac reads the small-signal centre. The row stands in signoff/pending; reading the model's centre at small amplitude is the fix to try.
+The first clean-clone CI run with the Q procedure's check (commit 8800c8f, stopped after its model bench) read centre_delta at -0.650 % at ss_hot, against -0.095 % before. The check found no threshold for the nominal die trimmed with no input there and took the top Q code, 31, where the procedure had taken 29. At code 31 the model's held tank grows: its ring-down ended at 19 and 143 mV in the two held states, so it reads the centre in compression, while the transistors' .ac reads the small-signal centre. The model now reads the held-state centre at small amplitude: the held state settles at Q code 0, the most damped, then takes the die's Q code with a kick of one step (20 µA for 78 ps into node A), and the mean of the rising and falling crossings' frequencies from 100 to 600 ns gives the centre, a ring of 2 to 8 mV. On the parameters of the CI run of commit 608eca4 it read 101.178 and 101.187 MHz at ss_hot, codes 3 and 31, against the transistors' 101.145 and 101.220 MHz (+0.03 and -0.03 %), and at the other corners it moved by 0.03 % or less (tt -0.12, ss_cold -0.06, ff_cold -0.26 %, scratch runs of the model on those parameters). A first version read the crossings about the fixed point of Q code 0 and found none in one held state at tt, where the fixed point moved by more than the ring; the crossings are now read about the mean of the window.
 
 ## Modulator transient at a longer step
 A 50 ps step for the modulator bench's transient, as the test-mode and start-up transients now take, moved its tone from -0.18 to -0.26 dB at tt and saved only 10 % of the run, most of which is the code search (scratch runs at tt). The modulator and agreement transients keep 20 ps.
@@ -217,7 +217,10 @@ All of these were scratch runs of decks made from the modulator bench, on the ex
 Both parts need a fix. The second floor must be traced in the DAC cell first, because it stays when the swing is halved. The path was not isolated. Likely ones are the switches' common source nodes, which move by 140 mV with the data (0.19 to 0.33 V on DAC1), the filtered driver rail, which moves by 30 mV, and DAC1's rising and falling switch crossings, which lie 17 ps apart (a probe run of 80 cycles on the same deck). Each makes the charge of a transition depend on the bits before it. Less node swing for the same full scale, by scaling both DAC currents and gm_in down together, or a more linear tank would then lower the first. The trim must pick the code for the centre at the running loop's amplitude, because the notch moved by 0.75 MHz between the full and the half swing. The model must carry the tank's centre against the node amplitude (1.0 % at 50 mV per side at ss_hot and 0.67 % at tt) to read the floor and the notch's offset.
 
 ## Model's running loop optimistic next to the count's code
-One run of `make notch` at ss_hot (4096 kept bits at -6 dBFS, Q code 24, the extracted core for the transistors and the model on its own characterisation of that corner) read the transistors at 45.8, 45.4 and 33.8 dB at cap codes 2, 3 and 4, with notches at 99.58, 98.80 and 95.30 MHz, and the model at 50.1, 46.9 and 37.6 dB, with notches at 101.37, 98.94 and 94.91 MHz. The model ranks the codes alike and reads the count's code within 1.5 dB, but not the neighbours within 2 dB. At tt (Q code 8, cap codes 11, 12 and 13) the same run read the transistors at 51.1, 45.3 and 46.6 dB and the model at 51.2, 44.0 and 45.2 dB, each within 2 dB and ranked alike, with notches within 0.8 %. At code 2 the model's notch lies 1.8 % above the transistors'. The transistors' notch lies low because the tank's centre falls with its amplitude (the entry above), and the model carries that fall only through gm_res's DC curves and its capacitance against DC differential, about 0.4 % of the 1.0 % that the kicked transistor tank falls at 50 mV per side at ss_hot. The fix is to characterise the tank's centre against amplitude (a kicked ring-down at a few amplitudes, as in the entry above) and put it into the model's capacitance, then rerun make notch; it has not been made.
+One run of `make notch` at ss_hot (4096 kept bits at -6 dBFS, Q code 24, the extracted core for the transistors and the model on its own characterisation of that corner) read the transistors at 45.8, 45.4 and 33.8 dB at cap codes 2, 3 and 4, with notches at 99.58, 98.80 and 95.30 MHz, and the model at 50.1, 46.9 and 37.6 dB, with notches at 101.37, 98.94 and 94.91 MHz. The model ranks the codes alike and reads the count's code within 1.5 dB, but not the neighbours within 2 dB. At tt (Q code 8, cap codes 11, 12 and 13) the same run read the transistors at 51.1, 45.3 and 46.6 dB and the model at 51.2, 44.0 and 45.2 dB, each within 2 dB and ranked alike, with notches within 0.8 %. At code 2 the model's notch lies 1.8 % above the transistors'. This entry first put the difference on the tank's centre against amplitude, which the model was said to carry only as about 0.4 % of the 1.0 % that the kicked transistor tank falls at 50 mV per side at ss_hot. That 0.4 % was an estimate from gm_res's DC curves alone, not a run of the model, and it is withdrawn: the model's own tank, kicked by a current step into node A in held state 1 with the noise off, fell by 0.88 % at 49 mV per side at ss_hot (codes 3 and 24, parameters of the CI run of commit 8c9fb76) and by 0.61 % at 51 mV per side at tt (codes 12 and 8, a scratch run of that tree), against 1.0 and 0.67 % for the transistor tank kicked with its DAC currents held balanced, a condition close to but not the same as the held state. What makes the model optimistic at the neighbours at ss_hot is therefore open. The DACs' second floor (the entry above), which stays when the swing is halved and which the model's DAC, with its memory of one previous bit, may not carry, is the next suspect; its path in the DAC cell was not isolated. In the characterisation's pattern run at ss_hot (32 bits, CI run of commit 8c9fb76) the charge of each period scatters about the mean of its class of (previous decision, decision) by 1.10 % rms for DAC1 and 1.20 % for DAC2 (0.53 and 0.71 % at tt). A third bit of history takes that only to 1.00 and 1.18 %, so the scatter is not a longer memory of the bits; leaving out the first 8 periods, which still settle from the start, takes it to 0.62 and 0.91 %. What the rest follows (node B's pattern, the driver rail) was not tried, and 32 bits are too few to tell.
 
 ## Agreement bench's code search without an input excitation
 A version of the agreement bench that searched its codes as the modulator bench does, by .ac from the plain operating point, took cap code 0 and Q code 31 at every corner in a clean-clone CI run of its working tree, and read the model's tone 16.5 dB under the transistors' at ff_cold. The deck's input sources had no AC magnitude, so every .ac measure of the search failed, and the search, whose measures may fail on a single code, walked to the ends of both ranges. The bench went back to the codes of the model's own trim of the nominal die, which agreed within 0.4 dB at every corner in a local run, and the comparison at the modulator bench's codes was not made.
+
+## Characterisation's operating points on gmin stepping
+The characterisation's .ac deck started every operating point from node sets of one reference point (cap code 16, Q code 16, held state 1, normal mode), and 56 of its 149 operating points took 500 to 3500 Newton iterations each, 91839 in all (a scratch run at tt with an iteration count after each analysis). At every Q code but the reference the node sets of the extracted core's device-internal nodes, the bank switches and the Q-trim pair, which follow the codes, stopped Newton, and the flipped held state and test mode are too far from the reference for any node set of it. A larger iteration limit (1000) took more iterations, and source stepping in place of gmin stepping failed and fell back to a transient operating point. The deck now runs in three groups, normal mode, the other held state and test mode, each from node sets of its own reference point without those nodes, in 68 CPU-seconds against 228 at tt, idle. The DC sweeps of node B from -0.3 V failed Newton at their first point in the same way; they now run from 0 to each end from the node sets, in 61 CPU-seconds against 88. The parameters moved by 0.7 % of each curve's scale or less.
