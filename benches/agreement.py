@@ -14,15 +14,17 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import characterise  # noqa: E402
 import procedures  # noqa: E402
-from measure.spectrum import FULL_SCALE, KEEP_BITS, SKIP_BITS, MeasureError, measure, read_record  # noqa: E402
+from measure.spectrum import FULL_SCALE, SKIP_BITS, MeasureError, measure, read_record  # noqa: E402
 from measure.spectrum import tone_phasor  # noqa: E402
 
 FS = 400e6
 TONE_HZ = 100e6
 LEVEL = 0.5
 
-# 128 kept bits read the tone of the 320-cycle transistor record at tt within 0.03 dB
-KEEP = KEEP_BITS // 2
+# 96 kept bits, 24 periods of the tone, read it within 0.07 dB of the 256 kept bits of the modulator
+# bench's 320-cycle transistor record at tt (-0.112 against -0.179 dB, CI run of commit 8c9fb76) and
+# the model's within 0.14 dB (codes 11 and 10); 64 bits read the transistors 0.30 dB off
+KEEP = 96
 CYCLES = SKIP_BITS + KEEP
 
 # The model's nominal die, trimmed with no input as in the model bench's quiet trim
@@ -115,7 +117,7 @@ def transistor_test_frequency(folder, header, root, netlist, cap, q, vdd):
 
 
 def transient_deck(header, netlist, root, cap, q, vdd):
-    """The modulator bench's stimulus at fixed codes: -6 dBFS at 100 MHz from 100 ohm, 192 clock cycles."""
+    """The modulator bench's stimulus at fixed codes: -6 dBFS at 100 MHz from 100 ohm, 160 clock cycles."""
     stop = 1.25 + 2.5 * CYCLES + 3.75
     amplitude = LEVEL * FULL_SCALE / 2
     lines = ["* warpnotch agreement transient", f".include {header}", f".include {netlist}",

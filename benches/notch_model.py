@@ -10,13 +10,15 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import characterise  # noqa: E402
 import procedures  # noqa: E402
-from measure.notch import fit_notch, inband_sndr  # noqa: E402
+from measure.notch import coarse_notch, fit_notch, inband_sndr  # noqa: E402
 from measure.spectrum import MeasureError  # noqa: E402
 
 FS = 400e6
 SKIP = 64
 LEVEL = 0.5
 OFFSET_MEAN = -1.0e-3
+SEARCH_HZ = 6e6
+SPAN_HZ = 8e6
 
 
 def code(name):
@@ -48,7 +50,9 @@ def main():
         tone = 1025 * FS / 4096
         bits = model.bits(cap, q, SKIP + keep, level=LEVEL, frequency=tone)[SKIP:]
         sndr = inband_sndr(bits, FS, tone)["sndr_db"]
-        notch = fit_notch(bits, FS, span_hz=8e6, exclude_hz=(tone,))["notch_hz"]
+        # The fit starts from the density's coarse minimum, as benches/notch_post.py does for the transistors
+        guess = coarse_notch(bits, FS, tone, SEARCH_HZ)
+        notch = fit_notch(bits, FS, guess, SPAN_HZ, exclude_hz=(tone,))["notch_hz"]
     except (characterise.CharError, procedures.ModelError, MeasureError) as error:
         print(f"notch_model: error: {error}", file=sys.stderr)
         return 1

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from measure.notch import fit_notch, inband_sndr, power_spectrum  # noqa: E402
+from measure.notch import coarse_notch, fit_notch, inband_sndr  # noqa: E402
 from measure.spectrum import (CLOCK_HZ, COLUMNS, FULL_SCALE, MeasureError, fit_sine, read_columns,  # noqa: E402
                               sample_bits)
 
@@ -56,7 +56,7 @@ def main():
         tone_error = sndr["signal_dbfs"] - 20 * math.log10(input_amplitude / FULL_SCALE)
         if abs(tone_error) > TONE_LIMIT_DB:
             raise MeasureError(f"the tone comes out {tone_error:+.1f} dB from the input, so the loop is not modulating")
-        guess = coarse_notch(bits, rate, args.tone_hz)
+        guess = coarse_notch(bits, rate, args.tone_hz, SEARCH_HZ)
         notch = fit_notch(bits, rate, guess, args.span, exclude_hz=[args.tone_hz])
     except MeasureError as error:
         return fail(str(error))
@@ -73,21 +73,6 @@ def kept_bits(record, vdd):
     bits, _, period = sample_bits(record, vdd)
     keep = 1 << int(math.log2(len(bits) - SKIP_BITS))
     return bits[SKIP_BITS:SKIP_BITS + keep], 1.0 / period, keep
-
-
-def coarse_notch(bits, rate, tone_hz):
-    """Lowest point of the density within 6 MHz of fs/4, averaged over 1 MHz, as the fit's start."""
-    freqs, density, resolution = power_spectrum(bits, rate)
-    usable = (np.abs(freqs - rate / 4) <= SEARCH_HZ + 0.5e6) & (np.abs(freqs - tone_hz) >= 2 * resolution)
-    candidates = np.nonzero(usable & (np.abs(freqs - rate / 4) <= SEARCH_HZ))[0]
-    if len(candidates) < 3:
-        raise MeasureError(f"the record's bins of {resolution / 1e3:.0f} kHz are too coarse to find the notch")
-    reach = max(1, int(round(0.5e6 / resolution)))
-    averaged = []
-    for index in candidates:
-        window = slice(max(0, index - reach), index + reach + 1)
-        averaged.append(np.mean(density[window][usable[window]]))
-    return float(freqs[candidates[int(np.argmin(averaged))]])
 
 
 def fail(message):

@@ -102,6 +102,24 @@ def kept_bins(freqs, resolution, exclude_hz, selected):
     return selected
 
 
+def coarse_notch(bits, rate, tone_hz, search_hz=6e6):
+    """Lowest point of the density within search_hz of fs/4, averaged over 1 MHz, as a fit's start."""
+    samples = check_samples(bits, rate)
+    check_frequency("tone", tone_hz, rate)
+    positive("search", search_hz)
+    freqs, density, resolution = power_spectrum(samples, rate)
+    usable = (np.abs(freqs - rate / 4) <= search_hz + 0.5e6) & (np.abs(freqs - tone_hz) >= 2 * resolution)
+    candidates = np.nonzero(usable & (np.abs(freqs - rate / 4) <= search_hz))[0]
+    if len(candidates) < 3:
+        raise MeasureError(f"the record's bins of {resolution / 1e3:.0f} kHz are too coarse to find the notch")
+    reach = max(1, int(round(0.5e6 / resolution)))
+    averaged = []
+    for index in candidates:
+        window = slice(max(0, index - reach), index + reach + 1)
+        averaged.append(np.mean(density[window][usable[window]]))
+    return float(freqs[candidates[int(np.argmin(averaged))]])
+
+
 def fit_notch(bits, rate, guess_hz=100e6, span_hz=4e6, exclude_hz=()):
     """Least-squares parabola slope*(f - notch_hz)**2 + floor through the smoothed density near the notch.
 

@@ -11,7 +11,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure.notch import band_density_db, fit_notch, inband_sndr  # noqa: E402
+from measure.notch import band_density_db, coarse_notch, fit_notch, inband_sndr  # noqa: E402
 from measure.spectrum import MeasureError  # noqa: E402
 
 RATE = 400e6
@@ -247,3 +247,19 @@ def test_post_script_fails_on_bad_record(tmp_path, case):
     assert done.returncode != 0
     assert "error" in done.stderr
     assert "sndr_db" not in done.stdout
+
+
+def test_coarse_notch_finds_a_notch_5_mhz_off():
+    print("test_notch: coarse minimum and fit of a notch at 95.0 MHz, outside a fit about 100 MHz")
+    bits = modulated_bits(4096, 95.0e6)
+    guess = coarse_notch(bits, RATE, TONE_HZ)
+    assert guess == pytest.approx(95.0e6, abs=2e6)  # a start well inside the fit's 8 MHz span
+    assert fit_notch(bits, RATE, guess, 8e6, exclude_hz=[TONE_HZ])["notch_hz"] == pytest.approx(95.0e6, abs=0.5e6)
+
+
+def test_coarse_notch_fails_on_a_short_record_or_bad_settings():
+    with pytest.raises(MeasureError):
+        coarse_notch(modulated_bits(64, 100e6), RATE, TONE_HZ)
+    with pytest.raises(MeasureError):
+        coarse_notch(modulated_bits(4096, 100e6), RATE, TONE_HZ, search_hz=-1.0)
+

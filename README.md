@@ -47,7 +47,7 @@ C(v) dv/dt = f(v) + (G + dG(v)) (v - v_slow) + i_input + i_dac + i_noise
 
 f(v) holds each block's large-signal current into each node against each node's differential, from DC sweeps. C(v) is the 2 by 2 capacitance of the tank at 100 MHz, by cap code, by Q code and against each node's DC differential, from .ac runs. G and dG(v) carry what the admittance at 100 MHz holds beyond the slope of f, and act on the node voltages less their slow part (a 5 MHz high-pass), so they leave the DC point to the curves. The DACs deliver the charge that they deliver in a clocked run of the DAC, latch and clock buffer, by the last two decisions, so their delay, their rise and fall and their memory of the previous bit are those of the circuit. The comparator samples node B with its offset at the delay of the clock buffer less the preamplifier's. In test mode the curves, capacitances and input coupling of test mode are used, the limiter is its measured curve behind its measured lag, and the kick is the DAC's held current. The noise is the held state's input-referred noise at 100 MHz from .noise, injected at node A as a seeded white current. ngspice devices are silent in a transient, so the model's noise is an estimate from .noise.
 
-model/characterise.py makes the parameters at each corner from the extracted core and the schematic of the other blocks. Each node's differential is held by a floating source, so its common mode is left to its own loop as in operation. The bottom plates of off bank units then sit at their DC level of 0 V, as in the .ac benches, which start each operating point from node sets (doc/failures.md). Its operating points and .ac runs go in three groups (normal, the other held state, test mode), each from node sets of its own reference operating point, and its DC sweeps run from 0 to each end. The model bench (benches/model.py) runs the characterisation, both trim procedures for a die with the comparator offset at its mean less and plus 3 sigma (the offset row's figures, -1.0 and 20.9 mV) with the interferer, the same for the nominal die with no input, and 65536 cycles at -6 dBFS at 100.098 MHz at each set of codes. It prints the in-band SNDR in 1 MHz and the notch fitted to the noise (measure/notch.py), and runs no transistor simulation beyond the characterisation. The agreement bench (benches/agreement.py) runs the same characterisation and trims the nominal die with no input, as the model bench's quiet trim does, then runs one transistor transient with the modulator bench's stimulus at those codes for 64 + 128 cycles, and the same on the model. It prints the model's tone less the transistors'. At tt, 128 kept bits read the tone of a 320-cycle transistor record within 0.03 dB and the model's within 0.16 dB (scratch runs). It then holds the model to the extracted core at those codes. The held-state centre is compared with an .ac of the transistors from a Newton operating point with the DAC's inputs held. The model reads it from a ring of a few mV: the held state settles at Q code 0, then takes the die's Q code with a kick of one step into node A, and the rising and falling crossings from 100 to 600 ns give the frequency, so that a tank that grows at that code is read at small signal as the .ac reads it. The test-mode frequency is compared with a transistor transient of 305 ns, test and boost high, the clock held low and one kick pulse, counted from 155 to 305 ns. Holding the clock changed that frequency by 0.02 % at tt (scratch runs).
+model/characterise.py makes the parameters at each corner from the extracted core and the schematic of the other blocks. Each node's differential is held by a floating source, so its common mode is left to its own loop as in operation. The bottom plates of off bank units then sit at their DC level of 0 V, as in the .ac benches, which start each operating point from node sets (doc/failures.md). Its operating points and .ac runs go in three groups (normal, the other held state, test mode), each from node sets of its own reference operating point, and its DC sweeps run from 0 to each end. The model bench (benches/model.py) runs the characterisation, both trim procedures for a die with the comparator offset at its mean less and plus 3 sigma (the offset row's figures, -1.0 and 20.9 mV) with the interferer, the same for the nominal die with no input, and 65536 cycles at -6 dBFS at 100.098 MHz at each set of codes. It prints the in-band SNDR in 1 MHz and the notch fitted to the noise (measure/notch.py), and runs no transistor simulation beyond the characterisation. The agreement bench (benches/agreement.py) runs the same characterisation and trims the nominal die with no input, as the model bench's quiet trim does, then runs one transistor transient with the modulator bench's stimulus at those codes for 64 + 96 cycles, and the same on the model. It prints the model's tone less the transistors'. At tt, 96 kept bits read the tone of the modulator bench's 320-cycle transistor record within 0.07 dB of its 256 kept bits (CI run of commit 8c9fb76), and the model's within 0.14 dB (a scratch run of the model on that run's parameters); 64 bits read the transistors 0.30 dB off. It then holds the model to the extracted core at those codes. The held-state centre is compared with an .ac of the transistors from a Newton operating point with the DAC's inputs held. The model reads it from a ring of a few mV: the held state settles at Q code 0, then takes the die's Q code with a kick of one step into node A, and the rising and falling crossings from 100 to 600 ns give the frequency, so that a tank that grows at that code is read at small signal as the .ac reads it. The test-mode frequency is compared with a transistor transient of 305 ns, test and boost high, the clock held low and one kick pulse, counted from 155 to 305 ns. Holding the clock changed that frequency by 0.02 % at tt (scratch runs).
 
 Halving the model's step to 64 steps a clock moved the 320-cycle tone at tt by 0.001 dB (-0.106 against -0.107 dB). The 65536-cycle SNDR of one seed moves by up to 1 dB from seed to seed, so it was compared in the mean of 16 seeds at each step, 51.19 dB at 32 steps and 51.09 dB at 64, 0.10 dB apart (scratch runs at tt, cap code 11, Q code 8, `make build/model/model64`).
 
@@ -141,16 +141,16 @@ The running loop's notch on the extracted core, 4096 kept bits at -6 dBFS and 10
 make notch
 ```
 
-One run of `make notch` on commit 46acc35 (the netlists and the model of commit 608eca4; transistors on the extracted core, the model on its own characterisation of the same corner, both at the comparator offset's mean and Q code 24 at ss_hot, 8 at tt):
+One run of `make notch` on commit 46acc35 (the netlists and the model of commit 608eca4; transistors on the extracted core, the model on its own characterisation of the same corner, both at the comparator offset's mean and Q code 24 at ss_hot, 8 at tt). The model's half of it was run again on the characterisation of commit 8c9fb76, with the fit of benches/notch_model.py started, as benches/notch_post.py starts it, from the density's coarse minimum (scratch `signoff sim` runs of the working tree that followed commit 8038c99, the netlists unchanged):
 
-| Corner, cap code | Transistors: SNDR in 1 MHz (dB), notch (MHz) | Model: SNDR in 1 MHz (dB), notch (MHz) | Model less transistors (dB) |
-|---|---|---|---|
-| ss_hot, 2 | 45.8, 99.58 | 50.1, 101.37 | +4.3 |
-| ss_hot, 3 (the count's code) | 45.4, 98.80 | 46.9, 98.94 | +1.5 |
-| ss_hot, 4 | 33.8, 95.30 | 37.6, 94.91, outside the ±4 MHz about 100 MHz in which benches/notch_model.py fits, so that run ends in an error; benches/notch_post.py fits about the density's coarse minimum | +3.8 |
-| tt, 11 | 51.1, 100.29 | 51.2, 100.15 | +0.1 |
-| tt, 12 (the count's code) | 45.3, 97.99 | 44.0, 98.78 | -1.4 |
-| tt, 13 | 46.6, 97.43 | 45.2, 97.60 | -1.4 |
+| Corner, cap code | Transistors: SNDR in 1 MHz (dB), notch (MHz) | Model on 608eca4: SNDR (dB), notch (MHz) | Model on 8c9fb76: SNDR (dB), notch (MHz) | Model on 8c9fb76 less transistors (dB) |
+|---|---|---|---|---|
+| ss_hot, 2 | 45.8, 99.58 | 50.1, 101.37 | 50.1, 101.46 | +4.3 |
+| ss_hot, 3 (the count's code) | 45.4, 98.80 | 46.9, 98.94 | 46.9, 98.93 | +1.5 |
+| ss_hot, 4 | 33.8, 95.30 | 37.6, no fit (its notch lay outside the ±4 MHz about 100 MHz in which the bench then fitted, and the run ended in an error) | 37.6, 95.13 | +3.8 |
+| tt, 11 | 51.1, 100.29 | 51.2, 100.15 | 51.2, 100.14 | +0.1 |
+| tt, 12 (the count's code) | 45.3, 97.99 | 44.0, 98.78 | 43.9, 98.94 | -1.4 |
+| tt, 13 | 46.6, 97.43 | 45.2, 97.60 | 45.7, 97.71 | -0.9 |
 
 At tt the model ranks the three codes as the transistors do (11, then 13, then 12) and reads each within 2 dB. At ss_hot it ranks them alike too, and reads the count's code within 2 dB, but it is 4.3 and 3.8 dB optimistic at the neighbours, and at code 2 it places the notch 1.8 % above the transistors'. The cause is not established. The model's own tank, kicked in held state 1 with the noise off, falls in centre by 0.88 % at 49 mV per side at ss_hot (codes 3 and 24) and by 0.61 % at 51 mV per side at tt (codes 12 and 8), against the 1.0 and 0.67 % of the kicked transistor tank (doc/failures.md), so it carries most of that fall, and an earlier reading of about 0.4 %, an estimate from gm_res's DC curves alone, is withdrawn. The second floor that the DACs' switching adds on the transistors, which the model's DAC, with its memory of one previous bit, may not carry, was not isolated. The model's records are the bench's own seeded 4096 bits; the transistors' scatter between runs of one code was 2 dB at ss_hot (two tone phases, doc/failures.md).
 

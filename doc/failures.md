@@ -224,3 +224,6 @@ A version of the agreement bench that searched its codes as the modulator bench 
 
 ## Characterisation's operating points on gmin stepping
 The characterisation's .ac deck started every operating point from node sets of one reference point (cap code 16, Q code 16, held state 1, normal mode), and 56 of its 149 operating points took 500 to 3500 Newton iterations each, 91839 in all (a scratch run at tt with an iteration count after each analysis). At every Q code but the reference the node sets of the extracted core's device-internal nodes, the bank switches and the Q-trim pair, which follow the codes, stopped Newton, and the flipped held state and test mode are too far from the reference for any node set of it. A larger iteration limit (1000) took more iterations, and source stepping in place of gmin stepping failed and fell back to a transient operating point. The deck now runs in three groups, normal mode, the other held state and test mode, each from node sets of its own reference point without those nodes, in 68 CPU-seconds against 228 at tt, idle. The DC sweeps of node B from -0.3 V failed Newton at their first point in the same way; they now run from 0 to each end from the node sets, in 61 CPU-seconds against 88. The parameters moved by 0.7 % of each curve's scale or less.
+
+## Model's notch fitted about 100 MHz only
+The model's half of `make notch` fitted its notch within ±4 MHz of 100 MHz, so at ss_hot, cap code 4, where the model's notch lies near 95 MHz, the run ended in an error and `make notch` exited non-zero. benches/notch_model.py now starts its fit from the density's coarse minimum within 6 MHz of fs/4, as benches/notch_post.py does for the transistors (the function moved to measure/notch.py, with a known-answer test at 95.0 MHz), and code 4 reads 37.6 dB with its notch at 95.13 MHz (a scratch run on the characterisation of commit 8c9fb76).
