@@ -69,7 +69,7 @@ Five port lists differ from the first plan. Both DACs share one cell and one fil
 
 ## Results
 
-The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from its layout, and the rest of the circuit (bias, DAC, preamplifier, latch, clock buffer) as schematic with estimated wire loads. Every figure below comes from the clean-clone `.ci/run` of commit 8c9fb76 unless its row says otherwise (the transistor figures are those of commit 608eca4, whose netlists and benches it keeps); the rows of the model and the agreement come from its model of the extracted core. signoff's own table marks these rows "on the schematic"; the core's netlist in them is the extracted one that layout/merge.py writes, which each run's cells.spice names as "core, extracted by the project". The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners. The trim, psr, stability and testmode benches measure in both valid held DAC states and report the worse, and the core-alone row holds one state through the DAC's inputs. The trim, psr and testmode benches find each held state once by a 1 µs transient from initial conditions on every latch node, and start every later .ac run's operating point from the node voltages of the nearest code pair solved so far (benches/heldac.py), so that the off bank units' bottom plates sit at their DC level of 0 V.
+The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from its layout, and the rest of the circuit (bias, DAC, preamplifier, latch, clock buffer) as schematic with estimated wire loads. Every figure below comes from the clean-clone `.ci/run` of commit 927ebf2 unless its row says otherwise (its transistor figures are those of commit 608eca4, whose netlists it keeps, and its model figures those of commit 8c9fb76); the rows of the model and the agreement come from its model of the extracted core. signoff's own table marks these rows "on the schematic"; the core's netlist in them is the extracted one that layout/merge.py writes, which each run's cells.spice names as "core, extracted by the project". The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners. The trim, psr, stability and testmode benches measure in both valid held DAC states and report the worse, and the core-alone row holds one state through the DAC's inputs. The trim, psr and testmode benches find each held state once by a 1 µs transient from initial conditions on every latch node, and start every later .ac run's operating point from the node voltages of the nearest code pair solved so far (benches/heldac.py), so that the off bank units' bottom plates sit at their DC level of 0 V.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -83,7 +83,7 @@ The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from i
 | Worst common-mode loop phase margin (degrees) | 45 or more | 67.9 | 79.2 | 75.0 | 58.2 | met |
 | Start-up, settled after the 200 ns ramp (ns) | 500 or less | 326 | 318 | 332 | 305 | met |
 | SNDR on the model in 1 MHz, trims with the interferer, worse of the 3-sigma offsets (dB) | 45 or more | 48.3 | 40.9 | 11.7 | 48.3 | missed at ss_hot and ss_cold, pending |
-| Model tone less transistor tone (dB) | -1 to 1 | -0.21 | -0.05 | -0.27 | -0.42 | met |
+| Model tone less transistor tone (dB) | -1 to 1 | -0.04 | -0.00 | -0.33 | -0.01 | met |
 
 The project's own rows guard the trim, hold the model to the extracted core, and judge the model with a tester's trim; signoff/core.toml holds one row on the core alone.
 
@@ -166,23 +166,25 @@ make crossed
 
 `make test` must stay within 180 CPU-minutes, so that CI finishes within 120 minutes on a 2-core machine, and near 30 minutes on 8 cores. It does not yet, and this stands in signoff/pending as ci-budget.
 
-The clean-clone `.ci/run` of commit 8c9fb76 took 2876 s (48 minutes) in `make test` on 8 cores, and 308 CPU-minutes in all (18249 s user, 203 s system, /usr/bin/time), with nothing else running. The table gives each bench's CPU-minutes in that run, from the time span of each run folder (every run is one ngspice or model process at a time, and signoff ran eight at once).
+The clean-clone `.ci/run` of commit 927ebf2 took 2907 s (48 minutes) in `make test` on 8 cores, and 315 CPU-minutes in all (18690 s user, 191 s system, /usr/bin/time), with nothing else running. The table gives each bench's CPU-minutes in that run, from the time span of each run folder (every run is one ngspice or model process at a time, and signoff ran eight at once).
 
 | Bench | Runs | CPU-seconds of the run at tt | CPU-minutes, all runs |
 |---|---|---|---|
-| testmode: code search by .ac, then the 810 ns transient with the counter | 4 corners | 1083 | 75 |
-| modulator: code search by .ac (37 s of the run at tt), then the 805 ns transient | 4 corners | 822 | 55 |
-| agreement: characterisation, trims, 64 + 128 transistor cycles, held .ac and the 305 ns test-mode transient | 4 corners | 797 | 54 |
-| startup: 700 ns from the supply ramp | 4 corners | 489 | 33 |
-| psr: code search, centre and Q, supply rejection | 4 corners, 10 samples | 100 | 27 |
-| model: characterisation, trims, 65536-cycle runs | 4 corners | 300 | 22 |
-| model fault (the model bench again, row sndr_quiet) | 4 corners | 237 | 18 |
+| testmode: code search by .ac, then the 810 ns transient with the counter | 4 corners | 1071 | 74 |
+| modulator: code search by .ac (37 s of the run at tt, run alone), then the 805 ns transient | 4 corners | 937 | 62 |
+| agreement: characterisation, trims, 64 + 96 transistor cycles, held .ac and the 305 ns test-mode transient | 4 corners | 818 | 55 |
+| startup: 700 ns from the supply ramp | 4 corners | 473 | 31 |
+| psr: code search, centre and Q, supply rejection | 4 corners, 10 samples | 115 | 26 |
+| model: characterisation, trims, 65536-cycle runs | 4 corners | 336 | 25 |
+| model fault (the model bench again, row sndr_quiet) | 4 corners | 219 | 17 |
 | offset | 10 samples | | 10 |
-| trim | 4 corners | 94 | 7 |
-| stability | 4 corners | 60 | 4 |
+| trim | 4 corners | 131 | 8 |
+| stability | 4 corners | 57 | 4 |
 | testctl bench, reset test and flow, not built yet | | | estimated at 5 to 15 |
 
-The runs add up to 306 CPU-minutes; pytest, the builds and signoff/core.toml ran beside them. Run alone on the same machine, a run takes about 0.8 of its CPU time in that CI (model 240 against 300 s, agreement 638 against 797 s at tt, scratch runs), so a 2-core CI would need about 250 CPU-minutes, over two hours. In this landing the characterisation, which the model bench, its fault run and the agreement bench each make at every corner, runs its operating points in three groups from node sets of their own reference points and its DC sweeps from 0 (183 against about 370 CPU-seconds at tt, run alone), and the transistor comparisons moved from the model bench to the agreement bench, so that the fault's rerun runs none: the model bench's run at tt took 300 s against 743 s in the CI run of commit 608eca4, and the whole 308 CPU-minutes against 381 there (with six `make notch` runs beside it). What is left is mostly the transistor transients of the testmode, modulator, agreement and startup benches (217 of the 306), whose figures are locked; none of them was cut.
+The runs add up to 313 CPU-minutes; pytest, the builds and signoff/core.toml ran beside them. The same benches vary by about 10 % between runs on this machine: the modulator bench, whose deck did not change, took 3291 s in all in the CI run of commit 8c9fb76 and 3741 s in this one, which hides the agreement bench's shorter record (160 cycles against 192). Run alone, a run takes about 0.8 of its CPU time in CI (model 240 against 300 s, agreement 638 against 797 s at tt, in scratch runs and the CI run of commit 8c9fb76), so a 2-core CI would need about 250 CPU-minutes, over two hours.
+
+The cuts of this landing: the characterisation, which the model bench, its fault run and the agreement bench each make at every corner, runs its operating points in three groups from node sets of their own reference points and its DC sweeps from 0 (183 against about 370 CPU-seconds at tt, run alone), and the transistor comparisons moved from the model bench to the agreement bench, so that the fault's rerun runs only the characterisation, whose one transient is the 32-cycle pattern run of the DAC, latch and clock buffer. The model bench's run at tt took 336 s against 743 s in the CI run of commit 608eca4, and the whole 315 CPU-minutes against 381 there (with six `make notch` runs beside it). What is left is mostly the transistor transients of the testmode, modulator, agreement and startup benches (222 of the 313), whose figures are locked; the start-up bench's 700 ns are what it needs to see a settling time up to its 500 ns limit after the 200 ns ramp, and none of them was cut further.
 
 ## Ports
 
