@@ -217,7 +217,7 @@ All of these were scratch runs of decks made from the modulator bench, on the ex
 Both parts need a fix. The second floor must be traced in the DAC cell first, because it stays when the swing is halved. The path was not isolated. Likely ones are the switches' common source nodes, which move by 140 mV with the data (0.19 to 0.33 V on DAC1), the filtered driver rail, which moves by 30 mV, and DAC1's rising and falling switch crossings, which lie 17 ps apart (a probe run of 80 cycles on the same deck). Each makes the charge of a transition depend on the bits before it. Less node swing for the same full scale, by scaling both DAC currents and gm_in down together, or a more linear tank would then lower the first. The trim must pick the code for the centre at the running loop's amplitude, because the notch moved by 0.75 MHz between the full and the half swing. The model must carry the tank's centre against the node amplitude (1.0 % at 50 mV per side at ss_hot and 0.67 % at tt) to read the floor and the notch's offset.
 
 ## Model's running loop optimistic next to the count's code
-One run of `make notch` at ss_hot (4096 kept bits at -6 dBFS, Q code 24, the extracted core for the transistors and the model on its own characterisation of that corner) read the transistors at 45.8, 45.4 and 33.8 dB at cap codes 2, 3 and 4, with notches at 99.58, 98.80 and 95.30 MHz, and the model at 50.1, 46.9 and 37.6 dB, with notches at 101.37, 98.94 and 94.91 MHz. The model ranks the codes alike and reads the count's code within 1.5 dB, but not the neighbours within 2 dB. At tt (Q code 8, cap codes 11, 12 and 13) the same run read the transistors at 51.1, 45.3 and 46.6 dB and the model at 51.2, 44.0 and 45.2 dB, each within 2 dB and ranked alike, with notches within 0.8 %. At code 2 the model's notch lies 1.8 % above the transistors'. This entry first put the difference on the tank's centre against amplitude, which the model was said to carry only as about 0.4 % of the 1.0 % that the kicked transistor tank falls at 50 mV per side at ss_hot. That 0.4 % was an estimate from gm_res's DC curves alone, not a run of the model, and it is withdrawn: the model's own tank, kicked by a current step into node A in held state 1 with the noise off, fell by 0.88 % at 49 mV per side at ss_hot (codes 3 and 24, parameters of the CI run of commit 8c9fb76) and by 0.61 % at 51 mV per side at tt (codes 12 and 8, a scratch run of that tree), against 1.0 and 0.67 % for the transistor tank kicked with its DAC currents held balanced, a condition close to but not the same as the held state. What makes the model optimistic at the neighbours at ss_hot is therefore open. The DACs' second floor (the entry above), which stays when the swing is halved and which the model's DAC, with its memory of one previous bit, may not carry, is the next suspect; its path in the DAC cell was not isolated. In the characterisation's pattern run at ss_hot (32 bits, CI run of commit 8c9fb76) the charge of each period scatters about the mean of its class of (previous decision, decision) by 1.10 % rms for DAC1 and 1.20 % for DAC2 (0.53 and 0.71 % at tt). A third bit of history takes that only to 1.00 and 1.18 %, so the scatter is not a longer memory of the bits; leaving out the first 8 periods, which still settle from the start, takes it to 0.62 and 0.91 %. What the rest follows (node B's pattern, the driver rail) was not tried, and 32 bits are too few to tell.
+One run of `make notch` at ss_hot (4096 kept bits at -6 dBFS, Q code 24, the extracted core for the transistors and the model on its own characterisation of that corner) read the transistors at 45.8, 45.4 and 33.8 dB at cap codes 2, 3 and 4, with notches at 99.58, 98.80 and 95.30 MHz, and the model at 50.1, 46.9 and 37.6 dB, with notches at 101.37, 98.94 and 94.91 MHz. The model ranks the codes alike and reads the count's code within 1.5 dB, but not the neighbours within 2 dB. At tt (Q code 8, cap codes 11, 12 and 13) the same run read the transistors at 51.1, 45.3 and 46.6 dB and the model at 51.2, 44.0 and 45.2 dB, each within 2 dB and ranked alike, with notches within 0.8 %. At code 2 the model's notch lies 1.8 % above the transistors'. This entry first put the difference on the tank's centre against amplitude, which the model was said to carry only as about 0.4 % of the 1.0 % that the kicked transistor tank falls at 50 mV per side at ss_hot. That 0.4 % was an estimate from gm_res's DC curves alone, not a run of the model, and it is withdrawn: the model's own tank, kicked by a current step into node A in held state 1 with the noise off, fell by 0.88 % at 49 mV per side at ss_hot (codes 3 and 24, parameters of the CI run of commit 8c9fb76) and by 0.61 % at 51 mV per side at tt (codes 12 and 8, a scratch run of that tree), against 1.0 and 0.67 % for the transistor tank kicked with its DAC currents held balanced, a condition close to but not the same as the held state. What makes the model optimistic at the neighbours at ss_hot is therefore open. The DACs' second floor (the entry above), which stays when the swing is halved and which the model's DAC, with its memory of one previous bit, may not carry, is the next suspect; its path in the DAC cell was not isolated. In the characterisation's pattern run at ss_hot (32 bits, CI run of commit 8c9fb76) the charge of each period scatters about the mean of its class of (previous decision, decision) by 1.10 % rms for DAC1 and 1.20 % for DAC2 (0.53 and 0.71 % at tt). A third bit of history takes that only to 1.00 and 1.18 %, so the scatter is not a longer memory of the bits; leaving out the first 8 periods, which still settle from the start, takes it to 0.62 and 0.91 %. What the rest follows was looked at once: in the same pattern deck at tt with node A swinging 50 mV per side at 100.1 MHz instead of held, DAC1's charge scattered about its class means by 0.44 % rms once a term linear in node A's change over the period (the DAC's output capacitance, which the model's tank already holds) was taken out, against 0.36 % with node A held (24 periods after the first 8, scratch runs). That hints that node A's swing moves DAC1's charge, but 24 periods are too few to name the path, and the driver rail was not tried.
 
 ## Agreement bench's code search without an input excitation
 A version of the agreement bench that searched its codes as the modulator bench does, by .ac from the plain operating point, took cap code 0 and Q code 31 at every corner in a clean-clone CI run of its working tree, and read the model's tone 16.5 dB under the transistors' at ff_cold. The deck's input sources had no AC magnitude, so every .ac measure of the search failed, and the search, whose measures may fail on a single code, walked to the ends of both ranges. The bench went back to the codes of the model's own trim of the nominal die, which agreed within 0.4 dB at every corner in a local run, and the comparison at the modulator bench's codes was not made.
