@@ -45,7 +45,8 @@ def code_lines(cap, q, vdd):
 
 
 def held_deck(header, netlist, cap, q, state, vdd):
-    """Held DAC state set at the DAC's inputs, operating point by Newton, .ac from the input to node B."""
+    """Held DAC state set by sources at the DAC's inputs, plain operating point, .ac from the input to
+    node B; the log shows the DAC's gates and the latch's outputs."""
     lines = ["* warpnotch held-state centre", f".include {header}", f".include {netlist}",
              "vdd vdd 0 {vdd}", "iib vdd ibias 50u",
              "vclk clksrc 0 dc 0", "rclk clksrc clk 50",
@@ -63,7 +64,7 @@ def held_deck(header, netlist, cap, q, state, vdd):
               ".options method=gear reltol=1e-4", ".control", "set num_threads=1", "set numdgt=10",
               "op",
               'echo "held state: d $&v(d) db $&v(db) dac1 gates $&v(xdac.g1p) $&v(xdac.g1n) '
-              'dac2 gates $&v(xdac.g2p) $&v(xdac.g2n)"',
+              'dac2 gates $&v(xdac.g2p) $&v(xdac.g2n) latch out $&v(out) qb $&v(qb)"',
               "ac lin 4001 90e6 110e6", "let mag = abs(v(bp) - v(bn))", "meas ac fpeak max_at mag",
               'echo "fpeak = $&fpeak"', ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -134,8 +134,9 @@ def drive(vdd, a=0, b=0, source=0, state=1, kick=0):
 
 
 def sweep(source, name):
-    """A DC sweep of a source from 0 to each end, written in two halves (read_sweep joins them). The
-    first point starts from the node sets; a sweep of node B from -0.3 V failed Newton there."""
+    """A DC sweep of a source from 0 to each end, written in two halves (read_sweep joins them), so
+    that the first point starts at the node sets; a sweep of node B from -0.3 V took about four times
+    the Newton iterations of node A's (a scratch run at tt)."""
     lines = []
     for half, sign in (("low", -1), ("high", 1)):
         lines += [f"dc {source} 0 {sign * SWEEP_V} {sign * SWEEP_STEP}",
@@ -162,18 +163,30 @@ def group_config(vdd, cref, qref, group):
 
 
 def point_deck(header, netlist, vdd, cref, qref):
-    """The reference operating point of each group, printed for its node sets."""
+    """The reference operating point of each group, printed for its node sets, with the DAC's gate
+    drive and the latch's outputs in the log. Sources drive the DAC's inputs, so its state is set;
+    the latch only loads the preamplifier, and its weak pulls hold it with both outputs high."""
     lines = deck_head("warpnotch model blocks, operating points", header, netlist)
     lines += forced_circuit() + control_head()
     for group in GROUPS:
         lines += group_config(vdd, cref, qref, group) + ["op", f"print all > point_{group}.txt"]
+        lines += echo(f"{group}_g1", "v(xdac.g1p) - v(xdac.g1n)") + echo(f"{group}_g2", "v(xdac.g2p) - v(xdac.g2n)")
+        lines += echo(f"{group}_out", "v(out)") + echo(f"{group}_qb", "v(qb)")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def check_held_states(points, vdd):
+    """Both held groups must drive each DAC's switches fully, and the other way round from each other."""
+    for gate in ("g1", "g2"):
+        one, zero = need(points, f"normal_{gate}"), need(points, f"state0_{gate}")
+        if min(abs(one), abs(zero)) < 0.8 * vdd or one * zero > 0:
+            raise CharError(f"the held groups are not the two DAC states ({gate} {one:.3f} and {zero:.3f} V)")
+
+
 # Nodes left out of the node sets: the extracted core's device-internal nodes, the bank
 # switches and the Q-trim pair. They follow the cap and Q codes, and a set from another code
-# stopped Newton (every Q code but the reference fell back to gmin stepping)
+# stopped Newton (every measured Q code under 16, the reference, fell back to gmin stepping)
 UNSET = re.compile(r"^xcore\.(x\d+\.|xcap|xneg)")
 
 
@@ -496,7 +509,7 @@ def characterise(header, netlist, root, folder, vdd, cref=16, qref=16):
     """Parameters of every mode, cap code and Q code at one corner."""
     ops = scalars(run(folder, "ops.sp", ops_deck(header, netlist, root, cref, qref)))
     common, held = common_modes(ops, vdd)
-    run(folder, "point.sp", point_deck(header, netlist, vdd, cref, qref))
+    check_held_states(scalars(run(folder, "point.sp", point_deck(header, netlist, vdd, cref, qref))), vdd)
     values = {}
     for group in GROUPS:
         deck = forced_deck(header, netlist, vdd, cref, qref, "ac", node_sets(folder, group), group)

@@ -119,7 +119,7 @@ module model_tb;
 
     // Held DAC state, clock stopped: the small-signal centre, as an .ac of the transistors reads it.
     // The held state settles at Q code 0, the most damped, and then takes the Q code of the run with
-    // a kick of RING_KICK for one step into node A (about 2 mV on a 1 pF node), which with the shift
+    // a kick of RING_KICK for one step into node A (1.6 mV on a 1 pF node), which with the shift
     // of the fixed point starts a ring of a few mV. The crossings are read early, before a tank that
     // grows at that code leaves small signal, about the mean of the window; the mean of the rising
     // and the falling crossings' frequencies cancels that level's error to first order

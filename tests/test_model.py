@@ -181,3 +181,13 @@ def test_scalars_reject_a_garbled_value():
     assert characterise.scalars("fpeak = 1.5e8\n") == {"fpeak": 1.5e8}
     with pytest.raises(characterise.CharError):
         characterise.scalars("fpeak = 1.5e8x\n")
+
+
+def test_held_state_check_needs_two_opposite_full_states():
+    good = {"normal_g1": -1.2, "state0_g1": 1.2, "normal_g2": -1.19, "state0_g2": 1.19}
+    characterise.check_held_states(good, 1.2)
+    for name, value in (("state0_g1", -1.2), ("normal_g2", -0.5), ("state0_g2", 0.0)):
+        with pytest.raises(characterise.CharError):
+            characterise.check_held_states({**good, name: value}, 1.2)
+    with pytest.raises(characterise.CharError):
+        characterise.check_held_states({"normal_g1": -1.2}, 1.2)

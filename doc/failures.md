@@ -223,7 +223,7 @@ One run of `make notch` at ss_hot (4096 kept bits at -6 dBFS, Q code 24, the ext
 A version of the agreement bench that searched its codes as the modulator bench does, by .ac from the plain operating point, took cap code 0 and Q code 31 at every corner in a clean-clone CI run of its working tree, and read the model's tone 16.5 dB under the transistors' at ff_cold. The deck's input sources had no AC magnitude, so every .ac measure of the search failed, and the search, whose measures may fail on a single code, walked to the ends of both ranges. The bench went back to the codes of the model's own trim of the nominal die, which agreed within 0.4 dB at every corner in a local run, and the comparison at the modulator bench's codes was not made.
 
 ## Characterisation's operating points on gmin stepping
-The characterisation's .ac deck started every operating point from node sets of one reference point (cap code 16, Q code 16, held state 1, normal mode), and 56 of its 149 operating points took 500 to 3500 Newton iterations each, 91839 in all (a scratch run at tt with an iteration count after each analysis). At every Q code but the reference the node sets of the extracted core's device-internal nodes, the bank switches and the Q-trim pair, which follow the codes, stopped Newton, and the flipped held state and test mode are too far from the reference for any node set of it. A larger iteration limit (1000) took more iterations, and source stepping in place of gmin stepping failed and fell back to a transient operating point. The deck now runs in three groups, normal mode, the other held state and test mode, each from node sets of its own reference point without those nodes, in 68 CPU-seconds against 228 at tt, idle. The DC sweeps of node B from -0.3 V failed Newton at their first point in the same way; they now run from 0 to each end from the node sets, in 61 CPU-seconds against 88. The parameters moved by 0.7 % of each curve's scale or less.
+The characterisation's .ac deck started every operating point from node sets of one reference point (cap code 16, Q code 16, held state 1, normal mode), and 56 of its 149 operating points took 500 to 3500 Newton iterations each, 91839 in all (a scratch run at tt with an iteration count after each analysis). At every measured Q code under 16, where the top bit of the Q trim is off, the node sets of the extracted core's device-internal nodes, the bank switches and the Q-trim pair, which follow the codes, stopped Newton (the codes above 16 took 8 or 9 iterations), and the flipped held state and test mode are too far from the reference for any node set of it. A larger iteration limit (1000) took more iterations, and source stepping in place of gmin stepping failed and fell back to a transient operating point. The deck now runs in three groups, normal mode, the other held state and test mode, each from node sets of its own reference point without those nodes, in 68 CPU-seconds against 228 at tt, idle. With node sets in place, the DC sweeps of node B, which started at -0.3 V, still took about 860 Newton iterations each against 204 for node A's; they now run from 0 to each end from the node sets, and the DC part took 61 CPU-seconds against 88. The parameters moved by 0.7 % of each curve's scale or less. The operating-point deck now prints each group's DAC gate drive and latch outputs (the latch, which only loads the preamplifier here, sits with both outputs high under its weak pulls), and the characterisation stops unless the two held groups drive both DACs fully and the other way round from each other.
 
 ## Model's notch fitted about 100 MHz only
 The model's half of `make notch` fitted its notch within ±4 MHz of 100 MHz, so at ss_hot, cap code 4, where the model's notch lies near 95 MHz, the run ended in an error and `make notch` exited non-zero. benches/notch_model.py now starts its fit from the density's coarse minimum within 6 MHz of fs/4, as benches/notch_post.py does for the transistors (the function moved to measure/notch.py, with a known-answer test at 95.0 MHz), and code 4 reads 37.6 dB with its notch at 95.13 MHz (a scratch run on the characterisation of commit 8c9fb76).
