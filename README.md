@@ -182,7 +182,7 @@ The clean-clone `.ci/run` of commit 927ebf2 took 2907 s (48 minutes) in `make te
 | stability | 4 corners | 57 | 4 |
 | testctl bench, reset test and flow, not built yet | | | estimated at 5 to 15 |
 
-The runs add up to 313 CPU-minutes; pytest, the builds and signoff/core.toml ran beside them. The same benches vary by about 10 % between runs on this machine: the modulator bench, whose deck did not change, took 3291 s in all in the CI run of commit 8c9fb76 and 3741 s in this one, which hides the agreement bench's shorter record (160 cycles against 192). Run alone, a run takes about 0.8 of its CPU time in CI (model 240 against 300 s, agreement 638 against 797 s at tt, in scratch runs and the CI run of commit 8c9fb76), so a 2-core CI would need about 250 CPU-minutes, over two hours.
+The runs add up to 313 CPU-minutes; pytest, the builds and signoff/core.toml ran beside them. The clean-clone `.ci/run` of commit 6c0fa16, whose benches differ from 927ebf2's only in what the characterisation prints and checks of its DAC states, read the same figures and took 330 CPU-minutes (19595 s user, 199 s system, 2941 s in `make test`). The same benches vary by about 10 % between runs on this machine: the modulator bench, whose deck did not change, took 3291 s in all in the CI run of commit 8c9fb76 and 3741 s in this one, which hides the agreement bench's shorter record (160 cycles against 192). Run alone, a run takes about 0.8 of its CPU time in CI (model 240 against 300 s, agreement 638 against 797 s at tt, in scratch runs and the CI run of commit 8c9fb76), so a 2-core CI would need about 250 CPU-minutes, over two hours.
 
 The cuts of this landing: the characterisation, which the model bench, its fault run and the agreement bench each make at every corner, runs its operating points in three groups from node sets of their own reference points and its DC sweeps from 0 (183 against about 360 CPU-seconds at tt, run alone), and the transistor comparisons moved from the model bench to the agreement bench, so that the fault's rerun runs only the characterisation, whose one transient is the 32-cycle pattern run of the DAC, latch and clock buffer. The model bench's run at tt took 336 s against 743 s in the CI run of commit 608eca4, and the whole 315 CPU-minutes against 381 there (with six `make notch` runs beside it). What is left is mostly the transistor transients of the testmode, modulator, agreement and startup benches (222 of the 313), whose figures are locked; the start-up bench's 700 ns are what it needs to see a settling time up to its 500 ns limit after the 200 ns ramp, and none of them was cut further.
 
