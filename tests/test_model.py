@@ -1,6 +1,5 @@
 """Known-answer tests of the real-number model and its procedures"""
 
-import math
 import os
 import sys
 
@@ -14,45 +13,9 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import characterise  # noqa: E402
 import procedures  # noqa: E402
+from ideal_tank import ideal_tank  # noqa: E402
 
 BINARY = os.path.join(ROOT, "build/model/model")
-POINTS = 61
-CODES = 32
-
-
-def ideal_tank(path, gm=2 * math.pi * 100e6 * 1e-12, capacitance=1e-12, loss=6.283e-6, dac=1e-6):
-    """Parameter file of a lossy ideal resonator: f0 = gm / (2 pi C), Q = gm / (2 loss)."""
-    volts = np.linspace(-0.3, 0.3, POINTS)
-    lines = ["sweep_low 0 0 -0.3", "sweep_step 0 0 0.01"]
-    lines += [f"bias_point {index} 0 {value}" for index, value in enumerate(characterise.BIAS_POINTS)]
-    for mode in (0, 1):
-        for q in range(CODES):
-            row = mode * CODES + q
-            for point, v in enumerate(volts):
-                lines += [f"faa {row} {point} {-loss * v:.9e}", f"fbb {row} {point} {-loss * v:.9e}",
-                          f"fab {row} {point} {-gm * v:.9e}", f"fba {row} {point} {gm * v:.9e}"]
-            for key in ("gaa", "gab", "gba", "gbb", "dcaa", "dcab", "dcba", "dcbb"):
-                lines.append(f"{key} {mode} {q} 0")
-        for cap in range(CODES):
-            lines += [f"caa {mode} {cap} {capacitance}", f"cbb {mode} {cap} {capacitance}",
-                      f"cab {mode} {cap} 0", f"cba {mode} {cap} 0"]
-        for point in range(len(characterise.BIAS_POINTS)):
-            lines += [f"{key} {mode} {point} 0" for key in ("dcvaa", "dcvab", "dcvba", "dcvbb",
-                                                            "dgvaa", "dgvab", "dgvba", "dgvbb")]
-        lines += [f"gin_b {mode} 0 0", f"cin_b {mode} 0 0", f"gain_a {mode} 0 0", f"cin_a {mode} 0 0"]
-    lines += [f"fin 0 {point} 0" for point in range(POINTS)] + [f"flim 0 {point} 0" for point in range(POINTS)]
-    lines += ["gin 0 0 0", "cin 0 0 0", "tau_limiter 0 0 0", "kick 0 0 0", "sample_delay 0 0 0", "noise_current 0 0 0"]
-    grid = np.linspace(0.0, 1.0, characterise.TEMPLATE_BINS + 1)
-    for dac_name in ("dac1", "dac2"):
-        for previous in (0, 1):
-            for decision in (0, 1):
-                level = dac if decision else -dac
-                charge = level * 2.5e-9 * grid
-                lines += [f"{dac_name} {2 * previous + decision} {point} {value:.9e}"
-                          for point, value in enumerate(charge)]
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    return path
 
 
 def test_ideal_tank_rings_at_its_design_frequency(tmp_path):
