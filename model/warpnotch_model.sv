@@ -77,15 +77,21 @@ module warpnotch_model #(
   real vb_edge;
 
   // Read parameters
+  // Every parameter once: curves, admittances, bias terms, input terms, DAC charges and scalars
+  localparam int PARAMETER_LINES = 2 + BIAS + 8 * CODES * POINTS + 24 * CODES + 16 * BIAS + 8 + 2 * POINTS + 6
+                                   + 8 * BINS;
+
   function automatic void load(string path);
-    int fd, count, i, j;
+    int fd, count, i, j, lines;
     string name;
     real value;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "warpnotch_model: cannot open %s", path);
+    lines = 0;
     while (!$feof(fd)) begin
       count = $fscanf(fd, "%s %d %d %f\n", name, i, j, value);
       if (count != 4) $fatal(1, "warpnotch_model: unreadable line in %s", path);
+      lines++;
       // An if chain, because Icarus mishandles a case on a string
       if (name == "sweep_low") sweep_low = value;
       else if (name == "sweep_step") sweep_step = value;
@@ -131,6 +137,11 @@ module warpnotch_model #(
       else $fatal(1, "warpnotch_model: unknown parameter %s", name);
     end
     $fclose(fd);
+
+    // Stop on a short or padded file, which would leave parameters at zero or overwritten
+    if (lines != PARAMETER_LINES)
+      $fatal(1, "warpnotch_model: %s holds %0d parameter lines where the model reads %0d", path, lines,
+             PARAMETER_LINES);
     if (sweep_step <= 0.0 || sweep_low + (POINTS - 1) * sweep_step + sweep_low > 1e-9
         || sweep_low + (POINTS - 1) * sweep_step + sweep_low < -1e-9)
       $fatal(1, "warpnotch_model: %s holds curves that are not %0d points symmetric about zero", path, POINTS);

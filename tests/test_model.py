@@ -44,6 +44,17 @@ def test_model_stops_on_a_missing_parameter(tmp_path):
         model.ring(0, 0, 1)
 
 
+def test_model_stops_on_a_short_or_padded_file(tmp_path):
+    print("test_model: parameter files with the last line cut and with a line repeated")
+    lines = open(ideal_tank(str(tmp_path / "whole.txt"))).read().splitlines()
+    for name, kept in (("short.txt", lines[:-1]), ("padded.txt", lines + lines[-1:])):
+        path = tmp_path / name
+        path.write_text("\n".join(kept) + "\n")
+        model = procedures.Model(BINARY, str(path), str(tmp_path))
+        with pytest.raises(procedures.ModelError):
+            model.ring(0, 0, 1)
+
+
 class FakeModel:
     """Counts from a table: a die whose tank oscillates from Q code 9 at every cap code, at a count
     that falls as the code rises. An interferer that toggles counts 129 at every code, or only
