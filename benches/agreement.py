@@ -27,6 +27,11 @@ LEVEL = 0.5
 KEEP = 96
 CYCLES = SKIP_BITS + KEEP
 
+# The test-mode transient runs at 1e-3 and a 50 ps step, which moved its frequency by -0.03 % at
+# every corner. The tone transient keeps 1e-4, because 1e-3 moved its tone by up to 0.17 dB at the
+# cold corners, where one flipped bit of 96 can move it by 0.1 dB or more (doc/failures.md)
+TEST_RELTOL = "1e-3"
+
 # The model's nominal die, trimmed with no input as in the model bench's quiet trim
 OFFSET_MEAN = -1.0e-3
 BACKOFF = procedures.BACKOFF
@@ -84,8 +89,8 @@ def test_deck(header, root, netlist, cap, q, vdd):
               f"{KICK_UPTO_NS - 0.025}n {{vdd}} {KICK_UPTO_NS + 0.025}n 0)",
               "xdut inp inn clk ibias k0 k1 k2 k3 k4 t0 t1 t2 t3 t4 test boost kick out vdd 0 warpnotch",
               "cout out 0 20f", f".include {root}/benches/state.inc",
-              ".options method=gear reltol=1e-4", ".control", "set num_threads=1",
-              f"tran 20p {stop}n 0 20p", "let vb = v(xdut.bp) - v(xdut.bn)", "linearize vb",
+              ".options method=gear reltol=1e-4", ".control", "set num_threads=1", f"option reltol={TEST_RELTOL}",
+              f"tran 50p {stop}n 0 50p", "let vb = v(xdut.bp) - v(xdut.bn)", "linearize vb",
               "set wr_singlescale", "wrdata test_tran.dat vb", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -15,6 +15,12 @@ PERIOD = 1 / FS
 START_NS = 5.0
 ROUNDING_PCT = 0.05
 
+# The counter's bridges make ngspice cut the truncation-error factor from 7 to 1 for the whole
+# circuit. At 1e-3 with the factor at 3 the count held and the window's frequency and amplitude
+# stayed within 0.03 % and 0.4 mV of 1e-4 with the factor at 1, at every corner (doc/failures.md)
+TRAN_RELTOL = "1e-3"
+TRAN_TRTOL = 3
+
 
 def tail_node(netlist):
     """gm1's tail node, as the schematic or the flat extracted core names it."""
@@ -45,6 +51,7 @@ def tran_deck(header, netlist, capcode, qcode, root):
         ".control", "set num_threads=1",
         # A 50 ps step moved the window's crossing frequency by -0.015 % from a 20 ps one
         # and left the count alike (scratch runs at tt), in about half the time
+        f"set xtrtol={TRAN_TRTOL}", f"option reltol={TRAN_RELTOL}",
         f"tran 50p {stop:.4e} 0 50p",
         "meas tran tkick when v(kick)=0.5*mean(v(vdd)) rise=1",
         "meas tran tdone when v(done)=0.5*mean(v(vdd)) rise=1",
