@@ -7,9 +7,11 @@ state's initial conditions (optran) finds that state once; its node voltages bec
 node sets, from which later operating points of the run are Newton solutions, each
 started from the nearest code pair solved so far whose tank decays. That is the
 circuit's DC level: the off bank units' bottom plates sit at 0 V, where a 1 us
-transient leaves them near 0.4 V (doc/failures.md). Every run checks the DAC gates
-and out; where Newton from another code pair loses the state, the transient finds
-it again at those codes, and a state lost then is an error, never a figure.
+transient leaves them near 0.4 V (doc/failures.md). A code pair 8 or more Q codes
+from every solved one first gets a transient of its own, started from the node
+voltages of the nearest solved pair. Every run checks the DAC gates and out; where
+the state is lost, a transient from the latch's initial conditions alone finds it
+again at those codes, and a state lost then is an error, never a figure.
 
 A tank that grows shows as a phase that rises through +90 degrees across the peak;
 a Q over the search's limit is rejected as well.
@@ -25,6 +27,16 @@ import characterise  # noqa: E402
 
 TARGET = 100e6
 Q_LIMIT = 90
+
+# Nodes that the top level's sources set, left out of a transient's initial conditions
+DRIVEN = {"vdd", "sinp", "sinn", "test", "boost", "clksrc", "kick"} | {f"{pin}{bit}" for pin in "kt" for bit in range(5)}
+
+# A code pair 8 or more Q codes from every solved one gets its own transient first, because
+# Newton from such node sets lost the latch state in most runs after about 10 s of gmin
+# stepping (clean-clone CI run of commit b8ba282). A transient that starts from the node
+# voltages of a solved code pair, with the latch already in its state, settles in 300 ns
+FAR_Q = 8
+NEAR_STOP = "300n"
 
 
 class BenchError(Exception):
@@ -86,6 +98,8 @@ class HeldAC:
         except (KeyError, ValueError):
             raise BenchError("SIGNOFF_VDD is not set to a number") from None
         self.nodesets = {}
+        self.starts = {}
+        self.rested = set()
         self.results = {}
         self.levels = {}
 
@@ -114,14 +128,13 @@ class HeldAC:
         return gates
 
     def nearest(self, capcode, qcode, state):
-        """Node sets of the nearest code pair already solved in this state, or None."""
+        """The nearest code pair already solved in this state, or None."""
         known = [key for key in self.nodesets if key[2] == state]
         if not known:
             return None
         # A growing tank's operating point is a poor start for a decaying one
         grows = lambda key: key in self.results and self.results[key][2]
-        key = min(known, key=lambda key: (grows(key), abs(key[1] - qcode), abs(key[0] - capcode), key))
-        return self.nodesets[key]
+        return min(known, key=lambda key: (grows(key), abs(key[1] - qcode), abs(key[0] - capcode), key))
 
     def keep(self, key, written, name, unknown=()):
         """Turn the node voltages that wrnodev wrote into node sets for later decks."""
@@ -131,23 +144,59 @@ class HeldAC:
                 lines = handle.read().splitlines()
         except OSError as error:
             raise BenchError(f"{name}: wrnodev wrote no node voltages: {error}") from None
-        sets = [re.sub(r"^\.ic ", ".nodeset ", line) for line in lines if line.startswith(".ic v(")]
-        if len(sets) < 20:
-            raise BenchError(f"{name}: only {len(sets)} node voltages written")
+        voltages = [line for line in lines if line.startswith(".ic v(")]
+        if len(voltages) < 20:
+            raise BenchError(f"{name}: only {len(voltages)} node voltages written")
+        node = lambda line: re.search(r"v\((\S+)\)", line).group(1)
+        settable = [line for line in voltages if node(line) not in unknown]
         path = os.path.join(self.folder, written.replace(".ic", ".nodeset"))
         with open(path, "w") as handle:
             handle.write(f"* node sets of held state {key[2]} at codes {key[0]}/{key[1]}, from {name}\n")
-            handle.write("\n".join(line for line in sets if re.search(r"v\((\S+)\)", line).group(1) not in unknown))
-            handle.write("\n")
+            handle.write("\n".join(re.sub(r"^\.ic ", ".nodeset ", line) for line in settable) + "\n")
         self.nodesets[key] = path
+        path = os.path.join(self.folder, written.replace(".ic", ".start"))
+        with open(path, "w") as handle:
+            handle.write(f"* initial conditions of held state {key[2]} at codes {key[0]}/{key[1]}, from {name}\n")
+            handle.write("\n".join(line for line in settable if node(line) not in DRIVEN) + "\n")
+        self.starts[key] = path
 
-    def prepare(self, capcode, qcode, state):
-        """Find the held state at these codes by a transient, and keep its node voltages."""
+    def flipped(self, key, stem):
+        """Initial conditions of a solved code pair without the nodes that benches/state.inc sets."""
+        try:
+            with open(os.path.join(os.getcwd(), "benches/state.inc")) as handle:
+                latch = set(re.findall(r"v\((\S+?)\)", handle.read()))
+            with open(self.starts[key]) as handle:
+                lines = handle.read().splitlines()
+        except OSError as error:
+            raise BenchError(f"cannot read initial conditions: {error}") from None
+        if len(latch) < 10:
+            raise BenchError(f"benches/state.inc sets only {len(latch)} nodes")
+        path = os.path.join(self.folder, f"{stem}.flip")
+        with open(path, "w") as handle:
+            handle.write("\n".join(line for line in lines if not line.startswith(".ic v(")
+                                   or re.search(r"v\((\S+?)\)", line).group(1) not in latch) + "\n")
+        return path
+
+    def prepare(self, capcode, qcode, state, rest=False):
+        """Find the held state at these codes by a transient, and keep its node voltages. The
+        transient starts from the nearest solved code pair in this state where there is one, else
+        from one in the other state with the latch set anew, else, or with rest, from the latch's
+        initial conditions alone (benches/state.inc)."""
         stem = f"held_c{capcode}_q{qcode}_s{state}"
         name = f"{stem}_op.sp"
-        hold = [f".include {os.getcwd()}/benches/state.inc", f".param outstate={state}"]
+        latch = [f".include {os.getcwd()}/benches/state.inc", f".param outstate={state}"]
+        near = None if rest else self.nearest(capcode, qcode, state)
+        other = None if rest or near else self.nearest(capcode, qcode, 1 - state)
+        if near is not None:
+            hold, stop = [f".include {self.starts[near]}"], NEAR_STOP
+        elif other is not None:
+            # Start from the other state's node voltages with the latch's own set
+            hold, stop = [f".include {self.flipped(other, stem)}"] + latch, NEAR_STOP
+        else:
+            hold, stop = latch, "1u"
+            self.rested.add((capcode, qcode, state))
         log = run(self.folder, name, self.deck("held-state operating point by transient", capcode, qcode, None, [
-            "option reltol=1e-3", "optran 0 0 0 1n 1u 0", "op", GATES, f"wrnodev {stem}.ic"],
+            "option reltol=1e-3", f"optran 0 0 0 1n {stop} 0", "op", GATES, f"wrnodev {stem}.ic"],
             extra=hold), self.tag)
         self.check_state(log, state, name)
         # Nodes that only a transient names (device-internal ones) are not settable
@@ -159,7 +208,8 @@ class HeldAC:
         key = (capcode, qcode, state)
         if key in self.results:
             return self.results[key]
-        if self.nearest(capcode, qcode, state) is None:
+        near = self.nearest(capcode, qcode, state)
+        if near is None or abs(near[1] - qcode) >= FAR_Q:
             self.prepare(capcode, qcode, state)
         stem = f"ac_c{capcode}_q{qcode}_s{state}"
         name = f"{stem}.sp"
@@ -190,17 +240,18 @@ class HeldAC:
             "end",
             'echo "fpeak = $&fpeak"', 'echo "qval = $&qval"', 'echo "grows = $&qrise"']
         log = run(self.folder, name, self.deck("normal-mode centre by .ac", capcode, qcode,
-                                               self.nearest(capcode, qcode, state), body), self.tag)
+                                               self.nodesets[self.nearest(capcode, qcode, state)], body), self.tag)
         try:
             self.levels[key] = self.check_state(log, state, name)
         except BenchError:
-            # Newton from another code pair's node sets can lose the state; find it here
-            # by a transient and measure once more, from its own node sets
-            if key in self.nodesets:
+            # Newton from another code pair's node sets, or from a transient started at another
+            # code pair, can lose the state, as next to a tank that grows; find it here by a
+            # transient from the latch's initial conditions alone and measure once more
+            if key in self.rested:
                 raise
-            print(f"{self.tag}: {name}: state lost from the node sets of other codes, "
-                  "finding it by a transient", file=sys.stderr)
-            self.prepare(capcode, qcode, state)
+            print(f"{self.tag}: {name}: state lost from the node voltages of other codes, "
+                  "finding it by a transient from rest", file=sys.stderr)
+            self.prepare(capcode, qcode, state, rest=True)
             log = run(self.folder, name, self.deck("normal-mode centre by .ac", capcode, qcode,
                                                    self.nodesets[key], body), self.tag)
             self.levels[key] = self.check_state(log, state, name)
