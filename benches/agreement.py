@@ -28,8 +28,9 @@ KEEP = 96
 CYCLES = SKIP_BITS + KEEP
 
 # The test-mode transient runs at 1e-3 and a 50 ps step, which moved its frequency by -0.03 % at
-# every corner. The tone transient keeps 1e-4, because 1e-3 moved its tone by up to 0.17 dB at the
-# cold corners, where one flipped bit of 96 can move it by 0.1 dB or more (doc/failures.md)
+# every corner. The tone transient keeps 1e-4, because 2e-4 moved its tone by 0.15 dB at tt and
+# 1e-3 by up to 0.17 dB at the cold corners: one flipped bit of 96 can move it by up to 0.36 dB
+# (doc/failures.md)
 TEST_RELTOL = "1e-3"
 
 # The model's nominal die, trimmed with no input as in the model bench's quiet trim

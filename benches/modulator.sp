@@ -38,8 +38,10 @@ set plainop
 
 .control
 
-* Run 320 clock cycles
+* Run 320 clock cycles at 2e-4, which moved the tone by 0.045 dB at most over the corners,
+* where 3e-4 moved it by 0.053 dB (doc/failures.md); reset restores the search's 1e-4 first
 reset
+option reltol=2e-4
 tran 20p 805n 0 20p
 * Peak node swing per side and supply power, first 64 cycles dropped
 let swa = abs(v(xdut.ap) - v(xdut.an)) / 2

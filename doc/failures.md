@@ -227,3 +227,39 @@ The characterisation's .ac deck started every operating point from node sets of 
 
 ## Model's notch fitted about 100 MHz only
 The model's half of `make notch` fitted its notch within ±4 MHz of 100 MHz, so at ss_hot, cap code 4, where the model's notch lies near 95 MHz, the run ended in an error and `make notch` exited non-zero. benches/notch_model.py now starts its fit from the density's coarse minimum within 6 MHz of fs/4, as benches/notch_post.py does for the transistors (the function moved to measure/notch.py, with a known-answer test at 95.0 MHz), and code 4 reads 37.6 dB with its notch at 95.13 MHz (a scratch run on the characterisation of commit 8c9fb76).
+
+## Long transients at looser tolerances
+To bring CI's CPU time under its budget, each long transient was rerun at the four locked corners at looser settings and compared with the clean-clone CI run of commit b8ba282 on the same machine (reltol 1e-4, the present decks). The bounds were 0.05 dB on a tone, 0.05 % on a test-mode frequency, 0.5 mV on the test amplitude and 5 ns on the start-up time, and a count had to stay the same. Every figure below is from a `signoff sim` run of the bench on the extracted core, with seven other runs on the machine, and the seconds at tt are the CPU time of that whole run, code search included (for the rows at 1e-4, the time span of the run's folder in the CI run, with eight runs at once; for the agreement bench, the span of the one transient).
+
+| Bench, setting | tt | ss_hot | ss_cold | ff_cold | CPU-s at tt | Taken |
+|---|---|---|---|---|---|---|
+| modulator tone (dB), 1e-4 | -0.179 | -0.927 | 1.138 | 1.308 | 492 | |
+| modulator tone, 1e-3 | -0.182 | -0.927 | 1.066 | 1.430 | 262 | no |
+| modulator tone, 3e-4 | -0.151 | -0.927 | 1.118 | 1.361 | 364 | no |
+| modulator tone, 2e-4 | -0.151 | -0.927 | 1.138 | 1.353 | 370 | yes |
+| agreement tone, transistors (dB), 1e-4 | 0.170 | -0.679 | 1.148 | 0.401 | 183 (transient) | yes |
+| agreement tone, 1e-3 | 0.170 | -0.679 | 1.258 | 0.568 | 115 (transient) | no |
+| agreement tone, 2e-4 | 0.024 | -0.679 | not run | not run | | no |
+| agreement test-mode frequency (MHz), 1e-4, 20 ps | 100.6769 | 99.7012 | 99.0910 | 100.4212 | 80 (transient) | |
+| the same, 1e-3, 20 ps | 100.6763 | 99.7011 | 99.0910 | 100.4211 | 73 (transient) | |
+| the same, 1e-3, 50 ps | 100.6489 | 99.6741 | 99.0642 | 100.3933 | 42 (transient) | yes |
+| testmode offset (%), end amplitude (mV), 1e-4, truncation factor 1 | 0.071, 49.65 | -0.646, 7.98 | -0.377, 11.79 | 0.441, 29.18 | 566 | |
+| testmode, 1e-3, factor 1 | 0.070, 49.60 | -0.638, 7.83 | -0.384, 11.94 | 0.439, 29.15 | 391 | |
+| testmode, 1e-4, factor 7 | 0.071, 49.62 | -0.640, 7.88 | -0.382, 11.89 | 0.438, 29.14 | 433 | |
+| testmode, 1e-3, factor 7 | 0.067, 49.44 | -0.607, 7.33 | -0.404, 12.34 | 0.436, 29.02 | 237 | no |
+| testmode, 1e-3, factor 5 | 0.069, 49.48 | -0.614, 7.46 | -0.401, 12.26 | 0.435, 29.04 | 240 | no |
+| testmode, 1e-3, factor 3 | 0.069, 49.52 | -0.620, 7.56 | -0.396, 12.15 | 0.436, 29.05 | 328 | yes |
+| startup settling (ns), 1e-4 | 326.35 | 317.76 | 331.70 | 304.54 | 235 | |
+| startup, 1e-3 | 326.14 | 317.76 | 331.93 | 296.46 | 131 | no |
+| startup, 3e-4 | 326.35 | 317.76 | 331.71 | 304.62 | 213 | |
+| startup, 5e-4 | 326.35 | 317.78 | 331.70 | 303.06 | 178 | yes |
+
+The tone of a short bitstream hardly takes a looser tolerance. One bit flipped in 256 moves the tone phasor by up to 2/256 of full scale, about 0.13 dB at -6 dBFS, and one in 96 by up to 0.36 dB, so a tone stays within 0.05 dB only while the bitstream stays nearly bit for bit the same. The modulator's did at 2e-4 (0.045 dB at ff_cold) and not at 3e-4, so the modulator transient runs at 2e-4. The agreement bench's moved by 0.15 dB at tt at 2e-4, so its tone transient keeps 1e-4; its runs at ss_cold and ff_cold were stopped once tt had failed. Where a later change of the circuit moves a tone, a run at 1e-4 tells a numerical flip from a real change.
+
+The test-mode transient was the slowest of all because the counter's XSPICE bridges make ngspice cut the truncation-error factor (trtol) from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices" in every log). `set xtrtol` sets it back. With the factor at 5 or 7 at 1e-3 the amplitude at the end of the window moved by 0.53 and 0.65 mV at ss_hot, where it sits in a beat minimum with the interferer, so the factor is 3. Every count stayed the same at every setting. The agreement bench's test-mode transient gained little from 1e-3 alone and most of its time from the 50 ps step, which moved its frequency by -0.027 to -0.028 % at every corner, within the bound. The start-up time moved by 8.1 ns at ff_cold at 1e-3 and by 1.5 ns at 5e-4, so start-up runs at 5e-4.
+
+## Other cuts that did not hold
+Other cuts were tried for the CI budget and not taken (scratch runs of the working tree). The comparator offset search at reltol 1e-3 ended at the edge of its search range in 5 of the 10 mismatch samples and gave no figure. KLU in the characterisation's .ac deck refused the node sets ("KLU mode cannot create a new element"). Building the model with -O2 instead of -Os made a 65536-cycle run 7 % faster, too little to matter. Saving only the vectors that the modulator deck reads left its run time as it was. The held-state search's operating-point transient, 1 µs of optran at 1 ns steps from the latch's initial conditions, found the held state at neither tt nor ss_hot when shortened to 300 ns, and a 5 ns step gave the same figures in about the same time. A transient of its own for every code pair 8 or more Q codes from a solved one lost no state, but ran more 1 µs transients and took as long.
+
+## Held-state searches from the node voltages of solved codes
+The trim, psr and testmode benches' searches spent about half their time in 1 µs operating-point transients, and where Newton from another code pair's node sets lost the latch state (two to four times a run, at the big steps of the Q bisection), about 10 s more in gmin stepping before the transient found it anyway. Each transient after the first now starts from the node voltages of the nearest solved code pair, with the latch already in its state (for the other held state, from that state's voltages with the latch's own initial conditions), and 300 ns find the state. A code pair 8 or more Q codes from every solved one gets such a transient before its .ac run. Where a state is still lost, as next to a tank that grows at ff_cold, the bench falls back to 1 µs from the latch alone. The trim and psr benches read the same figures to the last digit printed at every corner and every mismatch sample (scratch runs against the clean-clone CI run of commit b8ba282). A psr run at tt took 52 CPU-seconds against 64 in that CI run, and the ten mismatch samples 565 against 643; ff_cold, which still loses three states a run, took as long as before.
