@@ -38,9 +38,9 @@ cout out 0 20f
 .control
 set num_threads=1
 * A 50 ps step read the same settling time as a 20 ps one (326.35 ns at tt, scratch runs) in 70 % of the time
-* 5e-4 held the settling time within 1.5 ns of 1e-4 at every corner, where 1e-3 moved it by 8 ns
-* at ff_cold (doc/failures.md)
-option reltol=5e-4
+* 7e-4 held the settling time within 5 ns of 1e-4 at every corner (4.8 ns at ff_cold), where 1e-3
+* moved it by 8 ns there (doc/failures.md)
+option reltol=7e-4
 tran 50p 700n 0 50p uic
 
 * Common modes within 20 mV of their final value, timed from the end of the ramp

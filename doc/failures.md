@@ -252,14 +252,15 @@ To bring CI's CPU time under its budget, each long transient was rerun at the fo
 | startup settling (ns), 1e-4 | 326.35 | 317.76 | 331.70 | 304.54 | 235 | |
 | startup, 1e-3 | 326.14 | 317.76 | 331.93 | 296.46 | 131 | no |
 | startup, 3e-4 | 326.35 | 317.76 | 331.71 | 304.62 | 213 | |
-| startup, 5e-4 | 326.35 | 317.78 | 331.70 | 303.06 | 178 | yes |
+| startup, 5e-4 | 326.35 | 317.78 | 331.70 | 303.06 | 178 | |
+| startup, 7e-4 | 326.36 | 317.77 | 331.71 | 299.74 | 150 | yes |
 
 The tone of a short bitstream hardly takes a looser tolerance. One bit flipped in 256 moves the tone phasor by up to 2/256 of full scale, about 0.13 dB at -6 dBFS, and one in 96 by up to 0.36 dB, so a tone stays within 0.05 dB only while the bitstream stays nearly bit for bit the same. The modulator's did at 2e-4 (0.045 dB at ff_cold) and not at 3e-4, so the modulator transient runs at 2e-4. The agreement bench's moved by 0.15 dB at tt at 2e-4, so its tone transient keeps 1e-4; its runs at ss_cold and ff_cold were stopped once tt had failed. Where a later change of the circuit moves a tone, a run at 1e-4 tells a numerical flip from a real change.
 
-The test-mode transient was the slowest of all because the counter's XSPICE bridges make ngspice cut the truncation-error factor (trtol) from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices" in every log). `set xtrtol` sets it back. With the factor at 5 or 7 at 1e-3 the amplitude at the end of the window moved by 0.53 and 0.65 mV at ss_hot, where it sits in a beat minimum with the interferer, so the factor is 3. Every count stayed the same at every setting. The agreement bench's test-mode transient gained little from 1e-3 alone and most of its time from the 50 ps step, which moved its frequency by -0.027 to -0.028 % at every corner, within the bound. The start-up time moved by 8.1 ns at ff_cold at 1e-3 and by 1.5 ns at 5e-4, so start-up runs at 5e-4.
+The test-mode transient was the slowest of all because the counter's XSPICE bridges make ngspice cut the truncation-error factor (trtol) from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices" in every log). `set xtrtol` sets it back. With the factor at 5 or 7 at 1e-3 the amplitude at the end of the window moved by 0.53 and 0.65 mV at ss_hot, where it sits in a beat minimum with the interferer, so the factor is 3. Every count stayed the same at every setting. The agreement bench's test-mode transient gained little from 1e-3 alone and most of its time from the 50 ps step, which moved its frequency by -0.027 to -0.028 % at every corner, within the bound. The start-up time at ff_cold moved by 1.5, 4.8 and 8.1 ns at 5e-4, 7e-4 and 1e-3, so start-up runs at 7e-4, within its bound by 0.2 ns.
 
 ## Other cuts that did not hold
-Other cuts were tried for the CI budget and not taken (scratch runs of the working tree). The comparator offset search at reltol 1e-3 ended at the edge of its search range in 5 of the 10 mismatch samples and gave no figure. KLU in the characterisation's .ac deck refused the node sets ("KLU mode cannot create a new element"). Building the model with -O2 instead of -Os made a 65536-cycle run 7 % faster, too little to matter. Saving only the vectors that the modulator deck reads left its run time as it was. The held-state search's operating-point transient, 1 µs of optran at 1 ns steps from the latch's initial conditions, found the held state at neither tt nor ss_hot when shortened to 300 ns, and a 5 ns step gave the same figures in about the same time. A transient of its own for every code pair 8 or more Q codes from a solved one lost no state, but ran more 1 µs transients and took as long.
+Other cuts were tried for the CI budget and not taken (scratch runs of the working tree). The comparator offset search at reltol 1e-3 ended at the edge of its search range in 5 of the 10 mismatch samples and gave no figure, and at 3e-4 one sample stopped with "timestep too small". KLU in the characterisation's .ac deck refused the node sets ("KLU mode cannot create a new element"). Building the model with -O2 instead of -Os made a 65536-cycle run 7 % faster, too little to matter. Saving only the vectors that the modulator deck reads left its run time as it was. A 100 ps maximum step for the test-mode transient, at 1e-3 with the truncation factor at 3, moved the count at ss_hot from 127 to 128 and the window's frequency there by 0.10 %. The held-state search's operating-point transient, 1 µs of optran at 1 ns steps from the latch's initial conditions, found the held state at neither tt nor ss_hot when shortened to 300 ns, and a 5 ns step gave the same figures in about the same time. A transient of its own for every code pair 8 or more Q codes from a solved one lost no state, but ran more 1 µs transients and took as long.
 
 ## Held-state searches from the node voltages of solved codes
 The trim, psr and testmode benches' searches spent about half their time in 1 µs operating-point transients, and where Newton from another code pair's node sets lost the latch state (two to four times a run, at the big steps of the Q bisection), about 10 s more in gmin stepping before the transient found it anyway. Each transient after the first now starts from the node voltages of the nearest solved code pair, with the latch already in its state (for the other held state, from that state's voltages with the latch's own initial conditions), and 300 ns find the state. A code pair 8 or more Q codes from every solved one gets such a transient before its .ac run. Where a state is still lost, as next to a tank that grows at ff_cold, the bench falls back to 1 µs from the latch alone. The trim and psr benches read the same figures to the last digit printed at every corner and every mismatch sample (scratch runs against the clean-clone CI run of commit b8ba282). A psr run at tt took 52 CPU-seconds against 64 in that CI run, and the ten mismatch samples 565 against 643; ff_cold, which still loses three states a run, took as long as before.
