@@ -232,10 +232,28 @@ The plan went through a design review before design work began, and a second set
    * - R9, W4
      - The model and agreement benches would take CI past 180 CPU-minutes.
      - major
-     - The agreement bench runs 64 + 128 transistor cycles instead of 320, and the model fault is aimed at sndr_quiet, so its reruns run no long transistor transient. The README's table gives each bench's CPU-minutes, which are still over the budget (listed as ci-budget).
+     - The agreement bench runs 64 + 96 transistor cycles instead of 320, and the model fault is aimed at the model bench's sndr_quiet figure, so its rerun runs no long transistor transient. The budget itself is now a ratio to commit b8ba282 (R17, V4).
      - the CI run's CPU time, the README's table
      - See the README's run-time section.
 
+   * - W5
+     - A count that drops the last transition, or a window of 255 clocks, stays within one count of a frequency's estimate and biases a 16-window sum by 8 of 2048 (0.39 %).
+     - major
+     - The counter's bench (benches/testctl_tb.sv) checks each window's count against the exact number of transitions that it drove, and the exact 16-window sum, with the model's bit and with bits of its own. The planted fault drops each window's last transition.
+     - logic_bench row and the planted counter fault
+     - See the README's results table. In scratch runs of the bench against eleven faulty versions of testctl (a 255-clock window, 63- and 65-clock starts, a kick on every window, a 2-clock kick or done, the last transition dropped or counted twice, and others), every version failed, with 17 to 25267 mismatches.
+   * - R17, V4
+     - CI's CPU time depends on the machine (commit b8ba282 took 150 CPU-minutes on one and 330 on another) and had passed its budget, and the counter, the flow and later work add to it.
+     - major
+     - The budget is a ratio: the clean-clone ``.ci/run`` takes at most 0.8 of what commit b8ba282 takes on the same machine. The test-mode transient gets back the truncation-error factor that ngspice cuts for its XSPICE bridges and runs at 1e-3, the modulator transient at 2e-4, start-up at 7e-4, and the agreement bench's test-mode transient at 1e-3 and 50 ps. The held-state searches start their operating-point transients from solved code pairs. The limiter fault reruns one corner. The README's table gives every bench's CPU-minutes and an estimate for later work.
+     - the clean-clone CI run's CPU time (/usr/bin/time) against b8ba282's on the same machine, the README's table
+     - See the README's run-time section.
+   * - V5
+     - Looser tolerances had been judged at tt and ss_hot alone, while a growing tank at ff_cold had hidden its growth at 1e-3.
+     - major
+     - Each relaxed transient was run at all four locked corners, at the codes its bench picks, and held to stated bounds (tone 0.05 dB, test-mode frequency 0.05 %, test amplitude 0.5 mV, start-up time 5 ns, the count unchanged). The agreement bench's tone transient, which moved more at every looser setting tried, keeps 1e-4.
+     - doc/failures.md, "Long transients at looser tolerances"
+     - Every figure of the relaxed settings that were taken stayed within its bound at every corner (scratch runs against the clean-clone CI run of commit b8ba282).
    * - R13
      - The noise near the running loop's notch lies flat, and the Q trim does not move it, so a model without its cause reads the SNDR row high.
      - blocker for margin

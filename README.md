@@ -51,6 +51,26 @@ model/characterise.py makes the parameters at each corner from the extracted cor
 
 Halving the model's step to 64 steps a clock moved the 320-cycle tone at tt by 0.001 dB (-0.106 against -0.107 dB). The 65536-cycle SNDR of one seed moves by up to 1 dB from seed to seed, so it was compared in the mean of 16 seeds at each step, 51.19 dB at 32 steps and 51.09 dB at 64, 0.10 dB apart (scratch runs at tt, cap code 11, Q code 8, `make build/model/model64`).
 
+### Test-mode counter
+
+testctl (rtl/testctl.sv) counts the comparator's transitions in test mode. On the first rising clock edge at which it samples start high it raises kick for one clock, waits out the rest of a 64-clock start, and then counts over contiguous 256-clock windows for as long as start stays high. A transition is a change of the bit between two successive samples, so a window holds 256 of them at most. At the end of each window done is high for one clock with count valid, and count then holds until the next window ends. Start low clears the sequence at the next edge, and the next rise starts it again with a new kick. Reset is asynchronous and low, and start and the bit must be synchronous to clk (the bit comes from the retiming flip-flop on the same clock).
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | the 400 MHz sampling clock |
+| rst_n | input | asynchronous reset, low |
+| start | input | runs the kick, the start and the windows while high |
+| bitstream | input | the comparator's bit (out) |
+| count[8:0] | output | transitions in the last window |
+| done | output | high for one clock at the end of each window |
+| kick | output | high for the first clock of a start, to the kick pin |
+
+benches/testctl_tb.sv runs testctl in Verilator against the real-number model in test mode, on an ideal tank whose count falls from 145 to 110 over the cap codes (model/ideal_tank.py), and against bits that the bench drives itself: no transition, one on every clock, one on only the first or the last clock of a window, and seeded random bits at three densities. A reference in the bench counts every transition as sampled. The bench checks kick, done and count on every clock, each window's count and the 16-window sum exactly, the first window's end 319 clocks after start is sampled, and restarts with start dropped in the start period, inside a window and on a window's edges. It prints its mismatches as failures. benches/testctl_reset_tb.sv drives every input unknown until reset and counts unknown or floating values on count, done and kick at every clock after reset, in Icarus, on the RTL and on a netlist that Yosys maps onto sg13g2_stdcell at run time. benches/logic.tcl builds and runs both. The planted fault tests/faults/count_drops_last_transition.patch leaves each window's last transition out.
+
+flow/run.tcl takes testctl through the kit's stock OpenROAD flow (sg13g2_stdcell) at 400 MHz, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, and times the routed block with its extracted parasitics at each corner alone with a 5 % derate on cell and net delays. Port budgets count from the mean clock arrival at the registers: start and rst_n arrive 1.0 ns after the edge (40 % of the period, for a controller's register on the same clock and its route), the bit 0.6 ns after, and count and done must be at their outputs 1.0 ns before the next edge. The platform has one set of extraction rules, so both corners use nominal parasitics.
+
+### Cells
+
 | Cell | Ports | Function |
 |---|---|---|
 | gm_in | inp inn outp outn test vbn vcas vdd vss | input transconductor, degeneration sets the tone gain |
@@ -69,37 +89,43 @@ Five port lists differ from the first plan. Both DACs share one cell and one fil
 
 ## Results
 
-The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from its layout, and the rest of the circuit (bias, DAC, preamplifier, latch, clock buffer) as schematic with estimated wire loads. Every figure below comes from the clean-clone `.ci/run` of commit 927ebf2 unless its row says otherwise (its transistor figures are those of commit 608eca4, whose netlists it keeps, and its model figures those of commit 8c9fb76); the rows of the model and the agreement come from its model of the extracted core. signoff's own table marks these rows "on the schematic"; the core's netlist in them is the extracted one that layout/merge.py writes, which each run's cells.spice names as "core, extracted by the project". The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners. The trim, psr, stability and testmode benches measure in both valid held DAC states and report the worse, and the core-alone row holds one state through the DAC's inputs. The trim, psr and testmode benches find each held state once by a 1 µs transient from initial conditions on every latch node, and start every later .ac run's operating point from the node voltages of the nearest code pair solved so far (benches/heldac.py), so that the off bank units' bottom plates sit at their DC level of 0 V.
+The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from its layout, and the rest of the circuit (bias, DAC, preamplifier, latch, clock buffer) as schematic with estimated wire loads. Every figure below comes from the clean-clone `.ci/run` of commit 65ce98d, whose benches and netlists this landing keeps; the rows of the model and the agreement come from its model of the extracted core. signoff's own table marks these rows "on the schematic"; the core's netlist in them is the extracted one that layout/merge.py writes, which each run's cells.spice names as "core, extracted by the project". The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners. The trim, psr, stability and testmode benches measure in both valid held DAC states and report the worse, and the core-alone row holds one state through the DAC's inputs. The trim, psr and testmode benches find each held state by a transient, the first from initial conditions on every latch node and the later ones from the node voltages of a solved code pair, and start every .ac run's operating point from the node voltages of the nearest code pair solved so far (benches/heldac.py), so that the off bank units' bottom plates sit at their DC level of 0 V.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| 100 MHz tone less input, -6 dBFS (dB) | -2.5 to 2.5 | -0.18 | -0.93 | 1.14 | 1.31 | met |
+| 100 MHz tone less input, -6 dBFS (dB) | -2.5 to 2.5 | -0.15 | -0.93 | 1.14 | 1.35 | met |
 | Resonator centre at the chosen cap code (%) | -2 to 2 | -0.48 | 0.39 | -0.68 | 0.16 | met on the extracted core |
 | Loaded Q at the chosen Q code | 30 to 150 | 75.3 | 72.4 | 68.7 | 56.9 | met on the extracted core |
 | Input-referred supply rejection at 100 MHz (dB) | 35 or more | 26.4 | 21.3 | 27.7 | 29.6 | missed, pending |
 | Supply rejection, 10 mismatch samples at tt (dB) | 35 or more | 25.8 to 27.0 | | | | missed, pending |
 | Test-mode count less .ac centre (%) | -2 to 2 | -0.35 | -1.17 | -0.91 | 0.62 | met on the extracted core |
-| Power (mW) | 13 or less | 2.72 | 2.29 | 2.25 | 3.14 | met at tt, the only corner the row names |
+| Power (mW) | 13 or less | 2.72 | 2.29 | 2.25 | 3.15 | met at tt, the only corner the row names |
 | Worst common-mode loop phase margin (degrees) | 45 or more | 67.9 | 79.2 | 75.0 | 58.2 | met |
-| Start-up, settled after the 200 ns ramp (ns) | 500 or less | 326 | 318 | 332 | 305 | met |
+| Start-up, settled after the 200 ns ramp (ns) | 500 or less | 326 | 318 | 332 | 303 | met |
 | SNDR on the model in 1 MHz, trims with the interferer, worse of the 3-sigma offsets (dB) | 45 or more | 48.3 | 40.9 | 11.7 | 48.3 | missed at ss_hot and ss_cold, pending |
 | Model tone less transistor tone (dB) | -1 to 1 | -0.04 | -0.00 | -0.33 | -0.01 | met |
+| Counter bench, mismatched checks (RTL around the model) | 0 | 0 | | | | met, one run with no corner |
+| Counter outputs unknown after reset (RTL and mapped netlist, Icarus) | 0 | 0 | | | | met, one run |
+| Counter flow, routing violations | 0 | 0 | | | | met, one run |
+| Counter flow, worst setup slack at the slow and fast Liberty corners, 5 % derate (ns) | 0 or more | 0.079 | | | | met, one run |
+| Counter flow, worst hold slack at the slow and fast Liberty corners, 5 % derate (ns) | 0 or more | 0.065 | | | | met, one run |
 
 The project's own rows guard the trim, hold the model to the extracted core, and judge the model with a tester's trim; signoff/core.toml holds one row on the core alone.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Residual bound: test-mode offset at the picked code, half the larger step, 0.05 (%) | 1.1 or less | 0.85 | 2.75 | 1.63 | 1.01 | missed at ss_hot and ss_cold, pending |
-| Test-mode amplitude per side at the end of the window (mV) | 22 or more | 49.6 | 8.0 | 11.8 | 29.2 | missed at ss_hot and ss_cold, pending |
+| Residual bound: test-mode offset at the picked code, half the larger step, 0.05 (%) | 1.1 or less | 0.85 | 2.72 | 1.65 | 1.01 | missed at ss_hot and ss_cold, pending |
+| Test-mode amplitude per side at the end of the window (mV) | 22 or more | 49.5 | 7.6 | 12.2 | 29.1 | missed at ss_hot and ss_cold, pending |
 | Centre, 10 mismatch samples at tt (%) | -2 to 2 | -0.24 to 0.41 | | | | met |
 | Loaded Q, 10 mismatch samples at tt | 30 to 150 | 47.6 to 85.3 | | | | met |
 | Comparator offset (schematic), 10 mismatch samples at tt, mean and 3 sigma (mV) | -30 to 30 | -1.0 ± 20.9 | | | | met |
 | Core alone, centre at cap code 15 and Q code 0 (MHz) | 70 to 135 | 96.1 | 76.3 | 90.6 | 121.2 | met, with DRC and LVS clean |
 | SNDR on the model in 1 MHz, nominal die trimmed with no input (dB) | 45 or more | 51.1 | 47.6 | 49.9 | 48.8 | met |
 | Model less extracted core, held-state centre at the model's codes (%) | -0.3 to 0.3 | -0.12 | -0.03 | -0.06 | -0.26 | met |
-| Model less extracted core, test-mode frequency at the model's codes (%) | -0.3 to 0.3 | -0.15 | -0.23 | -0.16 | -0.28 | met |
+| SNDR on the model at tt, the row that the limiter fault is aimed at (dB) | 45 or more | 51.1 | | | | met |
+| Model less extracted core, test-mode frequency at the model's codes (%) | -0.3 to 0.3 | -0.12 | -0.20 | -0.13 | -0.26 | met |
 
-The centre and loaded Q of the mismatch samples come from the psr bench's runs, which find the codes and measure the tank as the trim bench does (benches/heldac.py). At ss_hot and ss_cold the limited test-mode oscillation settles at about 17 mV per side, and the 101 MHz interferer, which reaches node B through gm_in's parked pair with about 7 mV, beats with it, so the end-of-window peak that the test amplitude row reads falls to 8.0 and 11.8 mV there (runs without the input tone, doc/failures.md). At ss_hot the step from code 3 to code 4, where the three low bits turn off and bit 2 turns on, is 4.1 %, far above the 1.6 % of the step below it, and it sets most of the residual bound there. The held-state centres now sit at the bottom plates' DC level, which moved the test-mode count's error from the centre at tt from -0.62 % (CI run of commit 5850960) to -0.35 %, and the test-mode offset that the residual bound charges there to +0.07 %.
+The centre and loaded Q of the mismatch samples come from the psr bench's runs, which find the codes and measure the tank as the trim bench does (benches/heldac.py). At ss_hot and ss_cold the limited test-mode oscillation settles at about 17 mV per side, and the 101 MHz interferer, which reaches node B through gm_in's parked pair with about 7 mV, beats with it, so the end-of-window peak that the test amplitude row reads falls to 7.6 and 12.2 mV there (runs without the input tone, doc/failures.md). At ss_hot the step from code 3 to code 4, where the three low bits turn off and bit 2 turns on, is 4.1 %, far above the 1.6 % of the step below it, and it sets most of the residual bound there. The held-state centres now sit at the bottom plates' DC level, which moved the test-mode count's error from the centre at tt from -0.62 % (CI run of commit 5850960) to -0.35 %, and the test-mode offset that the residual bound charges there to +0.07 %.
 
 On the model the SNDR row is met at tt and ff_cold and fails at ss_hot and ss_cold. The Q procedure's check at the neighbouring codes keeps the 101 MHz interferer from passing for an oscillation, and a die with either 3-sigma comparator offset takes the same Q threshold with the interferer as without it at tt (12) and within one code at ff_cold (6 against 5). At the slow corners no Q code toggles with boost low at a 3-sigma offset, the top code is taken, and the cap count, whose limited oscillation beats with the interferer, walks to cap code 2 (doc/failures.md). A die trimmed with no input on its pins, as a tester trims it, reads 47.6 to 51.1 dB. At ss_hot and ss_cold the check finds no threshold for that die either and leaves it at Q code 31. At ss_hot the model's held tank grows there, and the model reads its held-state centre from a ring of a few mV as the transistors' .ac reads the small-signal centre; the two agree within 0.03 % (they were 0.65 % apart in the CI run of commit 608eca4, when the model read a ring that had grown into compression). The model's notch, fitted to the noise of its 65536 bits after the quiet trim, lies +0.44, +0.51, -0.92 and -0.47 % from 100 MHz (tt, ss_hot, ss_cold, ff_cold), and its test-mode count lies -0.14, -1.04, -0.16 and +0.57 % from its notch. The model's residual bound, with the designed offset of +0.1 % taken off, reads 0.90, 3.20, 1.52 and 1.01 % against the transistor row's 1.1 %.
 
@@ -109,7 +135,7 @@ The benches also print figures that no row judges:
 |---|---|---|---|---|
 | Cap code and Q code chosen by the modulator bench | 12, 7 | 3, 24 | 10, 31 | 29, 15 |
 | Cap code and Q code chosen by the trim bench | 12, 8 | 3, 24 | 10, 31 | 28, 3 |
-| Peak node swing per side in the modulator transient (mV) | 82 | 76 | 77 | 89 |
+| Peak node swing per side in the modulator transient (mV) | 84 | 76 | 77 | 83 |
 | Test-mode count (window of 256 clocks) | 127 | 127 | 126 | 129 |
 | Bank step to the neighbouring codes at the count's code (%) | 1.17, 1.47 | 1.62, 4.10 | 2.42, 1.33 | 1.05, 0.87 |
 
@@ -119,7 +145,7 @@ The spectrum of the typical run's 256 kept bits is in `doc/spectrum_tt.png`, fro
 
 ## Running it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, xschem, Magic, Icarus Verilog, Verilator 5 for the model, Python 3 with numpy and the klayout module, and the `signoff` command, which is the project's sign-off tool. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on the pending list `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, xschem, Magic, Icarus Verilog, Verilator 5 for the model and the counter's bench, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) for the counter's flow, Tcl, Python 3 with numpy and the klayout module, and the `signoff` command, which is the project's sign-off tool. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on the pending list `signoff/pending`.
 
 The main job builds the netlists and the model and runs the typical modulator transient with its spectrum plot (`build/spectrum_tt.png`). It installs matplotlib from PyPI for the plot where Python lacks it:
 
@@ -127,7 +153,7 @@ The main job builds the netlists and the model and runs the typical modulator tr
 make sim
 ```
 
-The tests are what CI runs: the pytest known-answer tests of the spectrum and notch measurements and of the model, then `signoff run` on `signoff/core.toml` (DRC, LVS and the core's own row) and on `signoff/warpnotch.toml` over every locked corner and the mismatch samples. Both build the core's layout and its extracted netlist first (`make layout extract`):
+The tests are what CI runs: the pytest known-answer tests of the spectrum and notch measurements and of the model, then `signoff run` on `signoff/core.toml` (DRC, LVS and the core's own row) and on `signoff/warpnotch.toml` over every locked corner and the mismatch samples, with the counter's bench, reset test and flow. Both build the core's layout and its extracted netlist first (`make layout extract`):
 
 ```
 make test
@@ -211,8 +237,9 @@ The kick input was added to the planned port list, because the test-mode counter
 | spice/ | hand-written levels above the leaves (core, warpnotch) and the testctl co-simulation wrapper |
 | layout/ | the core's Magic script, its GDS finishing, the finger merge and the layout plot |
 | rtl/ | testctl in SystemVerilog |
+| flow/ | testctl's OpenROAD flow script, its configuration, constraints and timing report |
 | model/ | the real-number model, its testbench, the block characterisation that makes its parameters, and the trim procedures |
-| benches/ | ngspice benches, their post scripts, and the test-mode, model and agreement bench scripts |
+| benches/ | ngspice benches, their post scripts, the test-mode, model and agreement bench scripts, and the counter's bench and reset test |
 | measure/ | the numpy spectrum, in-band SNDR and notch measurements |
 | tests/ | pytest tests, planted faults under tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
