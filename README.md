@@ -89,7 +89,7 @@ Five port lists differ from the first plan. Both DACs share one cell and one fil
 
 ## Results
 
-The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from its layout, and the rest of the circuit (bias, DAC, preamplifier, latch, clock buffer) as schematic with estimated wire loads. Every figure below comes from the clean-clone `.ci/run` of commit 65ce98d, whose benches and netlists this landing keeps; the rows of the model and the agreement come from its model of the extracted core. signoff's own table marks these rows "on the schematic"; the core's netlist in them is the extracted one that layout/merge.py writes, which each run's cells.spice names as "core, extracted by the project". The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners. The trim, psr, stability and testmode benches measure in both valid held DAC states and report the worse, and the core-alone row holds one state through the DAC's inputs. The trim, psr and testmode benches find each held state by a transient, the first from initial conditions on every latch node and the later ones from the node voltages of a solved code pair, and start every .ac run's operating point from the node voltages of the nearest code pair solved so far (benches/heldac.py), so that the off bank units' bottom plates sit at their DC level of 0 V.
+The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from its layout, and the rest of the circuit (bias, DAC, preamplifier, latch, clock buffer) as schematic with estimated wire loads. Every figure below comes from the clean-clone `.ci/run` of commit 562e4d3, whose benches and netlists this landing keeps; the rows of the model and the agreement come from its model of the extracted core. signoff's own table marks these rows "on the schematic"; the core's netlist in them is the extracted one that layout/merge.py writes, which each run's cells.spice names as "core, extracted by the project". The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners. The trim, psr, stability and testmode benches measure in both valid held DAC states and report the worse, and the core-alone row holds one state through the DAC's inputs. The trim, psr and testmode benches find each held state by a transient, the first from initial conditions on every latch node and the later ones from the node voltages of a solved code pair, and start every .ac run's operating point from the node voltages of the nearest code pair solved so far (benches/heldac.py), so that the off bank units' bottom plates sit at their DC level of 0 V.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -101,7 +101,7 @@ The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from i
 | Test-mode count less .ac centre (%) | -2 to 2 | -0.35 | -1.17 | -0.91 | 0.62 | met on the extracted core |
 | Power (mW) | 13 or less | 2.72 | 2.29 | 2.25 | 3.15 | met at tt, the only corner the row names |
 | Worst common-mode loop phase margin (degrees) | 45 or more | 67.9 | 79.2 | 75.0 | 58.2 | met |
-| Start-up, settled after the 200 ns ramp (ns) | 500 or less | 326 | 318 | 332 | 303 | met |
+| Start-up, settled after the 200 ns ramp (ns) | 500 or less | 326 | 318 | 332 | 300 | met |
 | SNDR on the model in 1 MHz, trims with the interferer, worse of the 3-sigma offsets (dB) | 45 or more | 48.3 | 40.9 | 11.7 | 48.3 | missed at ss_hot and ss_cold, pending |
 | Model tone less transistor tone (dB) | -1 to 1 | -0.04 | -0.00 | -0.33 | -0.01 | met |
 | Counter bench, mismatched checks (RTL around the model) | 0 | 0 | | | | met, one run with no corner |
@@ -190,27 +190,31 @@ make crossed
 
 ## Run time
 
-`make test` must stay within 180 CPU-minutes, so that CI finishes within 120 minutes on a 2-core machine, and near 30 minutes on 8 cores. It does not yet, and this stands in signoff/pending as ci-budget.
+CI must finish within 120 minutes on 2 cores of the slower kind of machine, so the clean-clone `.ci/run` may take at most 0.8 of the CPU time (user and system, /usr/bin/time) that the clean-clone `.ci/run` of commit b8ba282 takes on the same machine. On the machine of this landing, with nothing else running, b8ba282's took 157.8 CPU-minutes (9317 s user, 152 s system, 1520 s in `make test` on 8 cores) and commit 562e4d3's, whose benches this landing keeps, 99.3 (5839 s user, 120 s system, 927 s in `make test`), a ratio of 0.63. The machine's speed drifts, though: the benches that neither commit changed (model, offset and stability) took 19.7 CPU-minutes in the run of b8ba282, 18.2 in that of 562e4d3 and 23.0 in a run of commit 65ce98d just before b8ba282's, whose 125.6 CPU-minutes read 0.80 as they stand. Scaled by those benches, the run of 562e4d3 comes to 107.5 CPU-minutes at b8ba282's speed, a ratio of 0.68, and that of 65ce98d, whose start-up ran at 5e-4, to 107.6.
 
-The clean-clone `.ci/run` of commit 927ebf2 took 2907 s (48 minutes) in `make test` on 8 cores, and 315 CPU-minutes in all (18690 s user, 191 s system, /usr/bin/time), with nothing else running. The table gives each bench's CPU-minutes in that run, from the time span of each run folder (every run is one ngspice or model process at a time, and signoff ran eight at once).
+The table gives each bench's CPU-minutes in the two clean-clone runs, from the time spans of its run folders (each run is one ngspice, model or flow process at a time, and signoff runs eight at once on eight cores); they add up to within 2 % of each run's measured total.
 
-| Bench | Runs | CPU-seconds of the run at tt | CPU-minutes, all runs |
+| Bench | Runs | b8ba282 | 562e4d3 |
 |---|---|---|---|
-| testmode: code search by .ac, then the 810 ns transient with the counter | 4 corners | 1071 | 74 |
-| modulator: code search by .ac (37 s of the run at tt, run alone), then the 805 ns transient | 4 corners | 937 | 62 |
-| agreement: characterisation, trims, 64 + 96 transistor cycles, held .ac and the 305 ns test-mode transient | 4 corners | 818 | 55 |
-| startup: 700 ns from the supply ramp | 4 corners | 473 | 31 |
-| psr: code search, centre and Q, supply rejection | 4 corners, 10 samples | 115 | 26 |
-| model: characterisation, trims, 65536-cycle runs | 4 corners | 336 | 25 |
-| model fault (the model bench again, row sndr_quiet) | 4 corners | 219 | 17 |
-| offset | 10 samples | | 10 |
-| trim | 4 corners | 131 | 8 |
-| stability | 4 corners | 57 | 4 |
-| testctl bench, reset test and flow, not built yet | | | estimated at 5 to 15 |
+| modulator: code search by .ac, then the 805 ns transient (at 2e-4 now) | 4 corners | 27.6 | 21.3 |
+| agreement: characterisation, trims, 64 + 96 transistor cycles at 1e-4, held .ac, the 305 ns test-mode transient (at 1e-3 and 50 ps now) | 4 corners | 26.0 | 20.9 |
+| testmode: code search by .ac, then the 810 ns transient with the counter (at 1e-3, truncation factor 3, now) | 4 corners | 36.7 | 14.0 |
+| model: characterisation, trims, 65536-cycle runs | 4 corners | 12.3 | 11.2 |
+| psr: code search, centre and Q, supply rejection | 4 corners, 10 samples | 14.8 | 8.8 |
+| startup: 700 ns from the supply ramp (at 7e-4 now) | 4 corners | 15.1 | 7.6 |
+| offset | 10 samples | 5.7 | 5.4 |
+| trim | 4 corners | 4.3 | 2.7 |
+| stability | 4 corners | 1.7 | 1.6 |
+| flow: testctl through the sg13g2_stdcell flow and its timing | one run | | 1.2 |
+| logic: the counter's bench and reset test | one run | | 0.4 |
+| limiter fault: the model bench again | 4 corners then, tt now | 11.9 | 2.1 |
+| counter fault: the logic bench again | one run | | 0.3 |
+| builds, pytest and signoff/core.toml | | 1.8 | 1.7 |
+| Total | | 157.8 | 99.3 |
 
-The runs add up to 313 CPU-minutes; pytest, the builds and signoff/core.toml ran beside them. The clean-clone `.ci/run` of commit 6c0fa16, whose benches differ from 927ebf2's only in what the characterisation prints and checks of its DAC states, read the same figures and took 330 CPU-minutes (19595 s user, 199 s system, 2941 s in `make test`). The same benches vary by about 10 % between runs on this machine: the modulator bench, whose deck did not change, took 3291 s in all in the CI run of commit 8c9fb76 and 3741 s in this one, which hides the agreement bench's shorter record (160 cycles against 192). Run alone, a run takes about 0.8 of its CPU time in CI (model 240 against 300 s, agreement 638 against 797 s at tt, in scratch runs and the CI run of commit 8c9fb76), so a 2-core CI would need about 250 CPU-minutes, over two hours.
+Where the time went: the test-mode transient had run with ngspice's truncation-error factor cut from 7 to 1 for the whole circuit, because the counter's co-simulation bridges are XSPICE devices, and it now sets the factor to 3 and runs at 1e-3. The held-state searches of the psr, trim and testmode benches start their operating-point transients from the node voltages of solved code pairs, so they rarely lose the latch state. The modulator, start-up and the agreement bench's test-mode transients run at the loosest setting that held their figures within a stated bound at every corner, and the agreement bench's tone transient, which moved more at every looser setting tried, keeps 1e-4 (doc/failures.md, "Long transients at looser tolerances"). The limiter fault is aimed at the row sndr_quiet_typical, which holds sndr_quiet's figure at tt alone, so it reruns one corner.
 
-The cuts of this landing: the characterisation, which the model bench, its fault run and the agreement bench each make at every corner, runs its operating points in three groups from node sets of their own reference points and its DC sweeps from 0 (183 against about 360 CPU-seconds at tt, run alone), and the transistor comparisons moved from the model bench to the agreement bench, so that the fault's rerun runs only the characterisation, whose one transient is the 32-cycle pattern run of the DAC, latch and clock buffer. The model bench's run at tt took 336 s against 743 s in the CI run of commit 608eca4, and the whole 315 CPU-minutes against 381 there (with six `make notch` runs beside it). What is left is mostly the transistor transients of the testmode, modulator, agreement and startup benches (222 of the 313), whose figures are locked; the start-up bench's 700 ns are what it needs to see a settling time up to its 500 ns limit after the 200 ns ramp, and none of them was cut further.
+What the later work adds, estimated from these runs at 562e4d3's speed: the model's trims at five comparator offsets with and without the interferer, with a 65536-cycle run at each set of codes, about 7 CPU-minutes (the model bench's runs after its characterisation take under a minute a corner now, for three trims), and a 200-bit DAC pattern in the characterisation about 15 (the 32-cycle pattern takes about 17 CPU-seconds, and the characterisation runs nine times, at four corners in the model and agreement benches and once more in the limiter fault). Rows that read the same runs (the test-mode twin's codes and loaded Q, the bank's steps) add little, while supply rejection measured on the running loop would add most of a running-loop transient at every corner and sample. That is about 22 CPU-minutes or more against about 19 left under 0.8 of b8ba282's at its speed, so the DAC pattern should be no longer than it needs.
 
 ## Ports
 
