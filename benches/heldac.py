@@ -32,9 +32,10 @@ Q_LIMIT = 90
 DRIVEN = {"vdd", "sinp", "sinn", "test", "boost", "clksrc", "kick"} | {f"{pin}{bit}" for pin in "kt" for bit in range(5)}
 
 # A code pair 8 or more Q codes from every solved one gets its own transient first, because
-# Newton from such node sets lost the latch state in most runs after about 10 s of gmin
-# stepping (clean-clone CI run of commit b8ba282). A transient that starts from the node
-# voltages of a solved code pair, with the latch already in its state, settles in 300 ns
+# Newton from such node sets lost the latch state in most runs, each loss costing about 10 s
+# before the transient found the state anyway (clean-clone CI run of commit b8ba282). A
+# transient that starts from the node voltages of a solved code pair, with the latch already
+# in its state, finds the state in 300 ns
 FAR_Q = 8
 NEAR_STOP = "300n"
 

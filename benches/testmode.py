@@ -17,7 +17,7 @@ ROUNDING_PCT = 0.05
 
 # The counter's bridges make ngspice cut the truncation-error factor from 7 to 1 for the whole
 # circuit. At 1e-3 with the factor at 3 the count held and the window's frequency and amplitude
-# stayed within 0.03 % and 0.4 mV of 1e-4 with the factor at 1, at every corner (doc/failures.md)
+# stayed within 0.03 % and 0.43 mV of 1e-4 with the factor at 1, at every corner (doc/failures.md)
 TRAN_RELTOL = "1e-3"
 TRAN_TRTOL = 3
 

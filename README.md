@@ -212,7 +212,7 @@ The table gives each bench's CPU-minutes in the two clean-clone runs, from the t
 | builds, pytest and signoff/core.toml | | 1.8 | 1.7 |
 | Total | | 157.8 | 99.3 |
 
-Where the time went: the test-mode transient had run with ngspice's truncation-error factor cut from 7 to 1 for the whole circuit, because the counter's co-simulation bridges are XSPICE devices, and it now sets the factor to 3 and runs at 1e-3. The held-state searches of the psr, trim and testmode benches start their operating-point transients from the node voltages of solved code pairs, so they rarely lose the latch state. The modulator, start-up and the agreement bench's test-mode transients run at the loosest setting that held their figures within a stated bound at every corner, and the agreement bench's tone transient, which moved more at every looser setting tried, keeps 1e-4 (doc/failures.md, "Long transients at looser tolerances"). The limiter fault is aimed at the row sndr_quiet_typical, which holds sndr_quiet's figure at tt alone, so it reruns one corner.
+Where the time went: the test-mode transient had run with ngspice's truncation-error factor cut from 7 to 1 for the whole circuit, because the counter's co-simulation bridges are XSPICE devices, and it now sets the factor to 3 and runs at 1e-3. The held-state searches of the psr, trim and testmode benches start their operating-point transients from the node voltages of solved code pairs, so they lose the latch state less often. The modulator, start-up and the agreement bench's test-mode transients run at the loosest setting that held their figures within a stated bound at every corner, and the agreement bench's tone transient, which moved more at every looser setting tried, keeps 1e-4 (doc/failures.md, "Long transients at looser tolerances"). The limiter fault is aimed at the row sndr_quiet_typical, which holds sndr_quiet's figure at tt alone, so it reruns one corner.
 
 What the later work adds, estimated from these runs at 562e4d3's speed: the model's trims at five comparator offsets with and without the interferer, with a 65536-cycle run at each set of codes, about 7 CPU-minutes (the model bench's runs after its characterisation take under a minute a corner now, for three trims), and a 200-bit DAC pattern in the characterisation about 15 (the 32-cycle pattern takes about 17 CPU-seconds, and the characterisation runs nine times, at four corners in the model and agreement benches and once more in the limiter fault). Rows that read the same runs (the test-mode twin's codes and loaded Q, the bank's steps) add little, while supply rejection measured on the running loop would add most of a running-loop transient at every corner and sample. That is about 22 CPU-minutes or more against about 19 left under 0.8 of b8ba282's at its speed, so the DAC pattern should be no longer than it needs.
 

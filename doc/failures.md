@@ -263,4 +263,4 @@ The test-mode transient was the slowest of all because the counter's XSPICE brid
 Other cuts were tried for the CI budget and not taken (scratch runs of the working tree). The comparator offset search at reltol 1e-3 ended at the edge of its search range in 5 of the 10 mismatch samples and gave no figure, and at 3e-4 one sample stopped with "timestep too small". KLU in the characterisation's .ac deck refused the node sets ("KLU mode cannot create a new element"). Building the model with -O2 instead of -Os made a 65536-cycle run 7 % faster, too little to matter. Saving only the vectors that the modulator deck reads left its run time as it was. A 100 ps maximum step for the test-mode transient, at 1e-3 with the truncation factor at 3, moved the count at ss_hot from 127 to 128 and the window's frequency there by 0.10 %. The held-state search's operating-point transient, 1 µs of optran at 1 ns steps from the latch's initial conditions, found the held state at neither tt nor ss_hot when shortened to 300 ns, and a 5 ns step gave the same figures in about the same time. A transient of its own for every code pair 8 or more Q codes from a solved one lost no state, but ran more 1 µs transients and took as long.
 
 ## Held-state searches from the node voltages of solved codes
-The trim, psr and testmode benches' searches spent about half their time in 1 µs operating-point transients, and where Newton from another code pair's node sets lost the latch state (two to four times a run, at the big steps of the Q bisection), about 10 s more in gmin stepping before the transient found it anyway. Each transient after the first now starts from the node voltages of the nearest solved code pair, with the latch already in its state (for the other held state, from that state's voltages with the latch's own initial conditions), and 300 ns find the state. A code pair 8 or more Q codes from every solved one gets such a transient before its .ac run. Where a state is still lost, as next to a tank that grows at ff_cold, the bench falls back to 1 µs from the latch alone. The trim and psr benches read the same figures to the last digit printed at every corner and every mismatch sample (scratch runs against the clean-clone CI run of commit b8ba282). A psr run at tt took 52 CPU-seconds against 64 in that CI run, and the ten mismatch samples 565 against 643; ff_cold, which still loses three states a run, took as long as before.
+The trim, psr and testmode benches' searches spent about half their time in 1 µs operating-point transients, and where Newton from another code pair's node sets lost the latch state (up to four times a run, at the big steps of the Q bisection), about 10 s more before the transient found it anyway. Each transient after the first now starts from the node voltages of the nearest solved code pair, with the latch already in its state (for the other held state, from that state's voltages with the latch's own initial conditions), and 300 ns find the state. A code pair 8 or more Q codes from every solved one gets such a transient before its .ac run. Where a state is still lost, as next to a tank that grows at ff_cold, the bench falls back to 1 µs from the latch alone. The trim and psr benches read the same figures to the last digit printed at every corner and every mismatch sample (scratch runs against the clean-clone CI run of commit b8ba282). A psr run at tt took 52 CPU-seconds against 64 in that CI run, and the ten mismatch samples 565 against 643; ff_cold, which still loses three states a run, took as long as before.
