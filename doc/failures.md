@@ -264,3 +264,9 @@ Other cuts were tried for the CI budget and not taken (scratch runs of the worki
 
 ## Held-state searches from the node voltages of solved codes
 The trim, psr and testmode benches' searches spent about half their time in 1 µs operating-point transients, and where Newton from another code pair's node sets lost the latch state (up to four times a run, at the big steps of the Q bisection), about 10 s more before the transient found it anyway. Each transient after the first now starts from the node voltages of the nearest solved code pair, with the latch already in its state (for the other held state, from that state's voltages with the latch's own initial conditions), and 300 ns find the state. A code pair 8 or more Q codes from every solved one gets such a transient before its .ac run. Where a state is still lost, as next to a tank that grows at ff_cold, the bench falls back to 1 µs from the latch alone. The trim and psr benches read the same figures to the last digit printed at every corner and every mismatch sample (scratch runs against the clean-clone CI run of commit b8ba282). A psr run at tt took 52 CPU-seconds against 64 in that CI run, and the ten mismatch samples 565 against 643; ff_cold, which still loses three states a run, took as long as before.
+
+## Counter flow short of setup with a half-period input budget
+The first constraints gave start and rst_n 1.25 ns of input delay, half the 2.5 ns period, and the routed counter missed setup at the slow Liberty corner (1.08 V, 125 C, 5 % derate) by 0.204 ns, on the path from start through the sequence logic to the running total. start comes from a controller's register on the same clock, whose clock-to-output and route need well under 1 ns, so its budget is now 1.0 ns (40 % of the period), and the flow meets setup with 0.079 ns to spare (clean-clone CI run of commit 562e4d3). A controller that launches start later, or from another clock, must register it first.
+
+## Model read a short parameter file
+warpnotch_model.sv read every line that a parameter file held and no more, so a file cut short left the rest of the parameters at zero: a three-line file left the tank's capacitances at zero and its nodes at NaN, with no error (found while the counter's bench was built, whose design-count check failed on it). The model now counts the lines and stops unless it has read exactly the 20683 that it needs, and tests/test_model.py feeds it a file with its last line cut and one with a line repeated.
