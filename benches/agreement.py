@@ -64,7 +64,7 @@ def held_deck(header, netlist, cap, q, state, vdd):
               "xbias ibias vbn vbp vcm vcas vdd 0 bias",
               "xcore inp inn ap an bp bn ap an bp bn k0 k1 k2 k3 k4 t0 t1 t2 t3 t4 test vcm vbn vbp vcas vdd 0 core",
               "xclk clk clki clkb vdd 0 clkbuf", "xpre bp bn prep pren boost vbn vdd 0 preamp",
-              "xlat prep pren clki clkb out qb vdd 0 latch",
+              "xlat prep pren clki clkb out qb test boost vbn vdd 0 latch",
               "xdac ap an bp bn d db test kick vbn vcas vdd 0 dac",
               "cwq out 0 15f", "cwqb qb 0 15f", "cwclk clki 0 10f", "cout out 0 20f",
               ".options method=gear reltol=1e-4", ".control", "set num_threads=1", "set numdgt=10",

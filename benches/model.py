@@ -25,6 +25,11 @@ LEVEL = 0.5
 OFFSET_MEAN = -1.0e-3
 OFFSET_3SIGMA = 20.9e-3
 
+# Dies whose offset lies within the tank's noise ring, at zero and 0.2 mV either side, each with
+# two noise seeds; the comparator has no offset without mismatch, so these are the likeliest dies
+NEAR_ZERO_OFFSETS = (("zero", 0.0), ("plus0p2mv", 0.2e-3), ("minus0p2mv", -0.2e-3))
+NEAR_ZERO_SEEDS = (1, 2)
+
 # Trim procedure constants, as the README gives them
 BACKOFF = procedures.BACKOFF
 DESIGNED_OFFSET_PCT = procedures.DESIGNED_OFFSET_PCT
@@ -122,6 +127,19 @@ def bench(folder, header, netlist, vdd, root, binary):
     print(f"q_code_nominal = {codes['q']}")
     print_sndr("sndr_db_nominal", sndr)
 
+    # Dies with an offset near zero trimmed with no input
+    quiet = []
+    for side, offset in NEAR_ZERO_OFFSETS:
+        for seed in NEAR_ZERO_SEEDS:
+            die = procedures.Model(binary, path, folder, offset=offset, seed=seed)
+            found = procedures.trim(die, BACKOFF, DESIGNED_OFFSET_PCT, interferer=0.0, log=log)
+            sndr, _ = long_run(die, found["cap"], found["q"])
+            label = f"{side}_seed{seed}"
+            print(f"cap_code_quiet_{label} = {found['cap']}")
+            print(f"q_code_quiet_{label} = {found['q']}")
+            print_sndr(f"sndr_db_quiet_{label}", sndr)
+            quiet.append((sndr, label))
+
     # The nominal die trimmed with no input (the agreement bench holds the model to the transistors there)
     model = procedures.Model(binary, path, folder, offset=OFFSET_MEAN)
     codes = procedures.trim(model, BACKOFF, DESIGNED_OFFSET_PCT, interferer=0.0, log=log)
@@ -129,8 +147,17 @@ def bench(folder, header, netlist, vdd, root, binary):
     print(f"cap_code_quiet = {cap}")
     print(f"q_code_quiet = {q}")
     sndr, notch = long_run(model, cap, q)
-    print_sndr("sndr_db_quiet", sndr)
+    print_sndr("sndr_db_quiet_nominal", sndr)
     print_residual("notch_residual_pct_quiet", notch)
+    quiet.append((sndr, "nominal"))
+
+    # The row takes the worst quiet die; one that gives no figure leaves the row unmeasured
+    if all(result is not None for result, _ in quiet):
+        worst, label = min(quiet)
+        print(f"worst quiet die: {label}")
+        print_sndr("sndr_db_quiet", worst)
+    else:
+        print_sndr("sndr_db_quiet", None)
     count_hz = np.mean(model.counts(cap, q, boost=True, windows=procedures.SUM_WINDOWS, interferer=0.0)) * FS / 512
     if notch is not None and sndr is not None:
         offset = (count_hz / (100e6 * (1 + notch / 100)) - 1) * 100

@@ -29,7 +29,7 @@ vboost boost 0 {vdd}
 
 * Comparator with the top level's wire and bench loads
 xpre bp bn prep pren boost vbn vdd 0 preamp
-xlat prep pren clki clkb out qb vdd 0 latch
+xlat prep pren clki clkb out qb test boost vbn vdd 0 latch
 cwq out 0 15f
 cwqb qb 0 15f
 cout out 0 20f

@@ -25,7 +25,7 @@ xcore inp inn ap an bp bn sap san sbp sbn c0 c1 c2 c3 c4 q0 q1 q2 q3 q4 test vcm
 + core
 xclk clk clki clkb vdd vss clkbuf
 xpre bp bn prep pren boost vbn vdd vss preamp
-xlat prep pren clki clkb out qb vdd vss latch
+xlat prep pren clki clkb out qb test boost vbn vdd vss latch
 xdac ap an bp bn out qb test kick vbn vcas vdd vss dac
 .ends loops
 xdut inp inn clk ibias k0 k1 k2 k3 k4 t0 t1 t2 t3 t4 test boost kick out ap an bp bn sap san sbp sbn

@@ -4,13 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {StrongARM latch with retiming flip-flop} -300 -400 0 0 0.5 0.5 {}
+T {StrongARM latch with Q-step hysteresis and retiming flip-flop} -300 -400 0 0 0.5 0.5 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=inp}
 C {ipin.sym} -300 -280 0 0 {name=p2 lab=inn}
 C {ipin.sym} -300 -260 0 0 {name=p3 lab=clk}
 C {ipin.sym} -300 -240 0 0 {name=p4 lab=clkb}
 C {opin.sym} -300 -220 0 0 {name=p5 lab=q}
 C {opin.sym} -300 -200 0 0 {name=p6 lab=qb}
+C {ipin.sym} -300 -190 0 0 {name=p9 lab=test}
+C {ipin.sym} -300 -185 0 0 {name=p10 lab=boost}
+C {ipin.sym} -300 -170 0 0 {name=p11 lab=vbn}
 C {iopin.sym} -300 -180 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -300 -160 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -367,3 +370,45 @@ C {lab_pin.sym} 2820 1830 0 0 {name=l233 lab=qb}
 C {lab_pin.sym} 2780 1800 0 0 {name=l234 lab=Ns}
 C {lab_pin.sym} 2820 1770 0 0 {name=l235 lab=vdd}
 C {lab_pin.sym} 2820 1800 0 0 {name=l236 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MH1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hysteresis steering, sinks from inn after a high decision so the next one favours it} 40 2040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1970 0 0 {name=l237 lab=inn}
+C {lab_pin.sym} -20 2000 0 0 {name=l238 lab=dec}
+C {lab_pin.sym} 20 2030 0 0 {name=l239 lab=hs}
+C {lab_pin.sym} 20 2000 0 0 {name=l240 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2000 0 0 {name=MH2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hysteresis steering, matched to MH1} 740 2040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 1970 0 0 {name=l241 lab=inp}
+C {lab_pin.sym} 680 2000 0 0 {name=l242 lab=decb}
+C {lab_pin.sym} 720 2030 0 0 {name=l243 lab=hs}
+C {lab_pin.sym} 720 2000 0 0 {name=l244 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2000 0 0 {name=MH3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hysteresis on with test} 1440 2040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 1970 0 0 {name=l245 lab=hs}
+C {lab_pin.sym} 1380 2000 0 0 {name=l246 lab=test}
+C {lab_pin.sym} 1420 2030 0 0 {name=l247 lab=he}
+C {lab_pin.sym} 1420 2000 0 0 {name=l248 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2000 0 0 {name=MH4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {and off with boost, where the limiter takes the preamp outputs} 2140 2040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 1970 0 0 {name=l249 lab=he}
+C {lab_pin.sym} 2080 2000 0 0 {name=l250 lab=boostb}
+C {lab_pin.sym} 2120 2030 0 0 {name=l251 lab=ht}
+C {lab_pin.sym} 2120 2000 0 0 {name=l252 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2000 0 0 {name=MH5 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hysteresis tail, about 2.8 uA from vbn, so the trip point moves about 5 mV at node B, several times the ring of the tank's own noise} 2840 2040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2820 1970 0 0 {name=l253 lab=ht}
+C {lab_pin.sym} 2780 2000 0 0 {name=l254 lab=vbn}
+C {lab_pin.sym} 2820 2030 0 0 {name=l255 lab=vss}
+C {lab_pin.sym} 2820 2000 0 0 {name=l256 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 2000 0 0 {name=MH6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {boost inverter} 3540 2040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3520 1970 0 0 {name=l257 lab=boostb}
+C {lab_pin.sym} 3480 2000 0 0 {name=l258 lab=boost}
+C {lab_pin.sym} 3520 2030 0 0 {name=l259 lab=vss}
+C {lab_pin.sym} 3520 2000 0 0 {name=l260 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MH7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {boost inverter, PMOS twice the NMOS} 40 2240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2230 0 0 {name=l261 lab=boostb}
+C {lab_pin.sym} -20 2200 0 0 {name=l262 lab=boost}
+C {lab_pin.sym} 20 2170 0 0 {name=l263 lab=vdd}
+C {lab_pin.sym} 20 2200 0 0 {name=l264 lab=vdd}

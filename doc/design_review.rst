@@ -260,3 +260,9 @@ The plan went through a design review before design work began, and a second set
      - Diagnosed in part. Scratch transistor runs at ss_hot found two causes (doc/failures.md): the tank's centre falls with the node amplitude, so the shaped noise pulls and moves the notch, and the real DACs add a floor that stays when the swing is halved. The model carries the tank's large-signal curves and the DACs' charge by their last two decisions. Neither cause is fixed in the circuit.
      - make notch against the model at the same codes
      - make notch has not been run (listed as notch and notch-floor).
+   * - Q1
+     - A die with its offset near zero is trimmed by the tank's noise ring to Q code 0 to 3.
+     - blocker
+     - Latch hysteresis of about 5 mV with test high and boost low.
+     - sndr_quiet, dies at 0 and ±0.2 mV
+     - Met at every corner (CI_RUN).

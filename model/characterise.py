@@ -108,7 +108,7 @@ def forced_circuit():
         "xdac ap an bp bn d db tpin kick vbn vcas vdd 0 dac",
         "xpre bp bn prep pren bpin vbn vdd 0 preamp",
         "vclk clk 0 0", "xclk clk clki clkb vdd 0 clkbuf", "cwclk clki 0 10f",
-        "xlat prep pren clki clkb out qb vdd 0 latch", "cwq out 0 15f", "cwqb qb 0 15f",
+        "xlat prep pren clki clkb out qb tpin bpin vbn vdd 0 latch", "cwq out 0 15f", "cwqb qb 0 15f",
         # The latch drives nothing here; weak pulls keep it out of a metastable point
         "rpullq out vdd 200k", "rpullqb qb 0 200k",
         # Each node's differential held by a floating source, its common mode left to its own loop
@@ -301,7 +301,7 @@ def dac_deck(header, netlist, cma, cmb, cref, qref):
               "vclk clksrc 0 pulse(0 {vdd} 1.25n 50p 50p 1.2n 2.5n)", "rclk clksrc clk 50",
               "xclk clk clki clkb vdd 0 clkbuf", "cwclk clki 0 10f",
               "xpre bp bn prep pren 0 vbn vdd 0 preamp",
-              "xlat prep pren clki clkb out qb vdd 0 latch", "cwq out 0 15f", "cwqb qb 0 15f",
+              "xlat prep pren clki clkb out qb tpin 0 vbn vdd 0 latch", "cwq out 0 15f", "cwqb qb 0 15f",
               "cout out 0 20f",
               "vtpin tpin 0 0", "vkick kick 0 0",
               "xdac dap dan dbp dbn out qb tpin kick vbn vcas vdd 0 dac",
@@ -326,6 +326,63 @@ def dac_deck(header, netlist, cma, cmb, cref, qref):
               "set wr_singlescale", "set wr_vecnames",
               "wrdata dac_tran.dat i1 i2 clkv clkiv prev bv", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# Comparator hysteresis of the Q step, test high and boost low
+
+HYSTERESIS_STEP = 0.02
+HYSTERESIS_LEVELS = (1, 1, 1, 0, 0, 0, -1, -1, -1, 0, 0, 0) * 2
+
+
+def hysteresis_deck(header, netlist, cmb):
+    """Preamplifier and latch with node B stepped at the falling clock edges: up, zero, down, zero."""
+    lines = deck_head("warpnotch model comparator hysteresis", header, netlist)
+    lines += ["vdd vdd 0 {vdd}", "iib vdd ibias 50u", "xbias ibias vbn vbp vcm vcas vdd 0 bias",
+              "vclk clksrc 0 pulse(0 {vdd} 1.25n 50p 50p 1.2n 2.5n)", "rclk clksrc clk 50",
+              "xclk clk clki clkb vdd 0 clkbuf", "cwclk clki 0 10f",
+              "vtest test 0 {vdd}", "vboost boost 0 0",
+              "xpre bp bn prep pren boost vbn vdd 0 preamp",
+              "xlat prep pren clki clkb out qb test boost vbn vdd 0 latch",
+              "cwq out 0 15f", "cwqb qb 0 15f", "cout out 0 20f"]
+    points = ["0 0"]
+    for index, level in enumerate(HYSTERESIS_LEVELS):
+        start = FIRST_EDGE + (index - 0.5) * PERIOD
+        points.append(f"{max(start, 0) + 1e-12:.4e} {level * HYSTERESIS_STEP}")
+        points.append(f"{start + PERIOD - 20e-12:.4e} {level * HYSTERESIS_STEP}")
+    lines += [f"vpat pat 0 pwl({' '.join(points)})", f"vcmb cmbnode 0 {cmb}",
+              "ebp bp cmbnode pat 0 0.5", "ebn bn cmbnode pat 0 -0.5"]
+    lines += control_head()
+    lines += [f"tran 10p {FIRST_EDGE + len(HYSTERESIS_LEVELS) * PERIOD:.4e} 0 10p",
+              "let prev = v(prep) - v(pren)", "let outv = v(out)"]
+    for index in range(len(HYSTERESIS_LEVELS)):
+        edge = FIRST_EDGE + index * PERIOD
+        lines += [f"meas tran pre{index} avg prev from={edge - 0.25e-9:.4e} to={edge - 0.05e-9:.4e}",
+                  f'echo "pre{index} = $&pre{index}"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def hysteresis(log):
+    """Trip-point shift at node B from the latch's last decision: the preamp outputs at zero input
+    after a high and after a low run, over twice the gain that the steps show."""
+    values = scalars(log)
+    pre = [need(values, f"pre{index}") for index in range(len(HYSTERESIS_LEVELS))]
+    groups = {}
+    for index in range(1, len(HYSTERESIS_LEVELS)):
+        level, before = HYSTERESIS_LEVELS[index], HYSTERESIS_LEVELS[index - 1]
+        # The first period of each run still holds the last decision of the run before
+        if level != before:
+            continue
+        side = level if level else (1 if HYSTERESIS_LEVELS[index - 3] > 0 else -1)
+        groups.setdefault((level, side), []).append(pre[index])
+    mean = {key: float(np.mean(members)) for key, members in groups.items()}
+    gain = (mean[(1, 1)] - mean[(0, 1)] + mean[(0, -1)] - mean[(-1, -1)]) / (2 * HYSTERESIS_STEP)
+    if gain < 1:
+        raise CharError(f"preamplifier gain {gain:.3g} read in the hysteresis run is below 1")
+    shift = (mean[(0, 1)] - mean[(0, -1)]) / (2 * gain)
+    if not 0 <= shift < HYSTERESIS_STEP:
+        raise CharError(f"comparator hysteresis {shift * 1e3:.3g} mV is out of range")
+    return shift, gain
 
 
 # Running the decks
@@ -520,6 +577,7 @@ def characterise(header, netlist, root, folder, vdd, cref=16, qref=16):
     cma, cmb = common
     run(folder, "dac.sp", dac_deck(header, netlist, cma, cmb, cref, qref))
     timing = template(folder, vdd)
+    test_hysteresis, preamp_gain = hysteresis(run(folder, "hysteresis.sp", hysteresis_deck(header, netlist, cmb)))
 
     # DAC currents of state 1, into each node
     dac1 = (need(values, "normal_s1_ia") - need(values, "normal_s0_ia")) / 2
@@ -616,6 +674,7 @@ def characterise(header, netlist, root, folder, vdd, cref=16, qref=16):
     if not 0 < params["noise_density"] < 1e-6:
         raise CharError(f"input-referred noise {params['noise_density']:.3g} V/rtHz is out of range")
     params["timing"] = timing
+    params["test_hysteresis"], params["preamp_gain"] = test_hysteresis, preamp_gain
     return params
 
 
@@ -673,6 +732,7 @@ def write_params(params, path):
                 for point, value in enumerate(timing[f"dac{dac}"][previous, decision]):
                     put(f"dac{dac}", value, 2 * previous + decision, point)
     put("sample_delay", timing["clock_delay"] - timing["preamp_delay"])
+    put("test_hysteresis", params["test_hysteresis"])
     put("noise_current", params["noise_density"] * abs(params["normal"]["yin_a"]))
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -691,6 +751,7 @@ def summary(params):
         "limiter_us": params["limiter"]["slope"] * 1e6, "limiter_lag_ps": params["limiter"]["tau"] * 1e12,
         "clock_delay_ps": timing["clock_delay"] * 1e12, "preamp_delay_ps": timing["preamp_delay"] * 1e12,
         "dac_class_spread": timing["class_spread"],
+        "test_hysteresis_mv": params["test_hysteresis"] * 1e3, "preamp_gain": params["preamp_gain"],
         "noise_nv_rthz": params["noise_density"] * 1e9,
         "negres_kept_300mv": negres_kept(normal),
         "held_a_mv": params["held_differential"][0] * 1e3, "held_b_mv": params["held_differential"][1] * 1e3,

@@ -18,11 +18,12 @@ FS = 400e6
 GM = 2 * math.pi * 100e6 * 1e-12
 
 
-def ideal_tank(path, gm=GM, capacitance=1e-12, loss=6.283e-6, dac=1e-6, limiter=0.0, kick=0.0):
+def ideal_tank(path, gm=GM, capacitance=1e-12, loss=6.283e-6, dac=1e-6, limiter=0.0, kick=0.0, hysteresis=0.0):
     """Parameter file of a lossy ideal resonator: f0 = gm / (2 pi C), Q = gm / (2 loss).
 
     capacitance is one value for every cap code or a list of 32. limiter is the current that the
-    test-mode limiter delivers into node B at 10 mV and beyond, and kick is DAC1's held current."""
+    test-mode limiter delivers into node B at 10 mV and beyond, kick is DAC1's held current, and
+    hysteresis is the comparator's trip-point shift at node B with test high and boost low."""
     if np.isscalar(capacitance):
         capacitance = [capacitance] * CODES
     if len(capacitance) != CODES or min(capacitance) <= 0:
@@ -48,7 +49,7 @@ def ideal_tank(path, gm=GM, capacitance=1e-12, loss=6.283e-6, dac=1e-6, limiter=
     lines += [f"fin 0 {point} 0" for point in range(POINTS)]
     lines += [f"flim 0 {point} {limiter * max(-1.0, min(1.0, v / 0.01)):.9e}" for point, v in enumerate(volts)]
     lines += ["gin 0 0 0", "cin 0 0 0", "tau_limiter 0 0 0", f"kick 0 0 {kick:.9e}", "sample_delay 0 0 0",
-              "noise_current 0 0 0"]
+              f"test_hysteresis 0 0 {hysteresis:.9e}", "noise_current 0 0 0"]
     grid = np.linspace(0.0, 1.0, characterise.TEMPLATE_BINS + 1)
     for dac_name in ("dac1", "dac2"):
         for previous in (0, 1):

@@ -62,7 +62,7 @@ module warpnotch_model #(
   real kick_current;
 
   // Comparator, noise and stimulus
-  real sample_delay, offset, hysteresis;
+  real sample_delay, offset, hysteresis, test_hysteresis, threshold;
   real noise_current, noise_sigma, noise_scale;
   real tone_amp, tone_freq, tone_phase, int_amp, int_freq;
   int  seed;
@@ -78,7 +78,7 @@ module warpnotch_model #(
 
   // Read parameters
   // Every parameter once: curves, admittances, bias terms, input terms, DAC charges and scalars
-  localparam int PARAMETER_LINES = 2 + BIAS + 8 * CODES * POINTS + 24 * CODES + 16 * BIAS + 8 + 2 * POINTS + 6
+  localparam int PARAMETER_LINES = 2 + BIAS + 8 * CODES * POINTS + 24 * CODES + 16 * BIAS + 8 + 2 * POINTS + 7
                                    + 8 * BINS;
 
   function automatic void load(string path);
@@ -133,6 +133,7 @@ module warpnotch_model #(
       else if (name == "dac2") dac_charge[(4 + i) * BINS + j] = value;
       else if (name == "kick") kick_current = value;
       else if (name == "sample_delay") sample_delay = value;
+      else if (name == "test_hysteresis") test_hysteresis = value;
       else if (name == "noise_current") noise_current = value;
       else $fatal(1, "warpnotch_model: unknown parameter %s", name);
     end
@@ -329,8 +330,10 @@ module warpnotch_model #(
     if (clock_on && step_index == STEPS / 2) clk = 1'b0;
     if (clock_on && step_index == 1) begin
       out = launched;
+      // The Q step's hysteresis favours the last decision, with test high and boost low
+      threshold = hysteresis + ((test && !boost) ? test_hysteresis : 0.0);
       decision = (vb_edge + (vb - vb_edge) * sample_delay / DT + offset
-                  + hysteresis * (decision ? 1.0 : -1.0)) > 0.0;
+                  + threshold * (decision ? 1.0 : -1.0)) > 0.0;
     end
 
     // Feedback currents

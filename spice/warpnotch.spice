@@ -9,7 +9,7 @@ xcore inp inn ap an bp bn ap an bp bn cap0 cap1 cap2 cap3 cap4 qtrim0 qtrim1 qtr
 * Quantiser and retiming
 xclk clk clki clkb vdd vss clkbuf
 xpre bp bn prep pren boost vbn vdd vss preamp
-xlat prep pren clki clkb out qb vdd vss latch
+xlat prep pren clki clkb out qb test boost vbn vdd vss latch
 
 * Feedback, parked by test
 xdac ap an bp bn out qb test kick vbn vcas vdd vss dac

@@ -55,6 +55,20 @@ def test_model_stops_on_a_short_or_padded_file(tmp_path):
             model.ring(0, 0, 1)
 
 
+def test_q_step_hysteresis_needs_the_swing_to_span_it(tmp_path):
+    print("test_model: a lossless kicked tank against the Q step's hysteresis")
+    # One clock of 20 uA into node A leaves sqrt(2) I / (omega C), 45 mV, on each node, and
+    # samples at fs/4 see 0.71 to 1 of it
+    counts = {}
+    for name, hysteresis, boost in (("under", 20e-3, False), ("over", 50e-3, False), ("boost", 50e-3, True)):
+        params = ideal_tank(str(tmp_path / f"{name}.txt"), loss=0.0, kick=20e-6, hysteresis=hysteresis)
+        model = procedures.Model(BINARY, params, str(tmp_path))
+        counts[name] = model.counts(16, 0, boost=boost, windows=2, interferer=0.0)
+    assert min(counts["under"]) >= 126
+    assert max(counts["over"]) <= 1
+    assert min(counts["boost"]) >= 126
+
+
 class FakeModel:
     """Counts from a table: a die whose tank oscillates from Q code 9 at every cap code, at a count
     that falls as the code rises. An interferer that toggles counts 129 at every code, or only
@@ -149,6 +163,33 @@ def test_sweep_reader_joins_the_halves_from_zero(tmp_path):
     assert list(volts) == [-0.02, -0.01, 0, 0.01, 0.02]
     assert list(ia) == [-2, -1, 0, 1, 2]
     assert list(ib) == [7, 6, 5, 4, 3]
+
+
+def hysteresis_log(gain, shift, first=0.0):
+    """Preamp outputs before each edge of the hysteresis run, for a known gain and trip-point shift."""
+    levels, lines, side = characterise.HYSTERESIS_LEVELS, [], 1
+    for index, level in enumerate(levels):
+        side = level or side
+        value = first if index == 0 or level != levels[index - 1] else gain * (level * characterise.HYSTERESIS_STEP + side * shift)
+        lines.append(f"pre{index} = {value:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def test_hysteresis_reads_a_known_shift_and_gain():
+    print("test_model: hysteresis run with a gain of 4.7 and a shift of 3 mV, either way round")
+    for gain, shift in ((4.7, 3e-3), (2.5, 6e-3)):
+        found_shift, found_gain = characterise.hysteresis(hysteresis_log(gain, shift, first=0.5))
+        assert found_shift == pytest.approx(shift, rel=1e-4)
+        assert found_gain == pytest.approx(gain, rel=1e-4)
+
+
+def test_hysteresis_fails_on_a_missing_garbled_or_reversed_run():
+    print("test_model: hysteresis runs with a line missing, a garbled value and the shift reversed")
+    whole = hysteresis_log(4.7, 3e-3)
+    for log in (whole.replace("pre5 =", "nothing ="), whole.replace("pre4 = ", "pre4 = 0.0x"),
+                hysteresis_log(4.7, -3e-3), hysteresis_log(0.5, 3e-3)):
+        with pytest.raises(characterise.CharError):
+            characterise.hysteresis(log)
 
 
 def test_scalars_reject_a_garbled_value():

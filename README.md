@@ -15,7 +15,7 @@ The comparator decides on a rising clock edge and the retiming flip-flop launche
 
 Each gm_res is an NMOS split-tail pair with rppd degeneration and NMOS cascodes, with G near 0.9 mS (schematic .ac at tt, run while designing). A 63 fF MIM across the degeneration resistor cancels most of the cascode pole's phase lag, which would otherwise act as a negative conductance on the tank. The 5-bit cap bank switches binary-weighted cap_cmim units to ground. The Q trim is a weak-inversion cross-coupled pair whose binary tail current sets up to about 50 µS of negative conductance per node (schematic .ac at tt, run while designing). Each node's load is a fixed PMOS share mirrored from vbp and a smaller share set by its own common-mode loop, whose sense pairs compare the node with the replica reference vcm.
 
-In test mode the input pair's tails are steered into its own cascodes, so node A keeps its current and capacitance while gm_in is off, and both DACs are parked on a dummy. testctl's kick unparks DAC1 for one clock and holds it in one state, which starts the tank from rest. With boost high a limiter in the preamplifier cell adds negative conductance on node B. Its pair takes its gates from the preamplifier's outputs, which carry node B with a gain near 4, so it switches fully at a few millivolts, and its small tail current against the trimmed tank's loss sets the oscillation near 30 mV per side. The amplitude must stay small, because gm_res compresses and pulls the oscillation low, by 0.4 % at 30 mV per side and 1.5 % at 66 mV per side (schematic transients at tt, doc/failures.md). The DAC switch drivers run from a rail filtered by two rppd and cap_cmim sections. The bias cell is a set of mirrors and a replica stack with no feedback loop, so the stability bench measures the two common-mode loops, each opened at its sense gates.
+In test mode the input pair's tails are steered into its own cascodes, so node A keeps its current and capacitance while gm_in is off, and both DACs are parked on a dummy. testctl's kick unparks DAC1 for one clock and holds it in one state, which starts the tank from rest. With boost high a limiter in the preamplifier cell adds negative conductance on node B. Its pair takes its gates from the preamplifier's outputs, which carry node B with a gain near 4, so it switches fully at a few millivolts, and its small tail current against the trimmed tank's loss sets the oscillation near 30 mV per side. The amplitude must stay small, because gm_res compresses and pulls the oscillation low, by 0.4 % at 30 mV per side and 1.5 % at 66 mV per side (schematic transients at tt, doc/failures.md). With boost low the latch adds hysteresis for the Q step instead. The set-reset latch's state steers about 2.8 µA from vbn into the preamplifier output that the last decision left low, so the next decision flips only where node B has crossed the comparator's offset by 4.4 to 5.8 mV the other way (the model's characterisation of the preamplifier and latch at the four corners). The tank's own noise ring, about a millivolt at node B well below the oscillation threshold, can't span that band at any offset, while the free oscillation, which grows until gm_res compresses it, does. With boost high or test low the hysteresis is off. The DAC switch drivers run from a rail filtered by two rppd and cap_cmim sections. The bias cell is a set of mirrors and a replica stack with no feedback loop, so the stability bench measures the two common-mode loops, each opened at its sense gates.
 
 ### Core layout
 
@@ -29,13 +29,13 @@ The resonator core (gm_in, both gm_res, both capbank, both negres and both cmfb,
 
 The tester picks both codes of each die in test mode, and the receiver's controller runs the same steps again at power-up and after a temperature change. One count of a 256-clock window is fs/512, about 0.78 MHz.
 
-1. Set the cap code to the last one chosen, or 16 on a new die. Set test high and boost low, and step qtrim up from 0. At each Q code, raise start once and read the contiguous windows that follow without a new kick. Where the count keeps toggling over four successive windows, check that the tank makes it: set the cap code 3 below and then 3 above (near an end of the range, the two codes 6 apart nearest it), raise start once at each, and require the count to keep toggling over four windows at both, with a mean at the lower code at least 6 above the mean at the higher. The first Q code that passes is the oscillation threshold, and the Q code is that threshold less the back-off of 1 code.
+1. Set the cap code to the last one chosen, or 16 on a new die. Set test high and boost low, which switches in the latch's hysteresis, and step qtrim up from 0. At each Q code, raise start once and read the contiguous windows that follow without a new kick. Where the count keeps toggling over four successive windows, check that the tank makes it: set the cap code 3 below and then 3 above (near an end of the range, the two codes 6 apart nearest it), raise start once at each, and require the count to keep toggling over four windows at both, with a mean at the lower code at least 6 above the mean at the higher. The first Q code that passes is the oscillation threshold, and the Q code is that threshold less the back-off of 1 code.
 2. Set test and boost high with qtrim at the Q code of step 1. Bisect the cap code (the frequency falls as the code rises), and at each code raise start once and sum 16 contiguous windows. Keep the code whose sum lies nearest 2050, which is 2048 (16 times 128) corrected by the designed test-mode offset of +0.1 %, comparing the ends of the last interval and their outer neighbours.
 3. Repeat step 1 at the chosen cap code, and step 2 once more if the Q code moved.
 
 The cap code is counted at the trimmed Q code, and not at qtrim 0, because the Q code moves the centre by up to 2 % at the slow corners (ss_hot: 99.9 MHz at Q code 0 and 102.1 MHz at Q code 23, code 3, schematic). The limiter bounds the amplitude there.
 
-A window toggles when it counts 112 or more. Where no Q code toggles, set the top code, 31. The check at the neighbouring codes tells the tank's oscillation from a tone that reaches node B from outside: the oscillation's count falls by 1.3 counts or more a code, and it toggles at codes 3 either side, while a 101 MHz interferer that the tank passes near one code toggles the comparator only near that code, or at every code at one count. On the model at tt, a die with the comparator offset at 3 sigma on either side took threshold 7 with the interferer at -6 dBFS and threshold 12 without it; with the check it takes threshold 12 in both (scratch runs on the model bench's parameters of the working tree). The back-off is 1 code. On the model at tt, back-offs of 0, 1 and 2 read 50.7, 51.5 and 51.7 dB in the mean of three seeds, and 3 and 4 read 48.7 and 47.1 dB (scratch runs on parameters from a scratch characterisation at tt). At ff_cold, where one Q code moves the loaded Q from 57 to 122 (trim bench, extracted core), a back-off of 2 left the nominal die trimmed with no input at 45.1 dB and a back-off of 1 at 48.5 dB, while at tt it moved that die from 51.6 to 51.0 dB and at ss_hot and ss_cold, which take the top code, nothing (scratch runs of the model on the model bench's parameters of the working tree at each corner). The designed offset is +0.1 %, so the target sum is 2050. It is the mean of the model's test-mode count less its running loop's notch, fitted to the noise, at tt, ss_cold and ff_cold (+0.15, -0.64 and +0.81 %, model bench run of the working tree before the CI run; the notch at ss_hot was not fitted). The spread between corners is larger than the offset itself.
+A window toggles when it counts 112 or more. Where no Q code toggles, set the top code, 31. The latch's hysteresis keeps the tank's own noise ring from passing for an oscillation at any comparator offset. On the model, dies at offsets of 0, ±0.2, -1.0, ±10, ±20.9 and ±30 mV, with three noise seeds each, take thresholds of 11 to 13 at tt, where the kicked tank with its noise off keeps toggling from Q code 12, and 4 or 5 at ff_cold, where it does from code 5. At ss_hot and ss_cold none of them finds a threshold (scratch runs of the Q procedure on the model bench's parameters of the working tree at each corner). The check at the neighbouring codes tells the tank's oscillation from a tone that reaches node B from outside: the oscillation's count falls by 1.3 counts or more a code, and it toggles at codes 3 either side, while a 101 MHz interferer that the tank passes near one code toggles the comparator only near that code, or at every code at one count. On the model at tt, a die with the comparator offset at 3 sigma on either side took threshold 7 with the interferer at -6 dBFS and threshold 12 without it; with the check it takes threshold 12 in both (scratch runs on the model bench's parameters of the working tree). The back-off is 1 code. On the model at tt, back-offs of 0, 1 and 2 read 50.7, 51.5 and 51.7 dB in the mean of three seeds, and 3 and 4 read 48.7 and 47.1 dB (scratch runs on parameters from a scratch characterisation at tt). At ff_cold, where one Q code moves the loaded Q from 57 to 122 (trim bench, extracted core), a back-off of 2 left the nominal die trimmed with no input at 45.1 dB and a back-off of 1 at 48.5 dB, while at tt it moved that die from 51.6 to 51.0 dB and at ss_hot and ss_cold, which take the top code, nothing (scratch runs of the model on the model bench's parameters of the working tree at each corner). The designed offset is +0.1 %, so the target sum is 2050. It is the mean of the model's test-mode count less its running loop's notch, fitted to the noise, at tt, ss_cold and ff_cold (+0.15, -0.64 and +0.81 %, model bench run of the working tree before the CI run; the notch at ss_hot was not fitted). The spread between corners is larger than the offset itself.
 
 The cap procedure still fails at the slow corners when a 101 MHz interferer at -6 dBFS stands on the input, as it can at a rerun in the field. The interferer reaches node B through gm_in's parked pair with about 7 mV per side. At ss_hot and ss_cold no Q code toggles with boost low for a die with the comparator offset at 3 sigma, so the top code is taken, and with boost high the limited oscillation there, about 17 mV per side, beats with the interferer; windows lose counts, the sums read low and the bisection walks to cap code 2. On the model with the interferer the two 3-sigma dies read 48.3 and 50.7 dB at tt and 48.1 and 50.0 dB at ff_cold, but 40.7 and 43.1 dB at ss_hot and 11.7 and 13.1 dB at ss_cold (scratch runs of the model on the model bench's parameters of the working tree, doc/failures.md). The cure is in the circuit: taking the input off the tank in test mode. A tester trims with no input on the pins, and the project's row sndr_quiet judges the model there.
 
@@ -45,9 +45,9 @@ The SNDR row is judged on a real-number model of the whole modulator in SystemVe
 
 C(v) dv/dt = f(v) + (G + dG(v)) (v - v_slow) + i_input + i_dac + i_noise
 
-f(v) holds each block's large-signal current into each node against each node's differential, from DC sweeps. C(v) is the 2 by 2 capacitance of the tank at 100 MHz, by cap code, by Q code and against each node's DC differential, from .ac runs. G and dG(v) carry what the admittance at 100 MHz holds beyond the slope of f, and act on the node voltages less their slow part (a 5 MHz high-pass), so they leave the DC point to the curves. The DACs deliver the charge that they deliver in a clocked run of the DAC, latch and clock buffer, by the last two decisions, so their delay, their rise and fall and their memory of the previous bit are those of the circuit. The comparator samples node B with its offset at the delay of the clock buffer less the preamplifier's. In test mode the curves, capacitances and input coupling of test mode are used, the limiter is its measured curve behind its measured lag, and the kick is the DAC's held current. The noise is the held state's input-referred noise at 100 MHz from .noise, injected at node A as a seeded white current. ngspice devices are silent in a transient, so the model's noise is an estimate from .noise.
+f(v) holds each block's large-signal current into each node against each node's differential, from DC sweeps. C(v) is the 2 by 2 capacitance of the tank at 100 MHz, by cap code, by Q code and against each node's DC differential, from .ac runs. G and dG(v) carry what the admittance at 100 MHz holds beyond the slope of f, and act on the node voltages less their slow part (a 5 MHz high-pass), so they leave the DC point to the curves. The DACs deliver the charge that they deliver in a clocked run of the DAC, latch and clock buffer, by the last two decisions, so their delay, their rise and fall and their memory of the previous bit are those of the circuit. The comparator samples node B with its offset at the delay of the clock buffer less the preamplifier's, and with test high and boost low its trip point moves toward the last decision by the hysteresis that a clocked run of the preamplifier and latch measures. In test mode the curves, capacitances and input coupling of test mode are used, the limiter is its measured curve behind its measured lag, and the kick is the DAC's held current. The noise is the held state's input-referred noise at 100 MHz from .noise, injected at node A as a seeded white current. ngspice devices are silent in a transient, so the model's noise is an estimate from .noise.
 
-model/characterise.py makes the parameters at each corner from the extracted core and the schematic of the other blocks. Each node's differential is held by a floating source, so its common mode is left to its own loop as in operation. The bottom plates of off bank units then sit at their DC level of 0 V, as in the .ac benches, which start each operating point from node sets (doc/failures.md). Its operating points and .ac runs go in three groups (normal, the other held state, test mode), each from node sets of its own reference operating point, and its DC sweeps run from 0 to each end. The model bench (benches/model.py) runs the characterisation, both trim procedures for a die with the comparator offset at its mean less and plus 3 sigma (the offset row's figures, -1.0 and 20.9 mV) with the interferer, the same for the nominal die with no input, and 65536 cycles at -6 dBFS at 100.098 MHz at each set of codes. It prints the in-band SNDR in 1 MHz and the notch fitted to the noise (measure/notch.py), and runs no transistor simulation beyond the characterisation. The agreement bench (benches/agreement.py) runs the same characterisation and trims the nominal die with no input, as the model bench's quiet trim does, then runs one transistor transient with the modulator bench's stimulus at those codes for 64 + 96 cycles, and the same on the model. It prints the model's tone less the transistors'. At tt, 96 kept bits read the tone of the modulator bench's 320-cycle transistor record within 0.07 dB of its 256 kept bits (CI run of commit 8c9fb76), and the model's within 0.14 dB (a scratch run of the model on that run's parameters); 64 bits read the transistors 0.30 dB off. It then holds the model to the extracted core at those codes. The held-state centre is compared with an .ac of the transistors from a Newton operating point with the DAC's inputs held. The model reads it from a ring of a few mV: the held state settles at Q code 0, then takes the die's Q code with a kick of one step into node A, and the rising and falling crossings from 100 to 600 ns give the frequency, so that a tank that grows at that code is read at small signal as the .ac reads it. The test-mode frequency is compared with a transistor transient of 305 ns, test and boost high, the clock held low and one kick pulse, counted from 155 to 305 ns. Holding the clock changed that frequency by 0.02 % at tt (scratch runs).
+model/characterise.py makes the parameters at each corner from the extracted core and the schematic of the other blocks. Each node's differential is held by a floating source, so its common mode is left to its own loop as in operation. The bottom plates of off bank units then sit at their DC level of 0 V, as in the .ac benches, which start each operating point from node sets (doc/failures.md). Its operating points and .ac runs go in three groups (normal, the other held state, test mode), each from node sets of its own reference operating point, and its DC sweeps run from 0 to each end. The model bench (benches/model.py) runs the characterisation, both trim procedures for a die with the comparator offset at its mean less and plus 3 sigma (the offset row's figures, -1.0 and 20.9 mV) with the interferer, the same for the nominal die with no input and for dies at offsets of 0 and ±0.2 mV with no input and two noise seeds each, and 65536 cycles at -6 dBFS at 100.098 MHz at each set of codes. The comparator has no offset without mismatch, so dies near zero are the likeliest, and the row sndr_quiet takes the worst of the dies trimmed with no input. It prints the in-band SNDR in 1 MHz and the notch fitted to the noise (measure/notch.py), and runs no transistor simulation beyond the characterisation. The agreement bench (benches/agreement.py) runs the same characterisation and trims the nominal die with no input, as the model bench's quiet trim does, then runs one transistor transient with the modulator bench's stimulus at those codes for 64 + 96 cycles, and the same on the model. It prints the model's tone less the transistors'. At tt, 96 kept bits read the tone of the modulator bench's 320-cycle transistor record within 0.07 dB of its 256 kept bits (CI run of commit 8c9fb76), and the model's within 0.14 dB (a scratch run of the model on that run's parameters); 64 bits read the transistors 0.30 dB off. It then holds the model to the extracted core at those codes. The held-state centre is compared with an .ac of the transistors from a Newton operating point with the DAC's inputs held. The model reads it from a ring of a few mV: the held state settles at Q code 0, then takes the die's Q code with a kick of one step into node A, and the rising and falling crossings from 100 to 600 ns give the frequency, so that a tank that grows at that code is read at small signal as the .ac reads it. The test-mode frequency is compared with a transistor transient of 305 ns, test and boost high, the clock held low and one kick pulse, counted from 155 to 305 ns. Holding the clock changed that frequency by 0.02 % at tt (scratch runs).
 
 Halving the model's step to 64 steps a clock moved the 320-cycle tone at tt by 0.001 dB (-0.106 against -0.107 dB). The 65536-cycle SNDR of one seed moves by up to 1 dB from seed to seed, so it was compared in the mean of 16 seeds at each step, 51.19 dB at 32 steps and 51.09 dB at 64, 0.10 dB apart (scratch runs at tt, cap code 11, Q code 8, `make build/model/model64`).
 
@@ -80,12 +80,12 @@ flow/run.tcl takes testctl through the kit's stock OpenROAD flow (sg13g2_stdcell
 | cmfb | p n sp sn vcm vctl vbn vbp vdd vss | node loads and their common-mode loop |
 | dac | ap an bp bn d db park kick vbn vcas vdd vss | both DACs, their filtered drivers, and a balance sink on node B |
 | preamp | inp inn outp outn boost vbn vdd vss | isolates node B from the latch and its kickback, and holds the test-mode limiter |
-| latch | inp inn clk clkb q qb vdd vss | StrongARM, set-reset latch and retiming flip-flop |
+| latch | inp inn clk clkb q qb test boost vbn vdd vss | StrongARM, set-reset latch, retiming flip-flop, and the Q step's hysteresis with test high and boost low |
 | bias | ibias vbn vbp vcm vcas vdd vss | mirrors of the bias current, replica vcm and the cascode bias |
 | clkbuf | clk clki clkb vdd vss | squares the clock for the latch |
 | core | inp inn ap an bp bn sap san sbp sbn c0 to c4 q0 to q4 test vcm vbn vbp vcas vdd vss | the drawn block: gm_in, both gm_res, both capbank, both negres and both cmfb, with the cmfb sense inputs on their own ports |
 
-Five port lists differ from the first plan. Both DACs share one cell and one filtered driver rail. The boost input moved from negres to the preamplifier, which holds the limiter. cmfb takes its sense inputs on their own ports, so that the stability bench can open each loop at the sense gates, and it takes vbp for the fixed share of its load. The bias cell also gives vcas, the gate bias of every NMOS cascode. The core brings the cmfb sense inputs out as sap, san, sbp and sbn, which the top level joins to the tank nets.
+Six port lists differ from the first plan. Both DACs share one cell and one filtered driver rail. The boost input moved from negres to the preamplifier, which holds the limiter. cmfb takes its sense inputs on their own ports, so that the stability bench can open each loop at the sense gates, and it takes vbp for the fixed share of its load. The bias cell also gives vcas, the gate bias of every NMOS cascode. The core brings the cmfb sense inputs out as sap, san, sbp and sbn, which the top level joins to the tank nets. The latch takes test, boost and vbn for its hysteresis.
 
 ## Results
 
