@@ -261,8 +261,8 @@ The plan went through a design review before design work began, and a second set
      - make notch against the model at the same codes
      - make notch has not been run (listed as notch and notch-floor).
    * - Q1
-     - A die with its offset near zero is trimmed by the tank's noise ring to Q code 0 to 3.
+     - Near-zero-offset dies are trimmed by the tank's noise ring to Q code 0 to 3.
      - blocker
-     - Latch hysteresis of about 5 mV with test high and boost low.
-     - sndr_quiet, dies at 0 and ±0.2 mV
-     - Met at every corner (CI_RUN).
+     - Latch hysteresis, about 5 mV, with test high and boost low.
+     - sndr_quiet on dies at 0, ±0.2 mV
+     - Met at every corner (CI run 030d60a).

@@ -89,21 +89,21 @@ Six port lists differ from the first plan. Both DACs share one cell and one filt
 
 ## Results
 
-The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from its layout, and the rest of the circuit (bias, DAC, preamplifier, latch, clock buffer) as schematic with estimated wire loads. Every figure below comes from the clean-clone `.ci/run` of commit 562e4d3, whose benches and netlists this landing keeps; the rows of the model and the agreement come from its model of the extracted core. signoff's own table marks these rows "on the schematic"; the core's netlist in them is the extracted one that layout/merge.py writes, which each run's cells.spice names as "core, extracted by the project". The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners. The trim, psr, stability and testmode benches measure in both valid held DAC states and report the worse, and the core-alone row holds one state through the DAC's inputs. The trim, psr and testmode benches find each held state by a transient, the first from initial conditions on every latch node and the later ones from the node voltages of a solved code pair, and start every .ac run's operating point from the node voltages of the nearest code pair solved so far (benches/heldac.py), so that the off bank units' bottom plates sit at their DC level of 0 V.
+The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from its layout, and the rest of the circuit (bias, DAC, preamplifier, latch, clock buffer) as schematic with estimated wire loads. Every figure below comes from the clean-clone `.ci/run` of commit 030d60a, whose benches and netlists this landing keeps; the rows of the model and the agreement come from its model of the extracted core. signoff's own table marks these rows "on the schematic"; the core's netlist in them is the extracted one that layout/merge.py writes, which each run's cells.spice names as "core, extracted by the project". The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners. The trim, psr, stability and testmode benches measure in both valid held DAC states and report the worse, and the core-alone row holds one state through the DAC's inputs. The trim, psr and testmode benches find each held state by a transient, the first from initial conditions on every latch node and the later ones from the node voltages of a solved code pair, and start every .ac run's operating point from the node voltages of the nearest code pair solved so far (benches/heldac.py), so that the off bank units' bottom plates sit at their DC level of 0 V.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| 100 MHz tone less input, -6 dBFS (dB) | -2.5 to 2.5 | -0.15 | -0.93 | 1.14 | 1.35 | met |
+| 100 MHz tone less input, -6 dBFS (dB) | -2.5 to 2.5 | -0.15 | -0.93 | 1.15 | 0.39 | met |
 | Resonator centre at the chosen cap code (%) | -2 to 2 | -0.48 | 0.39 | -0.68 | 0.16 | met on the extracted core |
 | Loaded Q at the chosen Q code | 30 to 150 | 75.3 | 72.4 | 68.7 | 56.9 | met on the extracted core |
 | Input-referred supply rejection at 100 MHz (dB) | 35 or more | 26.4 | 21.3 | 27.7 | 29.6 | missed, pending |
-| Supply rejection, 10 mismatch samples at tt (dB) | 35 or more | 25.8 to 27.0 | | | | missed, pending |
+| Supply rejection, 10 mismatch samples at tt (dB) | 35 or more | 25.7 to 26.9 | | | | missed, pending |
 | Test-mode count less .ac centre (%) | -2 to 2 | -0.35 | -1.17 | -0.91 | 0.62 | met on the extracted core |
-| Power (mW) | 13 or less | 2.72 | 2.29 | 2.25 | 3.15 | met at tt, the only corner the row names |
+| Power (mW) | 13 or less | 2.72 | 2.30 | 2.25 | 3.13 | met at tt, the only corner the row names |
 | Worst common-mode loop phase margin (degrees) | 45 or more | 67.9 | 79.2 | 75.0 | 58.2 | met |
-| Start-up, settled after the 200 ns ramp (ns) | 500 or less | 326 | 318 | 332 | 300 | met |
-| SNDR on the model in 1 MHz, trims with the interferer, worse of the 3-sigma offsets (dB) | 45 or more | 48.3 | 40.9 | 11.7 | 48.3 | missed at ss_hot and ss_cold, pending |
-| Model tone less transistor tone (dB) | -1 to 1 | -0.04 | -0.00 | -0.33 | -0.01 | met |
+| Start-up, settled after the 200 ns ramp (ns) | 500 or less | 327 | 318 | 332 | 300 | met |
+| SNDR on the model in 1 MHz, trims with the interferer, worse of the dies at -21.9 and 19.9 mV (dB) | 45 or more | 48.7 | 40.1 | 13.1 | 48.2 | missed at ss_hot and ss_cold, pending |
+| Model tone less transistor tone (dB) | -1 to 1 | 0.11 | -0.04 | -0.36 | -0.12 | met |
 | Counter bench, mismatched checks (RTL around the model) | 0 | 0 | | | | met, one run with no corner |
 | Counter outputs unknown after reset (RTL and mapped netlist, Icarus) | 0 | 0 | | | | met, one run |
 | Counter flow, routing violations | 0 | 0 | | | | met, one run |
@@ -114,32 +114,32 @@ The project's own rows guard the trim, hold the model to the extracted core, and
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Residual bound: test-mode offset at the picked code, half the larger step, 0.05 (%) | 1.1 or less | 0.85 | 2.72 | 1.65 | 1.01 | missed at ss_hot and ss_cold, pending |
-| Test-mode amplitude per side at the end of the window (mV) | 22 or more | 49.5 | 7.6 | 12.2 | 29.1 | missed at ss_hot and ss_cold, pending |
-| Centre, 10 mismatch samples at tt (%) | -2 to 2 | -0.24 to 0.41 | | | | met |
-| Loaded Q, 10 mismatch samples at tt | 30 to 150 | 47.6 to 85.3 | | | | met |
+| Residual bound: test-mode offset at the picked code, half the larger step, 0.05 (%) | 1.1 or less | 0.85 | 2.69 | 1.67 | 1.00 | missed at ss_hot and ss_cold, pending |
+| Test-mode amplitude per side at the end of the window (mV) | 22 or more | 49.5 | 7.0 | 12.4 | 29.0 | missed at ss_hot and ss_cold, pending |
+| Centre, 10 mismatch samples at tt (%) | -2 to 2 | -0.24 to 0.45 | | | | met |
+| Loaded Q, 10 mismatch samples at tt | 30 to 150 | 47.3 to 81.8 | | | | met |
 | Comparator offset (schematic), 10 mismatch samples at tt, mean and 3 sigma (mV) | -30 to 30 | -1.0 ± 20.9 | | | | met |
 | Core alone, centre at cap code 15 and Q code 0 (MHz) | 70 to 135 | 96.1 | 76.3 | 90.6 | 121.2 | met, with DRC and LVS clean |
-| SNDR on the model in 1 MHz, nominal die trimmed with no input (dB) | 45 or more | 51.1 | 47.6 | 49.9 | 48.8 | met |
-| Model less extracted core, held-state centre at the model's codes (%) | -0.3 to 0.3 | -0.12 | -0.03 | -0.06 | -0.26 | met |
-| SNDR on the model at tt, the row that the limiter fault is aimed at (dB) | 45 or more | 51.1 | | | | met |
+| SNDR on the model in 1 MHz, trimmed with no input, worst of the die at -1.0 mV and six dies at 0 and ±0.2 mV (dB) | 45 or more | 50.7 | 47.5 | 49.1 | 48.0 | met |
+| Model less extracted core, held-state centre at the model's codes (%) | -0.3 to 0.3 | -0.13 | 0.04 | -0.06 | -0.26 | met |
+| SNDR on the model at tt, the row that the limiter fault is aimed at (dB) | 45 or more | 50.7 | | | | met |
 | Model less extracted core, test-mode frequency at the model's codes (%) | -0.3 to 0.3 | -0.12 | -0.20 | -0.13 | -0.26 | met |
 
-The centre and loaded Q of the mismatch samples come from the psr bench's runs, which find the codes and measure the tank as the trim bench does (benches/heldac.py). At ss_hot and ss_cold the limited test-mode oscillation settles at about 17 mV per side, and the 101 MHz interferer, which reaches node B through gm_in's parked pair with about 7 mV, beats with it, so the end-of-window peak that the test amplitude row reads falls to 7.6 and 12.2 mV there (runs without the input tone, doc/failures.md). At ss_hot the step from code 3 to code 4, where the three low bits turn off and bit 2 turns on, is 4.1 %, far above the 1.6 % of the step below it, and it sets most of the residual bound there. The held-state centres now sit at the bottom plates' DC level, which moved the test-mode count's error from the centre at tt from -0.62 % (CI run of commit 5850960) to -0.35 %, and the test-mode offset that the residual bound charges there to +0.07 %.
+The centre and loaded Q of the mismatch samples come from the psr bench's runs, which find the codes and measure the tank as the trim bench does (benches/heldac.py). At ss_hot and ss_cold the limited test-mode oscillation settles at about 17 mV per side, and the 101 MHz interferer, which reaches node B through gm_in's parked pair with about 7 mV, beats with it, so the end-of-window peak that the test amplitude row reads falls to 7.0 and 12.4 mV there (runs without the input tone, doc/failures.md). At ss_hot the step from code 3 to code 4, where the three low bits turn off and bit 2 turns on, is 4.1 %, far above the 1.6 % of the step below it, and it sets most of the residual bound there. The held-state centres now sit at the bottom plates' DC level, which moved the test-mode count's error from the centre at tt from -0.62 % (CI run of commit 5850960) to -0.35 %, and the test-mode offset that the residual bound charges there to +0.07 %.
 
-On the model the SNDR row is met at tt and ff_cold and fails at ss_hot and ss_cold. The Q procedure's check at the neighbouring codes keeps the 101 MHz interferer from passing for an oscillation, and a die with either 3-sigma comparator offset takes the same Q threshold with the interferer as without it at tt (12) and within one code at ff_cold (6 against 5). At the slow corners no Q code toggles with boost low at a 3-sigma offset, the top code is taken, and the cap count, whose limited oscillation beats with the interferer, walks to cap code 2 (doc/failures.md). A die trimmed with no input on its pins, as a tester trims it, reads 47.6 to 51.1 dB. At ss_hot and ss_cold the check finds no threshold for that die either and leaves it at Q code 31. At ss_hot the model's held tank grows there, and the model reads its held-state centre from a ring of a few mV as the transistors' .ac reads the small-signal centre; the two agree within 0.03 % (they were 0.65 % apart in the CI run of commit 608eca4, when the model read a ring that had grown into compression). The model's notch, fitted to the noise of its 65536 bits after the quiet trim, lies +0.44, +0.51, -0.92 and -0.47 % from 100 MHz (tt, ss_hot, ss_cold, ff_cold), and its test-mode count lies -0.14, -1.04, -0.16 and +0.57 % from its notch. The model's residual bound, with the designed offset of +0.1 % taken off, reads 0.90, 3.20, 1.52 and 1.01 % against the transistor row's 1.1 %.
+On the model the SNDR row is met at tt and ff_cold and fails at ss_hot and ss_cold. The Q procedure's check at the neighbouring codes keeps the 101 MHz interferer from passing for an oscillation, and a die with either 3-sigma comparator offset takes a Q threshold within one code of the one it takes without it, at tt (12 against 13) and at ff_cold (6 against 5). At the slow corners no Q code toggles with boost low at a 3-sigma offset, the top code is taken, and the cap count, whose limited oscillation beats with the interferer, walks to cap code 2 (doc/failures.md). Dies trimmed with no input on their pins, as a tester trims them, read 47.5 to 52.7 dB. The worst is the die at -1.0 mV at tt (50.7 dB), +0.2 mV at ss_hot (47.5 dB), -0.2 mV at ss_cold (49.1 dB) and 0 mV at ff_cold (48.0 dB). At ss_hot and ss_cold the Q procedure finds no threshold for any of them and leaves them at Q code 31. At ss_hot the model's held tank grows there, and the model reads its held-state centre from a ring of a few mV as the transistors' .ac reads the small-signal centre; the two agree within 0.04 % (they were 0.65 % apart in the CI run of commit 608eca4, when the model read a ring that had grown into compression). The model's notch, fitted to the noise of its 65536 bits after the quiet trim, lies +0.34, +0.35, -1.06 and -0.06 % from 100 MHz for the die at -1.0 mV (tt, ss_hot, ss_cold, ff_cold), and its test-mode count lies -0.05, -0.88, -0.01 and +0.16 % from its notch. The model's residual bound, with the designed offset of +0.1 % taken off, reads 0.81, 3.05, 1.37 and 0.60 % against the transistor row's 1.1 %.
 
 The benches also print figures that no row judges:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Cap code and Q code chosen by the modulator bench | 12, 7 | 3, 24 | 10, 31 | 29, 15 |
+| Cap code and Q code chosen by the modulator bench | 12, 7 | 3, 24 | 10, 31 | 28, 3 |
 | Cap code and Q code chosen by the trim bench | 12, 8 | 3, 24 | 10, 31 | 28, 3 |
-| Peak node swing per side in the modulator transient (mV) | 84 | 76 | 77 | 83 |
+| Peak node swing per side in the modulator transient (mV) | 84 | 75 | 78 | 80 |
 | Test-mode count (window of 256 clocks) | 127 | 127 | 126 | 129 |
 | Bank step to the neighbouring codes at the count's code (%) | 1.17, 1.47 | 1.62, 4.10 | 2.42, 1.33 | 1.05, 0.87 |
 
-The spectrum of the typical run's 256 kept bits is in `doc/spectrum_tt.png`, from a `signoff sim` run of the modulator bench on the extracted core of commit f48265b, whose netlists are those of this landing. With 256 bits the 1 MHz channel is narrower than one bin, so the bench's in-band SNDR figure is only an estimate, and the SNDR rows are judged on the model's 65536 bits.
+The spectrum of the typical run's 256 kept bits is in `doc/spectrum_tt.png`, from the modulator bench's run at tt in the clean-clone CI run of commit 030d60a, on the extracted core. With 256 bits the 1 MHz channel is narrower than one bin, so the bench's in-band SNDR figure is only an estimate, and the SNDR rows are judged on the model's 65536 bits.
 
 ![Bitstream spectrum at tt](doc/spectrum_tt.png)
 
@@ -190,31 +190,28 @@ make crossed
 
 ## Run time
 
-CI must finish within 120 minutes on 2 cores of the slower kind of machine, so the clean-clone `.ci/run` may take at most 0.8 of the CPU time (user and system, /usr/bin/time) that the clean-clone `.ci/run` of commit b8ba282 takes on the same machine. On the machine of this landing, with nothing else running, b8ba282's took 157.8 CPU-minutes (9317 s user, 152 s system, 1520 s in `make test` on 8 cores) and commit 562e4d3's, whose benches this landing keeps, 99.3 (5839 s user, 120 s system, 927 s in `make test`), a ratio of 0.63. The machine's speed drifts, though: the benches that neither commit changed (model, offset and stability) took 19.7 CPU-minutes in the run of b8ba282, 18.2 in that of 562e4d3 and 23.0 in a run of commit 65ce98d just before b8ba282's, whose 125.6 CPU-minutes read 0.80 as they stand. Scaled by those benches, the run of 562e4d3 comes to 107.5 CPU-minutes at b8ba282's speed, a ratio of 0.68, and that of 65ce98d, whose start-up ran at 5e-4, to 107.6.
+CI must finish within 120 minutes on 2 cores of the slower kind of machine, so the clean-clone `.ci/run` may take at most 0.8 of the CPU time (user and system, /usr/bin/time) that the clean-clone `.ci/run` of commit b8ba282 takes on the same machine. The two were run one after the other on the machine of this landing, each with an empty HOME and nothing else running. Commit 030d60a, whose benches this landing keeps, took 146.1 CPU-minutes (8601 s user, 162 s system, 1381 s in `make test` on 8 cores, 23 minutes wall), and b8ba282 took 187.5 (11079 s user, 168 s system, 1763 s in `make test`), a ratio of 0.78. The machine's speed drifts between runs: the benches that neither commit changed (offset and stability) took 10.9 CPU-minutes in the first run and 9.2 in the second, so the first ran about 18 % slower. An earlier clean-clone run of b8ba282 on a machine of this kind took 157.8 CPU-minutes.
 
-The table gives each bench's CPU-minutes in the two clean-clone runs, from the time spans of its run folders (each run is one ngspice, model or flow process at a time, and signoff runs eight at once on eight cores); they add up to within 2 % of each run's measured total.
+The table gives each bench's CPU-minutes in the two runs, from the time spans of its run folders (each run is one ngspice, model or flow process at a time, and signoff runs eight at once on eight cores). The spans add up to within 2 % of each run's measured total.
 
-| Bench | Runs | b8ba282 | 562e4d3 |
+| Bench | Runs | b8ba282 | 030d60a |
 |---|---|---|---|
-| modulator: code search by .ac, then the 805 ns transient (at 2e-4 now) | 4 corners | 27.6 | 21.3 |
-| agreement: characterisation, trims, 64 + 96 transistor cycles at 1e-4, held .ac, the 305 ns test-mode transient (at 1e-3 and 50 ps now) | 4 corners | 26.0 | 20.9 |
-| testmode: code search by .ac, then the 810 ns transient with the counter (at 1e-3, truncation factor 3, now) | 4 corners | 36.7 | 14.0 |
-| model: characterisation, trims, 65536-cycle runs | 4 corners | 12.3 | 11.2 |
-| psr: code search, centre and Q, supply rejection | 4 corners, 10 samples | 14.8 | 8.8 |
-| startup: 700 ns from the supply ramp (at 7e-4 now) | 4 corners | 15.1 | 7.6 |
-| offset | 10 samples | 5.7 | 5.4 |
-| trim | 4 corners | 4.3 | 2.7 |
-| stability | 4 corners | 1.7 | 1.6 |
-| flow: testctl through the sg13g2_stdcell flow and its timing | one run | | 1.2 |
-| logic: the counter's bench and reset test | one run | | 0.4 |
-| limiter fault: the model bench again | 4 corners then, tt now | 11.9 | 2.1 |
-| counter fault: the logic bench again | one run | | 0.3 |
-| builds, pytest and signoff/core.toml | | 1.8 | 1.7 |
-| Total | | 157.8 | 99.3 |
+| modulator: code search by .ac, then the 805 ns transient (at 2e-4 now) | 4 corners | 32.1 | 30.0 |
+| agreement: characterisation, trims, 64 + 96 transistor cycles at 1e-4, held .ac, the 305 ns test-mode transient (at 1e-3 and 50 ps now) | 4 corners | 30.9 | 29.1 |
+| testmode: code search by .ac, then the 810 ns transient with the counter (at 1e-3, truncation factor 3, now) | 4 corners | 45.8 | 20.8 |
+| model: characterisation, trims of nine dies (seven of them with no input), 65536-cycle runs | 4 corners | 13.8 | 21.9 |
+| psr: code search, centre and Q, supply rejection | 4 corners, 10 samples | 16.5 | 10.7 |
+| startup: 700 ns from the supply ramp (at 7e-4 now) | 4 corners | 18.4 | 11.3 |
+| offset | 10 samples | 6.9 | 8.1 |
+| trim | 4 corners | 5.5 | 3.1 |
+| stability | 4 corners | 2.3 | 2.8 |
+| flow: testctl through the sg13g2_stdcell flow and its timing | one run | | 1.8 |
+| logic: the counter's bench and reset test | one run | | 0.5 |
+| limiter fault: the model bench again | 4 corners then, tt now | 13.9 | 3.7 |
+| counter fault: the logic bench again | one run | | 0.4 |
+| fault set-up, builds, pytest and signoff/core.toml | | 4.3 | 4.2 |
 
-Where the time went: the test-mode transient had run with ngspice's truncation-error factor cut from 7 to 1 for the whole circuit, because the counter's co-simulation bridges are XSPICE devices, and it now sets the factor to 3 and runs at 1e-3. The held-state searches of the psr, trim and testmode benches start their operating-point transients from the node voltages of solved code pairs, so they lose the latch state less often. The modulator, start-up and the agreement bench's test-mode transients run at the loosest setting that held their figures within a stated bound at every corner, and the agreement bench's tone transient, which moved more at every looser setting tried, keeps 1e-4 (doc/failures.md, "Long transients at looser tolerances"). The limiter fault is aimed at the row sndr_quiet_typical, which holds sndr_quiet's figure at tt alone, so it reruns one corner.
-
-What the later work adds, estimated from these runs at 562e4d3's speed: the model's trims at five comparator offsets with and without the interferer, with a 65536-cycle run at each set of codes, about 7 CPU-minutes (the model bench's runs after its characterisation take under a minute a corner now, for three trims), and a 200-bit DAC pattern in the characterisation about 15 (the 32-cycle pattern takes about 17 CPU-seconds, and the characterisation runs nine times, at four corners in the model and agreement benches and once more in the limiter fault). Rows that read the same runs (the test-mode twin's codes and loaded Q, the bank's steps) add little, while supply rejection measured on the running loop would add most of a running-loop transient at every corner and sample. That is about 22 CPU-minutes or more against about 19 left under 0.8 of b8ba282's at its speed, so the DAC pattern should be no longer than it needs.
+Where the time went: the test-mode transient had run with ngspice's truncation-error factor cut from 7 to 1 for the whole circuit, because the counter's co-simulation bridges are XSPICE devices, and it now sets the factor to 3 and runs at 1e-3. The held-state searches of the psr, trim and testmode benches start their operating-point transients from the node voltages of solved code pairs, so they lose the latch state less often. The modulator, start-up and the agreement bench's test-mode transients run at the loosest setting that held their figures within a stated bound at every corner, and the agreement bench's tone transient, which moved more at every looser setting tried, keeps 1e-4 (doc/failures.md, "Long transients at looser tolerances"). The limiter fault is aimed at the row sndr_quiet_typical, which holds sndr_quiet's figure at tt alone, so it reruns one corner. The model bench's six dies near zero offset account for most of its growth from 13.8 to 21.9 CPU-minutes. The run leaves about 4 CPU-minutes under 0.8 of b8ba282's (150.0), so any later bench must come with a saving.
 
 ## Ports
 
