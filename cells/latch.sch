@@ -395,7 +395,7 @@ C {lab_pin.sym} 2080 2000 0 0 {name=l250 lab=boostb}
 C {lab_pin.sym} 2120 2030 0 0 {name=l251 lab=ht}
 C {lab_pin.sym} 2120 2000 0 0 {name=l252 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2000 0 0 {name=MH5 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {hysteresis tail, about 2.8 uA from vbn, so the trip point moves about 5 mV at node B, several times the ring of the tank's own noise} 2840 2040 0 0 0.2 0.2 {}
+T {hysteresis tail, about 4 uA from vbn, so the trip point moves about 5 mV at node B, several times the ring of the tank's own noise} 2840 2040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2820 1970 0 0 {name=l253 lab=ht}
 C {lab_pin.sym} 2780 2000 0 0 {name=l254 lab=vbn}
 C {lab_pin.sym} 2820 2030 0 0 {name=l255 lab=vss}

@@ -293,30 +293,37 @@ def pattern_bits():
     return bits
 
 
-def dac_deck(header, netlist, cma, cmb, cref, qref):
-    bits = pattern_bits()
-    lines = deck_head("warpnotch model dac and comparator timing", header, netlist)
-    lines += [f".param vin_cm={VIN_CM}", "vdd vdd 0 {vdd}", "iib vdd ibias 50u",
-              "xbias ibias vbn vbp vcm vcas vdd 0 bias",
-              "vclk clksrc 0 pulse(0 {vdd} 1.25n 50p 50p 1.2n 2.5n)", "rclk clksrc clk 50",
-              "xclk clk clki clkb vdd 0 clkbuf", "cwclk clki 0 10f",
-              "xpre bp bn prep pren 0 vbn vdd 0 preamp",
-              "xlat prep pren clki clkb out qb tpin 0 vbn vdd 0 latch", "cwq out 0 15f", "cwqb qb 0 15f",
-              "cout out 0 20f",
-              "vtpin tpin 0 0", "vkick kick 0 0",
-              "xdac dap dan dbp dbn out qb tpin kick vbn vcas vdd 0 dac",
-              "vm1p ap dap 0", "vm1n an dan 0", "vm2p bp dbp 0", "vm2n bn dbn 0",
-              f"vap ap 0 {cma}", f"van an 0 {cma}"]
-    # Node B steps between decisions, at the falling clock edges
+def comparator_lines(test, boost):
+    """Supply, bias, clock and the preamplifier and latch with their loads, mode pins on nets test and boost."""
+    return ["vdd vdd 0 {vdd}", "iib vdd ibias 50u", "xbias ibias vbn vbp vcm vcas vdd 0 bias",
+            "vclk clksrc 0 pulse(0 {vdd} 1.25n 50p 50p 1.2n 2.5n)", "rclk clksrc clk 50",
+            "xclk clk clki clkb vdd 0 clkbuf", "cwclk clki 0 10f",
+            f"vtest test 0 {{vdd*{test}}}", f"vboost boost 0 {{vdd*{boost}}}",
+            "xpre bp bn prep pren boost vbn vdd 0 preamp",
+            "xlat prep pren clki clkb out qb test boost vbn vdd 0 latch",
+            "cwq out 0 15f", "cwqb qb 0 15f", "cout out 0 20f"]
+
+
+def node_b_steps(levels, cmb):
+    """Node B differential held at each level for one period, stepped at the falling clock edges."""
     points = ["0 0"]
-    for index, bit in enumerate(bits):
-        level = 0.03 if bit else -0.03
+    for index, level in enumerate(levels):
         start = FIRST_EDGE + (index - 0.5) * PERIOD
         points.append(f"{max(start, 0) + 1e-12:.4e} {level}")
         points.append(f"{start + PERIOD - 20e-12:.4e} {level}")
-    lines += [f"vpat pat 0 pwl({' '.join(points)})",
-              f"vcmb cmbnode 0 {cmb}",
-              "ebp bp cmbnode pat 0 0.5", "ebn bn cmbnode pat 0 -0.5"]
+    return [f"vpat pat 0 pwl({' '.join(points)})", f"vcmb cmbnode 0 {cmb}",
+            "ebp bp cmbnode pat 0 0.5", "ebn bn cmbnode pat 0 -0.5"]
+
+
+def dac_deck(header, netlist, cma, cmb, cref, qref):
+    bits = pattern_bits()
+    lines = deck_head("warpnotch model dac and comparator timing", header, netlist)
+    lines += [f".param vin_cm={VIN_CM}"] + comparator_lines(0, 0)
+    lines += ["vkick kick 0 0",
+              "xdac dap dan dbp dbn out qb test kick vbn vcas vdd 0 dac",
+              "vm1p ap dap 0", "vm1n an dan 0", "vm2p bp dbp 0", "vm2n bn dbn 0",
+              f"vap ap 0 {cma}", f"van an 0 {cma}"]
+    lines += node_b_steps([0.03 if bit else -0.03 for bit in bits], cmb)
     stop = FIRST_EDGE + (len(bits) + 1) * PERIOD
     lines += control_head()
     lines += [f"tran 10p {stop:.4e} 0 10p",
@@ -337,36 +344,36 @@ HYSTERESIS_LEVELS = (1, 1, 1, 0, 0, 0, -1, -1, -1, 0, 0, 0) * 2
 def hysteresis_deck(header, netlist, cmb):
     """Preamplifier and latch with node B stepped at the falling clock edges: up, zero, down, zero."""
     lines = deck_head("warpnotch model comparator hysteresis", header, netlist)
-    lines += ["vdd vdd 0 {vdd}", "iib vdd ibias 50u", "xbias ibias vbn vbp vcm vcas vdd 0 bias",
-              "vclk clksrc 0 pulse(0 {vdd} 1.25n 50p 50p 1.2n 2.5n)", "rclk clksrc clk 50",
-              "xclk clk clki clkb vdd 0 clkbuf", "cwclk clki 0 10f",
-              "vtest test 0 {vdd}", "vboost boost 0 0",
-              "xpre bp bn prep pren boost vbn vdd 0 preamp",
-              "xlat prep pren clki clkb out qb test boost vbn vdd 0 latch",
-              "cwq out 0 15f", "cwqb qb 0 15f", "cout out 0 20f"]
-    points = ["0 0"]
-    for index, level in enumerate(HYSTERESIS_LEVELS):
-        start = FIRST_EDGE + (index - 0.5) * PERIOD
-        points.append(f"{max(start, 0) + 1e-12:.4e} {level * HYSTERESIS_STEP}")
-        points.append(f"{start + PERIOD - 20e-12:.4e} {level * HYSTERESIS_STEP}")
-    lines += [f"vpat pat 0 pwl({' '.join(points)})", f"vcmb cmbnode 0 {cmb}",
-              "ebp bp cmbnode pat 0 0.5", "ebn bn cmbnode pat 0 -0.5"]
+    lines += comparator_lines(1, 0) + node_b_steps([level * HYSTERESIS_STEP for level in HYSTERESIS_LEVELS], cmb)
     lines += control_head()
-    lines += [f"tran 10p {FIRST_EDGE + len(HYSTERESIS_LEVELS) * PERIOD:.4e} 0 10p",
-              "let prev = v(prep) - v(pren)", "let outv = v(out)"]
+    lines += [f"tran 10p {FIRST_EDGE + (len(HYSTERESIS_LEVELS) + 1) * PERIOD:.4e} 0 10p",
+              "let prev = v(prep) - v(pren)"]
+    # Each decision leaves on out at the next rising edge, so it is read 1 ns after that edge
     for index in range(len(HYSTERESIS_LEVELS)):
         edge = FIRST_EDGE + index * PERIOD
         lines += [f"meas tran pre{index} avg prev from={edge - 0.25e-9:.4e} to={edge - 0.05e-9:.4e}",
-                  f'echo "pre{index} = $&pre{index}"']
+                  f"meas tran out{index} find v(out) at={edge + PERIOD + 1e-9:.4e}",
+                  f'echo "pre{index} = $&pre{index}"', f'echo "out{index} = $&out{index}"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def hysteresis(log):
+def hysteresis(log, vdd):
     """Trip-point shift at node B from the latch's last decision: the preamp outputs at zero input
     after a high and after a low run, over twice the gain that the steps show."""
     values = scalars(log)
     pre = [need(values, f"pre{index}") for index in range(len(HYSTERESIS_LEVELS))]
+
+    # Decisions follow each step, and at zero input hold the run before, either polarity of out
+    decisions = [need(values, f"out{index}") > vdd / 2 for index in range(len(HYSTERESIS_LEVELS))]
+    sides, side = [], 1
+    for level in HYSTERESIS_LEVELS:
+        side = level or side
+        sides.append(side > 0)
+    if decisions != sides and decisions != [not held for held in sides]:
+        raise CharError("the latch's decisions in the hysteresis run do not follow the steps and hold at zero: "
+                        + " ".join(str(int(decision)) for decision in decisions))
+
     groups = {}
     for index in range(1, len(HYSTERESIS_LEVELS)):
         level, before = HYSTERESIS_LEVELS[index], HYSTERESIS_LEVELS[index - 1]
@@ -380,7 +387,7 @@ def hysteresis(log):
     if gain < 1:
         raise CharError(f"preamplifier gain {gain:.3g} read in the hysteresis run is below 1")
     shift = (mean[(0, 1)] - mean[(0, -1)]) / (2 * gain)
-    if not 0 <= shift < HYSTERESIS_STEP:
+    if not 0 < shift < HYSTERESIS_STEP:
         raise CharError(f"comparator hysteresis {shift * 1e3:.3g} mV is out of range")
     return shift, gain
 
@@ -577,7 +584,7 @@ def characterise(header, netlist, root, folder, vdd, cref=16, qref=16):
     cma, cmb = common
     run(folder, "dac.sp", dac_deck(header, netlist, cma, cmb, cref, qref))
     timing = template(folder, vdd)
-    test_hysteresis, preamp_gain = hysteresis(run(folder, "hysteresis.sp", hysteresis_deck(header, netlist, cmb)))
+    test_hysteresis, preamp_gain = hysteresis(run(folder, "hysteresis.sp", hysteresis_deck(header, netlist, cmb)), vdd)
 
     # DAC currents of state 1, into each node
     dac1 = (need(values, "normal_s1_ia") - need(values, "normal_s0_ia")) / 2

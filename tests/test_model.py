@@ -165,31 +165,39 @@ def test_sweep_reader_joins_the_halves_from_zero(tmp_path):
     assert list(ib) == [7, 6, 5, 4, 3]
 
 
-def hysteresis_log(gain, shift, first=0.0):
-    """Preamp outputs before each edge of the hysteresis run, for a known gain and trip-point shift."""
+def hysteresis_log(gain, shift, first=0.0, stuck=False):
+    """Preamp outputs before each edge of the hysteresis run and the decisions on out, for a known gain
+    and trip-point shift; a stuck latch leaves out high throughout."""
     levels, lines, side = characterise.HYSTERESIS_LEVELS, [], 1
     for index, level in enumerate(levels):
         side = level or side
         value = first if index == 0 or level != levels[index - 1] else gain * (level * characterise.HYSTERESIS_STEP + side * shift)
-        lines.append(f"pre{index} = {value:.6g}")
+        lines += [f"pre{index} = {value:.6g}", f"out{index} = {1.2 if stuck or side > 0 else 0.0}"]
     return "\n".join(lines) + "\n"
 
 
 def test_hysteresis_reads_a_known_shift_and_gain():
     print("test_model: hysteresis run with a gain of 4.7 and a shift of 3 mV, either way round")
     for gain, shift in ((4.7, 3e-3), (2.5, 6e-3)):
-        found_shift, found_gain = characterise.hysteresis(hysteresis_log(gain, shift, first=0.5))
+        found_shift, found_gain = characterise.hysteresis(hysteresis_log(gain, shift, first=0.5), 1.2)
         assert found_shift == pytest.approx(shift, rel=1e-4)
         assert found_gain == pytest.approx(gain, rel=1e-4)
 
 
-def test_hysteresis_fails_on_a_missing_garbled_or_reversed_run():
-    print("test_model: hysteresis runs with a line missing, a garbled value and the shift reversed")
+def test_hysteresis_fails_on_a_missing_garbled_reversed_or_stuck_run():
+    print("test_model: hysteresis runs with a line missing, a garbled value, the shift reversed and a stuck latch")
     whole = hysteresis_log(4.7, 3e-3)
-    for log in (whole.replace("pre5 =", "nothing ="), whole.replace("pre4 = ", "pre4 = 0.0x"),
-                hysteresis_log(4.7, -3e-3), hysteresis_log(0.5, 3e-3)):
+    for log in (whole.replace("pre5 =", "nothing ="), whole.replace("out7 =", "nothing ="),
+                whole.replace("pre4 = ", "pre4 = 0.0x"), hysteresis_log(4.7, -3e-3), hysteresis_log(0.5, 3e-3),
+                hysteresis_log(4.7, 3e-3, stuck=True)):
         with pytest.raises(characterise.CharError):
-            characterise.hysteresis(log)
+            characterise.hysteresis(log, 1.2)
+
+
+def test_hysteresis_takes_either_polarity_of_out():
+    print("test_model: hysteresis run whose out is low for a high node B")
+    inverted = hysteresis_log(4.7, 3e-3).replace("= 1.2\n", "= high\n").replace("= 0.0\n", "= 1.2\n").replace("= high\n", "= 0.0\n")
+    assert characterise.hysteresis(inverted, 1.2)[0] == pytest.approx(3e-3, rel=1e-4)
 
 
 def test_scalars_reject_a_garbled_value():

@@ -15,7 +15,7 @@ The comparator decides on a rising clock edge and the retiming flip-flop launche
 
 Each gm_res is an NMOS split-tail pair with rppd degeneration and NMOS cascodes, with G near 0.9 mS (schematic .ac at tt, run while designing). A 63 fF MIM across the degeneration resistor cancels most of the cascode pole's phase lag, which would otherwise act as a negative conductance on the tank. The 5-bit cap bank switches binary-weighted cap_cmim units to ground. The Q trim is a weak-inversion cross-coupled pair whose binary tail current sets up to about 50 µS of negative conductance per node (schematic .ac at tt, run while designing). Each node's load is a fixed PMOS share mirrored from vbp and a smaller share set by its own common-mode loop, whose sense pairs compare the node with the replica reference vcm.
 
-In test mode the input pair's tails are steered into its own cascodes, so node A keeps its current and capacitance while gm_in is off, and both DACs are parked on a dummy. testctl's kick unparks DAC1 for one clock and holds it in one state, which starts the tank from rest. With boost high a limiter in the preamplifier cell adds negative conductance on node B. Its pair takes its gates from the preamplifier's outputs, which carry node B with a gain near 4, so it switches fully at a few millivolts, and its small tail current against the trimmed tank's loss sets the oscillation near 30 mV per side. The amplitude must stay small, because gm_res compresses and pulls the oscillation low, by 0.4 % at 30 mV per side and 1.5 % at 66 mV per side (schematic transients at tt, doc/failures.md). With boost low the latch adds hysteresis for the Q step instead. The set-reset latch's state steers about 2.8 µA from vbn into the preamplifier output that the last decision left low, so the next decision flips only where node B has crossed the comparator's offset by 4.4 to 5.8 mV the other way (the model's characterisation of the preamplifier and latch at the four corners). The tank's own noise ring, about a millivolt at node B well below the oscillation threshold, can't span that band at any offset, while the free oscillation, which grows until gm_res compresses it, does. With boost high or test low the hysteresis is off. The DAC switch drivers run from a rail filtered by two rppd and cap_cmim sections. The bias cell is a set of mirrors and a replica stack with no feedback loop, so the stability bench measures the two common-mode loops, each opened at its sense gates.
+In test mode the input pair's tails are steered into its own cascodes, so node A keeps its current and capacitance while gm_in is off, and both DACs are parked on a dummy. testctl's kick unparks DAC1 for one clock and holds it in one state, which starts the tank from rest. With boost high a limiter in the preamplifier cell adds negative conductance on node B. Its pair takes its gates from the preamplifier's outputs, which carry node B with a gain near 4, so it switches fully at a few millivolts, and its small tail current against the trimmed tank's loss sets the oscillation near 30 mV per side. The amplitude must stay small, because gm_res compresses and pulls the oscillation low, by 0.4 % at 30 mV per side and 1.5 % at 66 mV per side (schematic transients at tt, doc/failures.md). With boost low the latch adds hysteresis for the Q step instead. The set-reset latch's state steers 3.5 to 4.7 µA from vbn into the preamplifier output that the last decision left low, so the next decision flips only where node B has crossed the comparator's offset by 4.4 to 5.8 mV the other way. These are schematic figures of the preamplifier and latch at the four corners, the shift from the model bench's characterisation in the clean-clone CI run of commit 030d60a and the current from scratch reruns of the same deck. The tank's own noise ring, 1.0 mV rms at node B at Q code 0 at tt (a scratch transient of the extracted core with the held state's noise put in, doc/failures.md), can't span that band at any offset, while the free oscillation, which grows until gm_res compresses it, does. With boost high or test low the hysteresis is off. The DAC switch drivers run from a rail filtered by two rppd and cap_cmim sections. The bias cell is a set of mirrors and a replica stack with no feedback loop, so the stability bench measures the two common-mode loops, each opened at its sense gates.
 
 ### Core layout
 
@@ -211,7 +211,7 @@ The table gives each bench's CPU-minutes in the two runs, from the time spans of
 | counter fault: the logic bench again | one run | | 0.4 |
 | fault set-up, builds, pytest and signoff/core.toml | | 4.3 | 4.2 |
 
-Where the time went: the test-mode transient had run with ngspice's truncation-error factor cut from 7 to 1 for the whole circuit, because the counter's co-simulation bridges are XSPICE devices, and it now sets the factor to 3 and runs at 1e-3. The held-state searches of the psr, trim and testmode benches start their operating-point transients from the node voltages of solved code pairs, so they lose the latch state less often. The modulator, start-up and the agreement bench's test-mode transients run at the loosest setting that held their figures within a stated bound at every corner, and the agreement bench's tone transient, which moved more at every looser setting tried, keeps 1e-4 (doc/failures.md, "Long transients at looser tolerances"). The limiter fault is aimed at the row sndr_quiet_typical, which holds sndr_quiet's figure at tt alone, so it reruns one corner. The model bench's six dies near zero offset account for most of its growth from 13.8 to 21.9 CPU-minutes. The run leaves about 4 CPU-minutes under 0.8 of b8ba282's (150.0), so any later bench must come with a saving.
+Where the time went: the test-mode transient had run with ngspice's truncation-error factor cut from 7 to 1 for the whole circuit, because the counter's co-simulation bridges are XSPICE devices, and it now sets the factor to 3 and runs at 1e-3. The held-state searches of the psr, trim and testmode benches start their operating-point transients from the node voltages of solved code pairs, so they lose the latch state less often. The modulator, start-up and the agreement bench's test-mode transients run at the loosest setting that held their figures within a stated bound at every corner, and the agreement bench's tone transient, which moved more at every looser setting tried, keeps 1e-4 (doc/failures.md, "Long transients at looser tolerances"). The limiter fault is aimed at the row sndr_quiet_typical, which holds sndr_quiet's figure at tt alone, so it reruns one corner. The model bench grew from 13.8 to 21.9 CPU-minutes, mostly from its six dies near zero offset, whose trim and 65536-cycle run took 11 to 14 CPU-seconds each at tt in scratch runs. The run leaves about 4 CPU-minutes under 0.8 of b8ba282's (150.0), so any later bench must come with a saving.
 
 ## Ports
 

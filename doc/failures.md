@@ -272,8 +272,8 @@ The first constraints gave start and rst_n 1.25 ns of input delay, half the 2.5 
 warpnotch_model.sv read every line that a parameter file held and no more, so a file cut short left the rest of the parameters at zero: a three-line file left the tank's capacitances at zero and its nodes at NaN, with no error (found while the counter's bench was built, whose design-count check failed on it). The model now counts the lines and stops unless it has read exactly as many as it needs, and tests/test_model.py feeds it a file with its last line cut and one with a line repeated.
 
 ## Noise ring taken for an oscillation by the Q step
-The Q step read a die whose comparator offset lay within a few tenths of a millivolt of zero as oscillating at Q code 0 or a few codes above, where the tank oscillates from code 11 or 12 at tt. The tank rings on its own thermal noise, about 1 mV rms at node B at low Q codes, narrowed to its own centre. With no offset to clear, that ring toggled the comparator at the tank's frequency, so the window counts lay near an oscillation's and fell with the cap code as an oscillation's do, and neither the 112-count test nor the check at the neighbouring codes could tell them apart. The model and agreement benches had trimmed only the die at the offset's mean of -1.0 mV and the two 3-sigma dies, where the ring no longer reaches the trip point.
+The Q step read a die whose comparator offset lay within a few tenths of a millivolt of zero as oscillating at Q code 0 or a few codes above, where the tank, kicked with its noise off, keeps toggling the comparator from code 12 at tt (model). The tank rings on its own thermal noise, about 1 mV rms at node B at low Q codes, narrowed to its own centre. With no offset to clear, that ring toggled the comparator at the tank's frequency, so the window counts lay near an oscillation's and fell with the cap code as an oscillation's do, and neither the 112-count test nor the check at the neighbouring codes could tell them apart. The model and agreement benches had trimmed only the die at the offset's mean of -1.0 mV and the two 3-sigma dies, where the ring no longer reaches the trip point.
 
 The model bench now also trims dies at 0 and ±0.2 mV, with two noise seeds each, and sndr_quiet takes the worst. On the circuit of commit 118e241 it read 38.84 dB at tt: those dies took Q codes 0 to 3 and read 38.8 to 43.5 dB (`signoff sim` of the model bench at tt on a checkout of that commit with the new benches/model.py). A scratch transistor transient at tt on the extracted core agreed: at cap code 16 and Q code 0, with test high, boost low, no input and testctl in the loop, with the held state's noise (11 pA/rtHz differential into node A, a seeded trrandom source) put in, the four windows counted 115, 119, 114 and 120. Node B rang at 1.03 mV rms and 3.4 mV peak.
 
-The fix is a hysteresis in the latch, switched in with test high and boost low. The set-reset latch's state steers a current from vbn into the preamplifier output that the last decision left low, so a signal must span the whole band about the offset to toggle the comparator, wherever the offset lies. A first cut with a 1 µm tail gave 1.9 to 2.7 mV at node B over the corners, and the model bench then read 51.06, 47.58, 49.28 and 48.04 dB (`signoff sim` runs at tt, ss_hot, ss_cold and ff_cold on the working tree). The tail was doubled to 4.4 to 5.8 mV for margin against the ring close to the threshold, where it grows, and the clean-clone CI run of commit 030d60a read 50.70, 47.52, 49.13 and 48.04 dB. The same transistor transient then counted 1, 1, 1 and 4, and at Q code 13, above the threshold, 119, 120, 119 and 120, with node B at 98 mV peak differential (scratch transient of 2.7 µs, about 22 CPU-minutes). A fresh review of the change found that the ring left by each kick still decays slowly near the threshold, which is TR4 and still open.
+The fix is a hysteresis in the latch, switched in with test high and boost low. The set-reset latch's state steers a current from vbn into the preamplifier output that the last decision left low, so a signal must span the whole band about the offset to toggle the comparator, wherever the offset lies. A first cut with a 1 µm tail gave 1.9 to 2.7 mV at node B over the corners, and the model bench then read 51.06, 47.58, 49.28 and 48.04 dB (`signoff sim` runs at tt, ss_hot, ss_cold and ff_cold on the working tree). The tail was doubled to 4.4 to 5.8 mV for margin against the ring close to the threshold, where it grows, and the clean-clone CI run of commit 030d60a read 50.70, 47.52, 49.13 and 48.04 dB. The doubled tail carries 3.5 to 4.7 µA over the corners (scratch reruns of the characterisation's hysteresis deck with a probe in the tail), more than the 2.8 µA first estimated from the preamplifier's tail mirror, and its comment now gives the measured current. The same transistor transient then counted 1, 1, 1 and 4, and at Q code 13, above the threshold, 119, 120, 119 and 120, with node B at 98 mV peak differential (scratch transient of 2.7 µs, about 22 CPU-minutes). A fresh review of the change found that the ring left by each kick still decays slowly near the threshold, which is TR4 and still open.
