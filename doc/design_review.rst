@@ -265,4 +265,4 @@ The plan went through a design review before design work began, and a second set
      - blocker
      - Latch hysteresis, about 5 mV, with test high and boost low.
      - sndr_quiet on dies at 0, ±0.2 mV
-     - Met at every corner (CI run 030d60a).
+     - Met at every corner (CI run ab40caa).

@@ -15,7 +15,7 @@ The comparator decides on a rising clock edge and the retiming flip-flop launche
 
 Each gm_res is an NMOS split-tail pair with rppd degeneration and NMOS cascodes, with G near 0.9 mS (schematic .ac at tt, run while designing). A 63 fF MIM across the degeneration resistor cancels most of the cascode pole's phase lag, which would otherwise act as a negative conductance on the tank. The 5-bit cap bank switches binary-weighted cap_cmim units to ground. The Q trim is a weak-inversion cross-coupled pair whose binary tail current sets up to about 50 µS of negative conductance per node (schematic .ac at tt, run while designing). Each node's load is a fixed PMOS share mirrored from vbp and a smaller share set by its own common-mode loop, whose sense pairs compare the node with the replica reference vcm.
 
-In test mode the input pair's tails are steered into its own cascodes, so node A keeps its current and capacitance while gm_in is off, and both DACs are parked on a dummy. testctl's kick unparks DAC1 for one clock and holds it in one state, which starts the tank from rest. With boost high a limiter in the preamplifier cell adds negative conductance on node B. Its pair takes its gates from the preamplifier's outputs, which carry node B with a gain near 4, so it switches fully at a few millivolts, and its small tail current against the trimmed tank's loss sets the oscillation near 30 mV per side. The amplitude must stay small, because gm_res compresses and pulls the oscillation low, by 0.4 % at 30 mV per side and 1.5 % at 66 mV per side (schematic transients at tt, doc/failures.md). With boost low the latch adds hysteresis for the Q step instead. The set-reset latch's state steers 3.5 to 4.7 µA from vbn into the preamplifier output that the last decision left low, so the next decision flips only where node B has crossed the comparator's offset by 4.4 to 5.8 mV the other way. These are schematic figures of the preamplifier and latch at the four corners, the shift from the model bench's characterisation in the clean-clone CI run of commit 030d60a and the current from scratch reruns of the same deck. The tank's own noise ring, 1.0 mV rms at node B at Q code 0 at tt (a scratch transient of the extracted core with the held state's noise put in, doc/failures.md), can't span that band at any offset, while the free oscillation, which grows until gm_res compresses it, does. With boost high or test low the hysteresis is off. The DAC switch drivers run from a rail filtered by two rppd and cap_cmim sections. The bias cell is a set of mirrors and a replica stack with no feedback loop, so the stability bench measures the two common-mode loops, each opened at its sense gates.
+In test mode the input pair's tails are steered into its own cascodes, so node A keeps its current and capacitance while gm_in is off, and both DACs are parked on a dummy. testctl's kick unparks DAC1 for one clock and holds it in one state, which starts the tank from rest. With boost high a limiter in the preamplifier cell adds negative conductance on node B. Its pair takes its gates from the preamplifier's outputs, which carry node B with a gain near 4, so it switches fully at a few millivolts, and its small tail current against the trimmed tank's loss sets the oscillation near 30 mV per side. The amplitude must stay small, because gm_res compresses and pulls the oscillation low, by 0.4 % at 30 mV per side and 1.5 % at 66 mV per side (schematic transients at tt, doc/failures.md). With boost low the latch adds hysteresis for the Q step instead. The set-reset latch's state steers 3.5 to 4.7 µA from vbn into the preamplifier output that the last decision left low, so the next decision flips only where node B has crossed the comparator's offset by 4.4 to 5.8 mV the other way. These are schematic figures of the preamplifier and latch at the four corners, the shift from the model bench's characterisation in the clean-clone CI run of commit ab40caa and the current from scratch reruns of the same deck. The tank's own noise ring, 1.0 mV rms at node B at Q code 0 at tt (a scratch transient of the extracted core with the held state's noise put in, doc/failures.md), can't span that band at any offset, while the free oscillation, which grows until gm_res compresses it, does. With boost high or test low the hysteresis is off. The DAC switch drivers run from a rail filtered by two rppd and cap_cmim sections. The bias cell is a set of mirrors and a replica stack with no feedback loop, so the stability bench measures the two common-mode loops, each opened at its sense gates.
 
 ### Core layout
 
@@ -89,7 +89,7 @@ Six port lists differ from the first plan. Both DACs share one cell and one filt
 
 ## Results
 
-The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from its layout, and the rest of the circuit (bias, DAC, preamplifier, latch, clock buffer) as schematic with estimated wire loads. Every figure below comes from the clean-clone `.ci/run` of commit 030d60a, whose benches and netlists this landing keeps; the rows of the model and the agreement come from its model of the extracted core. signoff's own table marks these rows "on the schematic"; the core's netlist in them is the extracted one that layout/merge.py writes, which each run's cells.spice names as "core, extracted by the project". The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners. The trim, psr, stability and testmode benches measure in both valid held DAC states and report the worse, and the core-alone row holds one state through the DAC's inputs. The trim, psr and testmode benches find each held state by a transient, the first from initial conditions on every latch node and the later ones from the node voltages of a solved code pair, and start every .ac run's operating point from the node voltages of the nearest code pair solved so far (benches/heldac.py), so that the off bank units' bottom plates sit at their DC level of 0 V.
+The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from its layout, and the rest of the circuit (bias, DAC, preamplifier, latch, clock buffer) as schematic with estimated wire loads. Every figure below comes from the clean-clone `.ci/run` of commit ab40caa, whose benches and netlists this landing keeps; the rows of the model and the agreement come from its model of the extracted core. signoff's own table marks these rows "on the schematic"; the core's netlist in them is the extracted one that layout/merge.py writes, which each run's cells.spice names as "core, extracted by the project". The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the kit's matching resistor and capacitor corners. The trim, psr, stability and testmode benches measure in both valid held DAC states and report the worse, and the core-alone row holds one state through the DAC's inputs. The trim, psr and testmode benches find each held state by a transient, the first from initial conditions on every latch node and the later ones from the node voltages of a solved code pair, and start every .ac run's operating point from the node voltages of the nearest code pair solved so far (benches/heldac.py), so that the off bank units' bottom plates sit at their DC level of 0 V.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -120,14 +120,14 @@ The project's own rows guard the trim, hold the model to the extracted core, and
 | Loaded Q, 10 mismatch samples at tt | 30 to 150 | 47.3 to 81.8 | | | | met |
 | Comparator offset (schematic), 10 mismatch samples at tt, mean and 3 sigma (mV) | -30 to 30 | -1.0 ± 20.9 | | | | met |
 | Core alone, centre at cap code 15 and Q code 0 (MHz) | 70 to 135 | 96.1 | 76.3 | 90.6 | 121.2 | met, with DRC and LVS clean |
-| SNDR on the model in 1 MHz, trimmed with no input, worst of the die at -1.0 mV and six dies at 0 and ±0.2 mV (dB) | 45 or more | 50.7 | 47.5 | 49.1 | 48.0 | met |
+| SNDR on the model in 1 MHz, trimmed with no input, worst of the die at -1.0 mV and six dies at 0 and ±0.2 mV (dB) | 45 or more | 50.7 | 47.7 | 49.1 | 48.0 | met |
 | Model less extracted core, held-state centre at the model's codes (%) | -0.3 to 0.3 | -0.13 | 0.04 | -0.06 | -0.26 | met |
 | SNDR on the model at tt, the row that the limiter fault is aimed at (dB) | 45 or more | 50.7 | | | | met |
 | Model less extracted core, test-mode frequency at the model's codes (%) | -0.3 to 0.3 | -0.12 | -0.20 | -0.13 | -0.26 | met |
 
 The centre and loaded Q of the mismatch samples come from the psr bench's runs, which find the codes and measure the tank as the trim bench does (benches/heldac.py). At ss_hot and ss_cold the limited test-mode oscillation settles at about 17 mV per side, and the 101 MHz interferer, which reaches node B through gm_in's parked pair with about 7 mV, beats with it, so the end-of-window peak that the test amplitude row reads falls to 7.0 and 12.4 mV there (runs without the input tone, doc/failures.md). At ss_hot the step from code 3 to code 4, where the three low bits turn off and bit 2 turns on, is 4.1 %, far above the 1.6 % of the step below it, and it sets most of the residual bound there. The held-state centres now sit at the bottom plates' DC level, which moved the test-mode count's error from the centre at tt from -0.62 % (CI run of commit 5850960) to -0.35 %, and the test-mode offset that the residual bound charges there to +0.07 %.
 
-On the model the SNDR row is met at tt and ff_cold and fails at ss_hot and ss_cold. The Q procedure's check at the neighbouring codes keeps the 101 MHz interferer from passing for an oscillation, and a die with either 3-sigma comparator offset takes a Q threshold within one code of the one it takes without it, at tt (12 against 13) and at ff_cold (6 against 5). At the slow corners no Q code toggles with boost low at a 3-sigma offset, the top code is taken, and the cap count, whose limited oscillation beats with the interferer, walks to cap code 2 (doc/failures.md). Dies trimmed with no input on their pins, as a tester trims them, read 47.5 to 52.7 dB. The worst is the die at -1.0 mV at tt (50.7 dB), +0.2 mV at ss_hot (47.5 dB), -0.2 mV at ss_cold (49.1 dB) and 0 mV at ff_cold (48.0 dB). At ss_hot and ss_cold the Q procedure finds no threshold for any of them and leaves them at Q code 31. At ss_hot the model's held tank grows there, and the model reads its held-state centre from a ring of a few mV as the transistors' .ac reads the small-signal centre; the two agree within 0.04 % (they were 0.65 % apart in the CI run of commit 608eca4, when the model read a ring that had grown into compression). The model's notch, fitted to the noise of its 65536 bits after the quiet trim, lies +0.34, +0.35, -1.06 and -0.06 % from 100 MHz for the die at -1.0 mV (tt, ss_hot, ss_cold, ff_cold), and its test-mode count lies -0.05, -0.88, -0.01 and +0.16 % from its notch. The model's residual bound, with the designed offset of +0.1 % taken off, reads 0.81, 3.05, 1.37 and 0.60 % against the transistor row's 1.1 %.
+On the model the SNDR row is met at tt and ff_cold and fails at ss_hot and ss_cold. The Q procedure's check at the neighbouring codes keeps the 101 MHz interferer from passing for an oscillation, and a die with either 3-sigma comparator offset takes a Q threshold within one code of the one it takes without it, at tt (12 against 13) and at ff_cold (6 against 5). At the slow corners no Q code toggles with boost low at a 3-sigma offset, the top code is taken, and the cap count, whose limited oscillation beats with the interferer, walks to cap code 2 (doc/failures.md). Dies trimmed with no input on their pins, as a tester trims them, read 47.7 to 52.7 dB. The worst is the die at -1.0 mV at tt (50.7 dB), -0.2 mV at ss_hot (47.7 dB), -0.2 mV at ss_cold (49.1 dB) and 0 mV at ff_cold (48.0 dB). At ss_hot and ss_cold the Q procedure finds no threshold for any of them and leaves them at Q code 31. At ss_hot the model's held tank grows there, and the model reads its held-state centre from a ring of a few mV as the transistors' .ac reads the small-signal centre; the two agree within 0.04 % (they were 0.65 % apart in the CI run of commit 608eca4, when the model read a ring that had grown into compression). The model's notch, fitted to the noise of its 65536 bits after the quiet trim, lies +0.34, +0.25, -1.06 and -0.06 % from 100 MHz for the die at -1.0 mV (tt, ss_hot, ss_cold, ff_cold), and its test-mode count lies -0.05, -0.79, -0.01 and +0.16 % from its notch. The model's residual bound, with the designed offset of +0.1 % taken off, reads 0.81, 2.95, 1.37 and 0.60 % against the transistor row's 1.1 %.
 
 The benches also print figures that no row judges:
 
@@ -139,7 +139,7 @@ The benches also print figures that no row judges:
 | Test-mode count (window of 256 clocks) | 127 | 127 | 126 | 129 |
 | Bank step to the neighbouring codes at the count's code (%) | 1.17, 1.47 | 1.62, 4.10 | 2.42, 1.33 | 1.05, 0.87 |
 
-The spectrum of the typical run's 256 kept bits is in `doc/spectrum_tt.png`, from the modulator bench's run at tt in the clean-clone CI run of commit 030d60a, on the extracted core. With 256 bits the 1 MHz channel is narrower than one bin, so the bench's in-band SNDR figure is only an estimate, and the SNDR rows are judged on the model's 65536 bits.
+The spectrum of the typical run's 256 kept bits is in `doc/spectrum_tt.png`, from the modulator bench's run at tt in the clean-clone CI run of commit ab40caa, on the extracted core. With 256 bits the 1 MHz channel is narrower than one bin, so the bench's in-band SNDR figure is only an estimate, and the SNDR rows are judged on the model's 65536 bits.
 
 ![Bitstream spectrum at tt](doc/spectrum_tt.png)
 
@@ -190,28 +190,28 @@ make crossed
 
 ## Run time
 
-CI must finish within 120 minutes on 2 cores of the slower kind of machine, so the clean-clone `.ci/run` may take at most 0.8 of the CPU time (user and system, /usr/bin/time) that the clean-clone `.ci/run` of commit b8ba282 takes on the same machine. The two were run one after the other on the machine of this landing, each with an empty HOME and nothing else running. Commit 030d60a, whose benches this landing keeps, took 146.1 CPU-minutes (8601 s user, 162 s system, 1381 s in `make test` on 8 cores, 23 minutes wall), and b8ba282 took 187.5 (11079 s user, 168 s system, 1763 s in `make test`), a ratio of 0.78. The machine's speed drifts between runs: the benches that neither commit changed (offset and stability) took 10.9 CPU-minutes in the first run and 9.2 in the second, so the first ran about 18 % slower. An earlier clean-clone run of b8ba282 on a machine of this kind took 157.8 CPU-minutes.
+CI must finish within 120 minutes on 2 cores of the slower kind of machine, so the clean-clone `.ci/run` may take at most 0.8 of the CPU time (user and system, /usr/bin/time) that the clean-clone `.ci/run` of commit b8ba282 takes on the same machine. Both were run on the machine of this landing, each with an empty HOME and nothing else running. Commit ab40caa, whose benches this landing keeps, took 138.9 CPU-minutes (8175 s user, 159 s system, 1336 s in `make test` on 8 cores, 22 minutes wall), and b8ba282 took 187.5 (11079 s user, 168 s system, 1763 s in `make test`), a ratio of 0.74. The machine's speed drifts between runs: the benches that neither commit changed (offset and stability) took 10.1 CPU-minutes in the run of ab40caa and 9.2 in that of b8ba282, which ran just before it. An earlier clean-clone run of b8ba282 on a machine of this kind took 157.8 CPU-minutes.
 
 The table gives each bench's CPU-minutes in the two runs, from the time spans of its run folders (each run is one ngspice, model or flow process at a time, and signoff runs eight at once on eight cores). The spans add up to within 2 % of each run's measured total.
 
-| Bench | Runs | b8ba282 | 030d60a |
+| Bench | Runs | b8ba282 | ab40caa |
 |---|---|---|---|
-| modulator: code search by .ac, then the 805 ns transient (at 2e-4 now) | 4 corners | 32.1 | 30.0 |
-| agreement: characterisation, trims, 64 + 96 transistor cycles at 1e-4, held .ac, the 305 ns test-mode transient (at 1e-3 and 50 ps now) | 4 corners | 30.9 | 29.1 |
-| testmode: code search by .ac, then the 810 ns transient with the counter (at 1e-3, truncation factor 3, now) | 4 corners | 45.8 | 20.8 |
-| model: characterisation, trims of nine dies (seven of them with no input), 65536-cycle runs | 4 corners | 13.8 | 21.9 |
-| psr: code search, centre and Q, supply rejection | 4 corners, 10 samples | 16.5 | 10.7 |
-| startup: 700 ns from the supply ramp (at 7e-4 now) | 4 corners | 18.4 | 11.3 |
-| offset | 10 samples | 6.9 | 8.1 |
-| trim | 4 corners | 5.5 | 3.1 |
-| stability | 4 corners | 2.3 | 2.8 |
-| flow: testctl through the sg13g2_stdcell flow and its timing | one run | | 1.8 |
-| logic: the counter's bench and reset test | one run | | 0.5 |
-| limiter fault: the model bench again | 4 corners then, tt now | 13.9 | 3.7 |
+| modulator: code search by .ac, then the 805 ns transient (at 2e-4 now) | 4 corners | 32.1 | 26.6 |
+| agreement: characterisation, trims, 64 + 96 transistor cycles at 1e-4, held .ac, the 305 ns test-mode transient (at 1e-3 and 50 ps now) | 4 corners | 30.9 | 30.5 |
+| testmode: code search by .ac, then the 810 ns transient with the counter (at 1e-3, truncation factor 3, now) | 4 corners | 45.8 | 18.0 |
+| model: characterisation, trims of nine dies (seven of them with no input), 65536-cycle runs | 4 corners | 13.8 | 19.8 |
+| psr: code search, centre and Q, supply rejection | 4 corners, 10 samples | 16.5 | 12.3 |
+| startup: 700 ns from the supply ramp (at 7e-4 now) | 4 corners | 18.4 | 10.1 |
+| offset | 10 samples | 6.9 | 8.0 |
+| trim | 4 corners | 5.5 | 3.3 |
+| stability | 4 corners | 2.3 | 2.1 |
+| flow: testctl through the sg13g2_stdcell flow and its timing | one run | | 1.6 |
+| logic: the counter's bench and reset test | one run | | 0.4 |
+| limiter fault: the model bench again | 4 corners then, tt now | 13.9 | 4.0 |
 | counter fault: the logic bench again | one run | | 0.4 |
-| fault set-up, builds, pytest and signoff/core.toml | | 4.3 | 4.2 |
+| fault set-up, builds, pytest and signoff/core.toml | | 4.3 | 4.5 |
 
-Where the time went: the test-mode transient had run with ngspice's truncation-error factor cut from 7 to 1 for the whole circuit, because the counter's co-simulation bridges are XSPICE devices, and it now sets the factor to 3 and runs at 1e-3. The held-state searches of the psr, trim and testmode benches start their operating-point transients from the node voltages of solved code pairs, so they lose the latch state less often. The modulator, start-up and the agreement bench's test-mode transients run at the loosest setting that held their figures within a stated bound at every corner, and the agreement bench's tone transient, which moved more at every looser setting tried, keeps 1e-4 (doc/failures.md, "Long transients at looser tolerances"). The limiter fault is aimed at the row sndr_quiet_typical, which holds sndr_quiet's figure at tt alone, so it reruns one corner. The model bench grew from 13.8 to 21.9 CPU-minutes, mostly from its six dies near zero offset, whose trim and 65536-cycle run took 11 to 14 CPU-seconds each at tt in scratch runs. The run leaves about 4 CPU-minutes under 0.8 of b8ba282's (150.0), so any later bench must come with a saving.
+Where the time went: the test-mode transient had run with ngspice's truncation-error factor cut from 7 to 1 for the whole circuit, because the counter's co-simulation bridges are XSPICE devices, and it now sets the factor to 3 and runs at 1e-3. The held-state searches of the psr, trim and testmode benches start their operating-point transients from the node voltages of solved code pairs, so they lose the latch state less often. The modulator, start-up and the agreement bench's test-mode transients run at the loosest setting that held their figures within a stated bound at every corner, and the agreement bench's tone transient, which moved more at every looser setting tried, keeps 1e-4 (doc/failures.md, "Long transients at looser tolerances"). The limiter fault is aimed at the row sndr_quiet_typical, which holds sndr_quiet's figure at tt alone, so it reruns one corner. The model bench grew from 13.8 to 19.8 CPU-minutes, mostly from its six dies near zero offset, whose trim and 65536-cycle run took 11 to 14 CPU-seconds each at tt in scratch runs. The run leaves about 11 CPU-minutes under 0.8 of b8ba282's (150.0), and the run of commit 030d60a, on the same circuit with the machine about 18 % slower, left 4, so any later bench must come with a saving.
 
 ## Ports
 
