@@ -287,7 +287,11 @@ class HeldAC:
               f"{gates[3]:.3f} dac2 {gates[4]:.3f} {gates[5]:.3f}", file=sys.stderr)
 
 
-# The code search that the trim procedure of the README makes with .ac in place of counts
+# The trim and psr benches' own code search on .ac runs in held state 1 (out high): the cap
+# code whose centre lies nearest 100 MHz at Q code 0, the highest Q code at that cap code whose
+# tank decays with a loaded Q of Q_LIMIT or less, then the cap code nearest 100 MHz again at
+# that Q code. The trim procedure of the README counts the test-mode oscillation instead and
+# takes other codes
 
 def nearest_code(centres, target=TARGET):
     """The code whose centre lies nearest the target; ties go to the lower code."""
@@ -309,7 +313,7 @@ def cap_search(tank):
 
 
 def q_search(tank, capcode):
-    """Highest Q code whose tank decays with a loaded Q under the limit."""
+    """Highest Q code whose tank decays with a loaded Q at or under the limit."""
     low, high = 0, 32
     for _ in range(5):
         middle = (low + high) // 2

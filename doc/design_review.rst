@@ -266,3 +266,9 @@ The plan went through a design review before design work began, and a second set
      - Latch hysteresis, about 5 mV, with test high and boost low.
      - sndr_quiet on dies at 0, ±0.2 mV
      - Met at every corner (CI run ab40caa).
+   * - D1
+     - The README's centre and Q rows read as the trim procedure's codes, and start-up as any bias ramp.
+     - minor
+     - Rows name the .ac search's codes and start-up's bias and settling conditions.
+     - README results table
+     - Documents only.

@@ -94,14 +94,14 @@ The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from i
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | 100 MHz tone less input, -6 dBFS (dB) | -2.5 to 2.5 | -0.15 | -0.93 | 1.15 | 0.39 | met |
-| Resonator centre at the chosen cap code (%) | -2 to 2 | -0.48 | 0.39 | -0.68 | 0.16 | met on the extracted core |
-| Loaded Q at the chosen Q code | 30 to 150 | 75.3 | 72.4 | 68.7 | 56.9 | met on the extracted core |
+| Resonator centre at the cap code of the trim bench's .ac search (%) | -2 to 2 | -0.48 | 0.39 | -0.68 | 0.16 | met on the extracted core |
+| Loaded Q at the Q code of the trim bench's .ac search (the trim procedure takes other codes, Q code 31 at ss_hot and ss_cold) | 30 to 150 | 75.3 | 72.4 | 68.7 | 56.9 | met on the extracted core |
 | Input-referred supply rejection at 100 MHz (dB) | 35 or more | 26.4 | 21.3 | 27.7 | 29.6 | missed, pending |
 | Supply rejection, 10 mismatch samples at tt (dB) | 35 or more | 25.7 to 26.9 | | | | missed, pending |
 | Test-mode count less .ac centre (%) | -2 to 2 | -0.35 | -1.17 | -0.91 | 0.62 | met on the extracted core |
 | Power (mW) | 13 or less | 2.72 | 2.30 | 2.25 | 3.13 | met at tt, the only corner the row names |
 | Worst common-mode loop phase margin (degrees) | 45 or more | 67.9 | 79.2 | 75.0 | 58.2 | met |
-| Start-up, settled after the 200 ns ramp (ns) | 500 or less | 327 | 318 | 332 | 300 | met |
+| Start-up after the 200 ns supply ramp, bias current at 50 µA throughout the ramp, node common modes within 20 mV (ns) | 500 or less | 327 | 318 | 332 | 300 | met |
 | SNDR on the model in 1 MHz, trims with the interferer, worse of the dies at -21.9 and 19.9 mV (dB) | 45 or more | 48.7 | 40.1 | 13.1 | 48.2 | missed at ss_hot and ss_cold, pending |
 | Model tone less transistor tone (dB) | -1 to 1 | 0.11 | -0.04 | -0.36 | -0.12 | met |
 | Counter bench, mismatched checks (RTL around the model) | 0 | 0 | | | | met, one run with no corner |
@@ -110,14 +110,16 @@ The core (gm_in, gm_res, capbank, negres, cmfb) is simulated as extracted from i
 | Counter flow, worst setup slack at the slow and fast Liberty corners, 5 % derate (ns) | 0 or more | 0.079 | | | | met, one run |
 | Counter flow, worst hold slack at the slow and fast Liberty corners, 5 % derate (ns) | 0 or more | 0.065 | | | | met, one run |
 
+The centre and loaded Q rows are read at the codes of the trim bench's own search (benches/heldac.py), not at those of the trim procedure above: on held-state .ac runs it takes the cap code whose centre lies nearest 100 MHz at Q code 0, then the highest Q code at that cap code whose tank decays with a loaded Q of 90 or less, then the cap code nearest 100 MHz at that Q code. The specification's rows ask that some code meets them, which this search shows. The procedure takes other codes. At the codes of the model's trim of the nominal die with no input (11/10, 3/31, 10/31 and 28/3), the agreement bench's .ac of the extracted core puts the held-state centre +0.84, +1.22, -0.68 and +0.17 % from 100 MHz in the worse held state (tt, ss_hot, ss_cold, ff_cold); no row judges the loaded Q at those codes. The start-up bench (benches/startup.sp) holds the bias current at 50 µA from the start of the supply ramp, with cap code 15 and Q code 12, and times the later of nodes A and B to bring its common mode within 20 mV of its mean over 650 to 700 ns. A bias current that rises with the supply, as one drawn from a reference on the same supply does, leaves the common modes settling for longer after the ramp; that case was not run.
+
 The project's own rows guard the trim, hold the model to the extracted core, and judge the model with a tester's trim; signoff/core.toml holds one row on the core alone.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | Residual bound: test-mode offset at the picked code, half the larger step, 0.05 (%) | 1.1 or less | 0.85 | 2.69 | 1.67 | 1.00 | missed at ss_hot and ss_cold, pending |
 | Test-mode amplitude per side at the end of the window (mV) | 22 or more | 49.5 | 7.0 | 12.4 | 29.0 | missed at ss_hot and ss_cold, pending |
-| Centre, 10 mismatch samples at tt (%) | -2 to 2 | -0.24 to 0.45 | | | | met |
-| Loaded Q, 10 mismatch samples at tt | 30 to 150 | 47.3 to 81.8 | | | | met |
+| Centre at the cap code of the .ac search, 10 mismatch samples at tt (%) | -2 to 2 | -0.24 to 0.45 | | | | met |
+| Loaded Q at the Q code of the .ac search, 10 mismatch samples at tt | 30 to 150 | 47.3 to 81.8 | | | | met |
 | Comparator offset (schematic), 10 mismatch samples at tt, mean and 3 sigma (mV) | -30 to 30 | -1.0 ± 20.9 | | | | met |
 | Core alone, centre at cap code 15 and Q code 0 (MHz) | 70 to 135 | 96.1 | 76.3 | 90.6 | 121.2 | met, with DRC and LVS clean |
 | SNDR on the model in 1 MHz, trimmed with no input, worst of the die at -1.0 mV and six dies at 0 and ±0.2 mV (dB) | 45 or more | 50.7 | 47.7 | 49.1 | 48.0 | met |
@@ -134,7 +136,7 @@ The benches also print figures that no row judges:
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | Cap code and Q code chosen by the modulator bench | 12, 7 | 3, 24 | 10, 31 | 28, 3 |
-| Cap code and Q code chosen by the trim bench | 12, 8 | 3, 24 | 10, 31 | 28, 3 |
+| Cap code and Q code of the trim bench's .ac search | 12, 8 | 3, 24 | 10, 31 | 28, 3 |
 | Peak node swing per side in the modulator transient (mV) | 84 | 75 | 78 | 80 |
 | Test-mode count (window of 256 clocks) | 127 | 127 | 126 | 129 |
 | Bank step to the neighbouring codes at the count's code (%) | 1.17, 1.47 | 1.62, 4.10 | 2.42, 1.33 | 1.05, 0.87 |
