@@ -369,8 +369,9 @@ def hysteresis(log, vdd):
     sides, side = [], 1
     for level in HYSTERESIS_LEVELS:
         side = level or side
-        sides.append(side > 0)
-    if decisions != sides and decisions != [not held for held in sides]:
+        sides.append(side)
+    high = [side > 0 for side in sides]
+    if decisions != high and decisions != [not held for held in high]:
         raise CharError("the latch's decisions in the hysteresis run do not follow the steps and hold at zero: "
                         + " ".join(str(int(decision)) for decision in decisions))
 
@@ -380,8 +381,7 @@ def hysteresis(log, vdd):
         # The first period of each run still holds the last decision of the run before
         if level != before:
             continue
-        side = level if level else (1 if HYSTERESIS_LEVELS[index - 3] > 0 else -1)
-        groups.setdefault((level, side), []).append(pre[index])
+        groups.setdefault((level, sides[index]), []).append(pre[index])
     mean = {key: float(np.mean(members)) for key, members in groups.items()}
     gain = (mean[(1, 1)] - mean[(0, 1)] + mean[(0, -1)] - mean[(-1, -1)]) / (2 * HYSTERESIS_STEP)
     if gain < 1:
