@@ -192,7 +192,7 @@ make crossed
 
 ## Run time
 
-CI must finish within 120 minutes on 2 cores of the slower kind of machine, so the clean-clone `.ci/run` may take at most 0.8 of the CPU time (user and system, /usr/bin/time) that the clean-clone `.ci/run` of commit b8ba282 takes on the same machine. Both were run on the machine of this landing, each with an empty HOME and nothing else running. Commit ab40caa, whose benches this landing keeps, took 138.9 CPU-minutes (8175 s user, 159 s system, 1336 s in `make test` on 8 cores, 22 minutes wall), and b8ba282 took 187.5 (11079 s user, 168 s system, 1763 s in `make test`), a ratio of 0.74. The machine's speed drifts between runs: the benches that neither commit changed (offset and stability) took 10.1 CPU-minutes in the run of ab40caa and 9.2 in that of b8ba282, which ran just before it. An earlier clean-clone run of b8ba282 on a machine of this kind took 157.8 CPU-minutes.
+CI must finish within 120 minutes on 2 cores of the slower kind of machine, so the clean-clone `.ci/run` may take at most 0.8 of the CPU time (user and system, /usr/bin/time) that the clean-clone `.ci/run` of commit b8ba282 takes on the same machine. Both were run on the machine of this landing, each with an empty HOME and nothing else running. Commit ab40caa, whose benches this landing keeps, took 138.9 CPU-minutes (8175 s user, 159 s system, 1336 s in `make test` on 8 cores, 22 minutes wall), and b8ba282 took 187.5 (11079 s user, 168 s system, 1763 s in `make test`), a ratio of 0.74. The machine's speed drifts between runs: the benches that neither commit changed (offset and stability) took 10.1 CPU-minutes in the run of ab40caa and 9.2 in that of b8ba282, which ran just before it. An earlier clean-clone run of b8ba282 on a machine of this kind took 157.8 CPU-minutes. Two later pairs on this machine, with the same benches, read 120.2 against 172.2 CPU-minutes (commit e6136e1, a ratio of 0.70) and 137.4 against 173.3 (commit abaf3b1, 0.79). The modulator bench, which neither commit changed, took 14 % longer in the second of those runs, so the margin under 0.8 can shrink to about 1 CPU-minute on a slow spell of the machine.
 
 The table gives each bench's CPU-minutes in the two runs, from the time spans of its run folders (each run is one ngspice, model or flow process at a time, and signoff runs eight at once on eight cores). The spans add up to within 2 % of each run's measured total.
 
